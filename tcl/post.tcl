@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# usage: tclsh tcl/post.tcl ac|buffer|codes|job|testmode|thd ARGS
+# Reads what a bench deck wrote into its run folder ($SIGNOFF_DIR, else the current
+# folder) and prints its figures as "name = value".
+
+source [file join [file dirname [info script]] bandpass.tcl]
+source [file join [file dirname [info script]] loop.tcl]
+
+proc run_file {name} {
+    set folder .
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne {}} { set folder $::env(SIGNOFF_DIR) }
+    return [file join $folder $name]
+}
+
+proc complex_points {path} {
+    set table [bandpass::read_table $path]
+    foreach column {frequency hre him} {
+        if {![dict exists $table $column]} { error "post: $path has no column $column" }
+    }
+    set points {}
+    foreach frequency [dict get $table frequency] real [dict get $table hre] imaginary [dict get $table him] {
+        lappend points [list $frequency $real $imaginary]
+    }
+    return $points
+}
+
+proc read_numbers {path count} {
+    if {![file readable $path]} { error "post: no file $path" }
+    set file [open $path]
+    set values [regexp -all -inline {\S+} [read $file]]
+    close $file
+    if {[llength $values] != $count} { error "post: $path holds [llength $values] values, not $count" }
+    foreach value $values {
+        if {![string is double -strict $value]} { error "post: '$value' in $path is no number" }
+    }
+    return $values
+}
+
+# Fits above this share of the peak gain are no band-pass and fail.
+set residual_limit 0.05
+
+proc checked_fit {points what} {
+    set result [bandpass::fit $points]
+    if {[dict get $result residual] > $::residual_limit} {
+        error [format "post: %s is no clean band-pass (fit residual %.3f of the peak)" $what [dict get $result residual]]
+    }
+    return $result
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+set usage "usage: tclsh tcl/post.tcl ac|buffer|codes|job BASE_HZ HARMONIC...|testmode|thd"
+if {![llength $argv]} { puts stderr $usage; exit 2 }
+set arguments [lassign $argv mode]
+
+if {[catch {
+    switch -- $mode {
+        ac {
+            set result [checked_fit [complex_points [run_file ac.dat]] "vo/vin"]
+            figure f0_hz [dict get $result f0]
+            figure q [dict get $result q]
+            figure gain_db [expr {20.0 * log10(abs([dict get $result gain]))}]
+            figure fit_residual [dict get $result residual]
+        }
+        testmode {
+            set normal [checked_fit [complex_points [run_file normal.dat]] "vo/vin"]
+            set test [checked_fit [complex_points [run_file test.dat]] "tbus/iinj"]
+            set f0normal [dict get $normal f0]
+            set f0test [dict get $test f0]
+            figure f0_normal_hz $f0normal
+            figure f0_test_hz $f0test
+            figure q_test [dict get $test q]
+            figure f0_error_pct [expr {100.0 * abs($f0test - $f0normal) / $f0normal}]
+        }
+        job {
+            if {[llength $arguments] < 4} { error "post: job needs a base frequency and at least 4 harmonics" }
+            set harmonics [lassign $arguments base]
+            set tones {}
+            foreach harmonic $harmonics { lappend tones [expr {$base * $harmonic}] }
+            set table [bandpass::read_table [run_file job.dat]]
+            foreach column {time v(src) v(vo)} {
+                if {![dict exists $table $column]} { error "post: job.dat has no column $column" }
+            }
+            set time [dict get $table time]
+            set stop [lindex $time end]
+            set start [expr {$stop - 1.0 / $base}]
+            set points [bandpass::response $time [dict get $table v(src)] [dict get $table v(vo)] $tones $start $stop]
+            set result [checked_fit $points "the multitone response"]
+            figure f0_hz [dict get $result f0]
+            figure q [dict get $result q]
+            figure fit_residual [dict get $result residual]
+        }
+        thd {
+            lassign [read_numbers [run_file thd.window] 3] fundamental start stop
+            set table [bandpass::read_table [run_file thd.dat]]
+            foreach column {time v(vo)} {
+                if {![dict exists $table $column]} { error "post: thd.dat has no column $column" }
+            }
+            set time [dict get $table time]
+            set signal [dict get $table v(vo)]
+            figure thd_pct [bandpass::thd $time $signal $fundamental $start $stop]
+            set low Inf
+            set high -Inf
+            foreach t $time v $signal {
+                if {$t >= $start && $t <= $stop} {
+                    if {$v < $low} { set low $v }
+                    if {$v > $high} { set high $v }
+                }
+            }
+            figure vo_pp_mv [expr {1000.0 * ($high - $low)}]
+        }
+        codes {
+            set table [bandpass::read_table [run_file codes.dat]]
+            set outputs {iset1 iset2 iset3 iset4}
+            foreach column [concat {code2 code1 code0} $outputs] {
+                if {![dict exists $table $column]} { error "post: codes.dat has no column $column" }
+            }
+            set worst -1.0
+            set seen {}
+            set row 0
+            foreach level2 [dict get $table code2] level1 [dict get $table code1] level0 [dict get $table code0] {
+                set code [expr {4 * ($level2 > 0.6) + 2 * ($level1 > 0.6) + ($level0 > 0.6)}]
+                if {$code in $seen} { error "post: code $code appears twice in codes.dat" }
+                lappend seen $code
+                set expected [expr {4e-9 * ($code + 1)}]
+                foreach output $outputs {
+                    set current [lindex [dict get $table $output] $row]
+                    set error [expr {100.0 * abs($current / $expected - 1.0)}]
+                    if {$error > $worst} {
+                        set worst $error
+                        set worst_code $code
+                    }
+                }
+                incr row
+            }
+            if {[llength $seen] != 8} { error "post: codes.dat holds [llength $seen] of the 8 codes" }
+            figure iset_error_pct $worst
+            figure worst_code $worst_code
+        }
+        buffer {
+            set table [bandpass::read_table [run_file buffer.dat]]
+            set names {}
+            foreach column [dict keys $table] {
+                if {[regexp {^hre_(\w+)$} $column -> name]} {
+                    if {![dict exists $table him_$name]} { error "post: buffer.dat has hre_$name but no him_$name" }
+                    lappend names $name
+                }
+            }
+            if {![llength $names]} { error "post: buffer.dat holds no response" }
+            set worst Inf
+            foreach name $names {
+                set points {}
+                foreach frequency [dict get $table frequency] real [dict get $table hre_$name] imaginary [dict get $table him_$name] {
+                    lappend points [list $frequency $real $imaginary]
+                }
+                set result [loop::margin $points]
+                figure pm_${name}_deg [dict get $result pm]
+                figure ugf_${name}_khz [expr {[dict get $result ugf] / 1000.0}]
+                figure cl_bw_${name}_khz [expr {[dict get $result bandwidth] / 1000.0}]
+                set worst [expr {min($worst, [dict get $result pm])}]
+            }
+            figure pm_deg $worst
+        }
+        default { error $usage }
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}

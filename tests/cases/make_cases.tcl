@@ -1,0 +1,211 @@
+#!/usr/bin/env tclsh
+# Writes the synthetic responses of the band-pass fit tests into this folder.
+# Run it here after a change and commit its output beside it.
+
+set folder [file dirname [file normalize [info script]]]
+
+proc bandpass_point {frequency f0 q gain} {
+    set w [expr {double($frequency) / $f0}]
+    set denre [expr {1.0 - $w * $w}]
+    set denim [expr {$w / $q}]
+    set magnitude [expr {$denre * $denre + $denim * $denim}]
+    set numim [expr {$gain * $w / $q}]
+    return [list $frequency [expr {$numim * $denim / $magnitude}] [expr {$numim * $denre / $magnitude}]]
+}
+
+proc write_table {name header rows} {
+    set file [open [file join $::folder $name] w]
+    puts $file $header
+    foreach row $rows {
+        set line {}
+        foreach value $row { append line [format " %.12e" $value] }
+        puts $file $line
+    }
+    close $file
+}
+
+proc log_grid {low high count} {
+    set grid {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend grid [expr {$low * pow(double($high) / $low, double($i) / ($count - 1))}]
+    }
+    return $grid
+}
+
+set header " frequency hre him"
+
+# ideal responses
+set rows {}
+foreach frequency [log_grid 50 5000 41] { lappend rows [bandpass_point $frequency 430 2 -1] }
+write_table bp_430_q2_inverting.dat $header $rows
+write_table bp_430_q2_descending.dat $header [lreverse $rows]
+
+set rows {}
+foreach frequency [log_grid 100 10000 31] { lappend rows [bandpass_point $frequency 860 1 0.5] }
+write_table bp_860_q1_half.dat $header $rows
+
+# unequal spacing, dense below f0 and sparse above
+set rows {}
+foreach frequency {60 80 100 120 140 160 180 200 250 300 700 2000} { lappend rows [bandpass_point $frequency 430 2 -1] }
+write_table bp_430_unequal_ascending.dat $header $rows
+write_table bp_430_unequal_descending.dat $header [lreverse $rows]
+
+# one percent of seeded noise on each part
+set seed 12345
+proc noise {} {
+    set ::seed [expr {(1103515245 * $::seed + 12345) % 2147483648}]
+    return [expr {0.02 * ($::seed / 2147483648.0 - 0.5)}]
+}
+set rows {}
+foreach frequency [log_grid 50 5000 41] {
+    lassign [bandpass_point $frequency 430 2 -1] f real imaginary
+    lappend rows [list $f [expr {$real + [noise]}] [expr {$imaginary + [noise]}]]
+}
+write_table bp_430_noisy.dat $header $rows
+
+# test-mode pair, test f0 above and below normal f0
+set rows {}
+foreach frequency [log_grid 50 5000 41] { lappend rows [bandpass_point $frequency 430 2 -1] }
+write_table pair_normal_430.dat $header $rows
+set rows {}
+foreach frequency [log_grid 50 5000 41] { lappend rows [bandpass_point $frequency 440 2 1.8e7] }
+write_table pair_test_440.dat $header $rows
+set rows {}
+foreach frequency [log_grid 50 5000 41] { lappend rows [bandpass_point $frequency 420 2 1.8e7] }
+write_table pair_test_420.dat $header $rows
+
+# inputs that must fail
+set rows {}
+foreach frequency [log_grid 10 10000 31] {
+    set w [expr {$frequency / 430.0}]
+    set magnitude [expr {1.0 + $w * $w}]
+    lappend rows [list $frequency [expr {1.0 / $magnitude}] [expr {-$w / $magnitude}]]
+}
+write_table lowpass_430.dat $header $rows
+write_table short_three_points.dat $header [lrange [lsort -index 0 -real [lrange $rows 10 12]] 0 2]
+
+set file [open [file join $folder garbled.dat] w]
+puts $file $header
+puts $file " 1.0e+02 -1.2e-01 3.0e-01"
+puts $file " 2.0e+02 -2.4e-01 x.5e-01"
+puts $file " 3.0e+02 -4.0e-01 6.0e-01"
+puts $file " 4.0e+02 -9.0e-01 2.0e-01"
+puts $file " 5.0e+02 -8.0e-01 -3.0e-01"
+close $file
+
+set file [open [file join $folder missing_column.dat] w]
+puts $file " frequency hre"
+puts $file " 1.0e+02 -1.2e-01"
+puts $file " 2.0e+02 -2.4e-01"
+close $file
+
+set file [open [file join $folder duplicate_frequency.dat] w]
+puts $file $header
+foreach frequency {100 200 300 300 500} {
+    puts $file [format " %.12e %.12e %.12e" {*}[bandpass_point $frequency 430 2 -1]]
+}
+close $file
+
+# waveforms: two tones through a known response, and a tone with known harmonics
+set dt 1.0e-5
+set rows {}
+for {set i 0} {$i <= 4000} {incr i} {
+    set t [expr {$i * $dt}]
+    set omega [expr {2.0 * acos(-1) * 50.0 * $t}]
+    set input [expr {0.01 * sin(3 * $omega) + 0.01 * sin(9 * $omega + 1.0)}]
+    # gain 2 at 150 Hz and 0.5 with inversion at 450 Hz
+    set output [expr {0.02 * sin(3 * $omega) - 0.005 * sin(9 * $omega + 1.0)}]
+    lappend rows [list $t $input $output]
+}
+write_table tones_50hz.dat " time v(src) v(vo)" $rows
+
+# multitone through an inverting band-pass at 430 Hz, Q 2
+set harmonics {3 5 7 9 12 16 24}
+set rows {}
+for {set i 0} {$i <= 4000} {incr i} {
+    set t [expr {$i * $dt}]
+    set input 0.0
+    set output 0.0
+    foreach harmonic $harmonics {
+        set frequency [expr {50.0 * $harmonic}]
+        set phase [expr {2.0 * acos(-1) * $frequency * $t + 0.7 * $harmonic * $harmonic}]
+        lassign [bandpass_point $frequency 430 2 -1] f real imaginary
+        set input [expr {$input + 0.01 * sin($phase)}]
+        set output [expr {$output + 0.01 * (hypot($real, $imaginary) * sin($phase + atan2($imaginary, $real)))}]
+    }
+    lappend rows [list $t $input $output]
+}
+write_table job_430.dat " time v(src) v(vo)" $rows
+
+set rows {}
+for {set i 0} {$i <= 4000} {incr i} {
+    set t [expr {$i * $dt}]
+    set omega [expr {2.0 * acos(-1) * 500.0 * $t}]
+    lappend rows [list $t [expr {0.3 + 0.1 * sin($omega) + 0.002 * sin(3 * $omega + 0.4) - 0.001 * cos(2 * $omega)}]]
+}
+write_table thd_500hz.dat " time v(vo)" $rows
+set file [open [file join $folder thd_500hz.window] w]
+puts $file "500 0.02 0.04"
+close $file
+
+# bank currents through all eight codes
+proc write_codes {name scale} {
+    set rows {}
+    for {set code 0} {$code < 8} {incr code} {
+        set ideal [expr {4e-9 * ($code + 1)}]
+        set currents [list $ideal $ideal $ideal $ideal]
+        if {[dict exists $scale $code]} { lset currents 2 [expr {$ideal * [dict get $scale $code]}] }
+        lappend rows [concat [list [expr {1.2 * ($code >> 2 & 1)}] [expr {1.2 * ($code >> 1 & 1)}] [expr {1.2 * ($code & 1)}]] $currents]
+    }
+    return $rows
+}
+set header " code2 code1 code0 iset1 iset2 iset3 iset4"
+set rows [write_codes {} {3 1.05 6 0.98}]
+write_table codes_worst_at_3.dat $header $rows
+write_table codes_worst_at_3_reversed.dat $header [lreverse $rows]
+set rows [write_codes {} {0 1.01 6 0.95}]
+write_table codes_worst_at_6.dat $header $rows
+write_table codes_worst_at_6_reversed.dat $header [lreverse $rows]
+
+# legs of code bits 0 and 1 swapped: code 1 gives 3 units and code 2 gives 2
+set rows {}
+for {set code 0} {$code < 8} {incr code} {
+    set units [expr {1 + 2 * ($code & 1) + ($code >> 1 & 1) + 4 * ($code >> 2 & 1)}]
+    set current [expr {4e-9 * $units}]
+    lappend rows [list [expr {1.2 * ($code >> 2 & 1)}] [expr {1.2 * ($code >> 1 & 1)}] [expr {1.2 * ($code & 1)}] $current $current $current $current]
+}
+write_table codes_legs_swapped.dat $header $rows
+write_table codes_missing_one.dat $header [lrange $rows 0 6]
+
+# follower loops T = 1000 / ((1 + jf/50) (1 + jf/p2)), closed-loop H = T/(1 + T)
+proc follower_point {frequency second} {
+    set are [expr {1.0}]
+    set aim [expr {$frequency / 50.0}]
+    set bre [expr {1.0}]
+    set bim [expr {$frequency / $second}]
+    set dre [expr {$are * $bre - $aim * $bim}]
+    set dim [expr {$are * $bim + $aim * $bre}]
+    # H = 1000 / (D + 1000)
+    set re [expr {$dre + 1000.0}]
+    set magnitude [expr {$re * $re + $dim * $dim}]
+    return [list [expr {1000.0 * $re / $magnitude}] [expr {-1000.0 * $dim / $magnitude}]]
+}
+set rows {}
+set rows_swapped {}
+foreach frequency [log_grid 10 1e7 601] {
+    set row [list $frequency]
+    foreach second {100e3 50e3 25e3} { lappend row {*}[follower_point $frequency $second] }
+    lappend rows $row
+    set row [list $frequency]
+    foreach second {100e3 25e3 50e3} { lappend row {*}[follower_point $frequency $second] }
+    lappend rows_swapped $row
+}
+write_table buffer_worst_high.dat " frequency hre_mid him_mid hre_low him_low hre_high him_high" $rows
+write_table buffer_worst_low.dat " frequency hre_mid him_mid hre_low him_low hre_high him_high" $rows_swapped
+
+set rows {}
+foreach frequency [log_grid 10 1e7 601] { lappend rows [list $frequency {*}[follower_point $frequency 1e12]] }
+set file [open [file join $folder buffer_one_pole.dat] w]
+puts $file " frequency hre_mid him_mid"
+foreach row $rows { puts $file [format " %.12e %.12e %.12e" {*}$row] }
+close $file

@@ -1,0 +1,235 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+configure -tmpdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] bandpass_test_[pid]]
+file mkdir [temporaryDirectory]
+set cases [file join $root tests cases]
+source [file join $root tcl bandpass.tcl]
+source [file join $root tcl loop.tcl]
+
+proc case_points {name} {
+    set table [bandpass::read_table [file join $::cases $name]]
+    set points {}
+    foreach f [dict get $table frequency] re [dict get $table hre] im [dict get $table him] {
+        lappend points [list $f $re $im]
+    }
+    return $points
+}
+
+proc fit_case {name} {
+    set result [bandpass::fit [case_points $name]]
+    return [format "%.4f %.4f %.4f" [dict get $result f0] [dict get $result q] [dict get $result gain]]
+}
+
+# Runs post.tcl in a scratch run folder holding the named case files.
+proc post {mode files args} {
+    set folder [makeDirectory run_$mode]
+    foreach file [glob -nocomplain -directory $folder *] { file delete $file }
+    foreach {source target} $files { file copy -force [file join $::cases $source] [file join $folder $target] }
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $::root tcl post.tcl] $mode {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} { return missing }
+    return $value
+}
+
+# KNOWN ANSWERS
+test fit-inverting {f0, Q and the sign of the gain of an inverting band-pass} -body {
+    fit_case bp_430_q2_inverting.dat
+} -result {430.0000 2.0000 -1.0000}
+
+test fit-other-values {f0 doubled, Q halved, gain halved and not inverted} -body {
+    fit_case bp_860_q1_half.dat
+} -result {860.0000 1.0000 0.5000}
+
+test fit-descending {the same points in the other order give the same answer} -body {
+    fit_case bp_430_q2_descending.dat
+} -result {430.0000 2.0000 -1.0000}
+
+test fit-unequal-ascending {unequal spacing, ascending} -body {
+    fit_case bp_430_unequal_ascending.dat
+} -result {430.0000 2.0000 -1.0000}
+
+test fit-unequal-descending {unequal spacing, descending} -body {
+    fit_case bp_430_unequal_descending.dat
+} -result {430.0000 2.0000 -1.0000}
+
+test fit-noisy {one percent of noise moves f0 and Q by under one percent} -body {
+    set result [bandpass::fit [case_points bp_430_noisy.dat]]
+    list [expr {abs([dict get $result f0] / 430.0 - 1) < 0.01}] [expr {abs([dict get $result q] / 2.0 - 1) < 0.01}]
+} -result {1 1}
+
+test response-tones {gain 2 at one tone, -0.5 at the other} -body {
+    set table [bandpass::read_table [file join $cases tones_50hz.dat]]
+    set points [bandpass::response [dict get $table time] [dict get $table v(src)] [dict get $table v(vo)] {150 450} 0.02 0.04]
+    lmap point $points { format "%.0f %.4f %.4f" [lindex $point 0] [lindex $point 1] [expr {abs([lindex $point 2])}] }
+} -result {{150 2.0000 0.0000} {450 -0.5000 0.0000}}
+
+test thd-known {2nd and 3rd harmonics of 1 and 2 percent give 2.2361 percent} -body {
+    set table [bandpass::read_table [file join $cases thd_500hz.dat]]
+    format %.4f [bandpass::thd [dict get $table time] [dict get $table v(vo)] 500 0.02 0.04]
+} -result 2.2361
+
+test margin-known {two-pole follower loop: 51.9 degrees at 39.31 kHz, 63.6 kHz closed-loop} -body {
+    set table [bandpass::read_table [file join $cases buffer_worst_high.dat]]
+    set points {}
+    foreach f [dict get $table frequency] re [dict get $table hre_low] im [dict get $table him_low] { lappend points [list $f $re $im] }
+    set result [loop::margin $points]
+    format "%.1f %.2f %.1f" [dict get $result pm] [expr {[dict get $result ugf] / 1e3}] [expr {[dict get $result bandwidth] / 1e3}]
+} -result {51.9 39.31 63.6}
+
+test margin-descending {the same loop given from high to low frequency} -body {
+    set table [bandpass::read_table [file join $cases buffer_worst_high.dat]]
+    set points {}
+    foreach f [dict get $table frequency] re [dict get $table hre_low] im [dict get $table him_low] { lappend points [list $f $re $im] }
+    format %.1f [dict get [loop::margin [lreverse $points]] pm]
+} -result 51.9
+
+test margin-one-pole {a one-pole loop keeps 90 degrees} -body {
+    set table [bandpass::read_table [file join $cases buffer_one_pole.dat]]
+    set points {}
+    foreach f [dict get $table frequency] re [dict get $table hre_mid] im [dict get $table him_mid] { lappend points [list $f $re $im] }
+    format %.2f [dict get [loop::margin $points] pm]
+} -result 90.06
+
+# INPUTS THAT MUST FAIL
+test fit-lowpass {a low-pass response is refused} -body {
+    bandpass::fit [case_points lowpass_430.dat]
+} -returnCodes error -match glob -result {bandpass: *}
+
+test fit-short {three points are too few} -body {
+    bandpass::fit [case_points short_three_points.dat]
+} -returnCodes error -result {bandpass: need at least 4 points, got 3}
+
+test fit-duplicate {a frequency given twice is refused} -body {
+    bandpass::fit [case_points duplicate_frequency.dat]
+} -returnCodes error -result {bandpass: frequency 3.000000000000e+02 given twice}
+
+test read-garbled {a garbled number is refused with its line} -body {
+    bandpass::read_table [file join $cases garbled.dat]
+} -returnCodes error -match glob -result {*line 3: 'x.5e-01' is no number}
+
+test read-missing {a missing file is refused} -body {
+    bandpass::read_table [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result {bandpass: no data file *}
+
+test thd-short-window {a window with too few samples is refused} -body {
+    set table [bandpass::read_table [file join $cases thd_500hz.dat]]
+    bandpass::thd [dict get $table time] [dict get $table v(vo)] 500 0.02 0.02003
+} -returnCodes error -match glob -result {bandpass: only * samples in the window}
+
+# THE POST COMMAND
+test post-ac {figures of the ac bench} -body {
+    lassign [post ac {bp_430_q2_inverting.dat ac.dat}] status output
+    list $status [figure $output f0_hz] [figure $output q] [expr {abs([figure $output gain_db]) < 1e-6}]
+} -result {0 430 2 1}
+
+test post-testmode-high {test f0 above normal f0} -body {
+    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_440.dat test.dat}] status output
+    list $status [figure $output f0_error_pct]
+} -result {0 2.32558}
+
+test post-testmode-low {test f0 below normal f0 gives the same size of error} -body {
+    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_420.dat test.dat}] status output
+    list $status [figure $output f0_error_pct]
+} -result {0 2.32558}
+
+test post-testmode-swapped {normal and test swapped: the error is taken against normal f0} -body {
+    lassign [post testmode {pair_test_440.dat normal.dat pair_normal_430.dat test.dat}] status output
+    list $status [figure $output f0_error_pct]
+} -result {0 2.27273}
+
+test post-job {f0 and Q fitted from a multitone record} -body {
+    lassign [post job {job_430.dat job.dat} 50 3 5 7 9 12 16 24] status output
+    list $status [figure $output f0_hz] [figure $output q]
+} -result {0 430 2}
+
+test post-job-missing-tone {a tone that the record does not hold fails} -body {
+    lassign [post job {tones_50hz.dat job.dat} 50 3 9 5 7] status output
+    list $status $output
+} -result {1 {bandpass: no input at 250 Hz}}
+
+test post-thd {THD and swing of the thd bench} -body {
+    lassign [post thd {thd_500hz.dat thd.dat thd_500hz.window thd.window}] status output
+    list $status [figure $output thd_pct] [figure $output vo_pp_mv]
+} -result {0 2.23607 196.38}
+
+test post-codes-worst {the worst bank error and its code} -body {
+    lassign [post codes {codes_worst_at_3.dat codes.dat}] status output
+    list $status [figure $output iset_error_pct] [figure $output worst_code]
+} -result {0 5 3}
+
+test post-codes-worst-reversed {the same rows in the other order} -body {
+    lassign [post codes {codes_worst_at_3_reversed.dat codes.dat}] status output
+    list $status [figure $output iset_error_pct] [figure $output worst_code]
+} -result {0 5 3}
+
+test post-codes-low-side {a current 5 percent low is as bad as one 5 percent high} -body {
+    lassign [post codes {codes_worst_at_6.dat codes.dat}] status output
+    list $status [figure $output iset_error_pct] [figure $output worst_code]
+} -result {0 5 6}
+
+test post-codes-low-side-reversed {the same rows in the other order} -body {
+    lassign [post codes {codes_worst_at_6_reversed.dat codes.dat}] status output
+    list $status [figure $output iset_error_pct] [figure $output worst_code]
+} -result {0 5 6}
+
+test post-codes-swapped-legs {swapped legs of bits 0 and 1 show as 50 percent at code 1} -body {
+    lassign [post codes {codes_legs_swapped.dat codes.dat}] status output
+    list $status [figure $output iset_error_pct] [figure $output worst_code]
+} -result {0 50 1}
+
+test post-codes-missing {a table without every code fails} -body {
+    lassign [post codes {codes_missing_one.dat codes.dat}] status output
+    list $status $output
+} -result {1 {post: codes.dat holds 7 of the 8 codes}}
+
+test post-buffer-worst-high {the worst margin of three copies, worst at the high end} -body {
+    lassign [post buffer {buffer_worst_high.dat buffer.dat}] status output
+    list $status [format %.1f [figure $output pm_deg]] [format %.1f [figure $output pm_mid_deg]] [format %.1f [figure $output pm_high_deg]]
+} -result {0 38.8 65.6 38.8}
+
+test post-buffer-worst-low {the same with the worst copy at the low end} -body {
+    lassign [post buffer {buffer_worst_low.dat buffer.dat}] status output
+    list $status [format %.1f [figure $output pm_deg]] [format %.1f [figure $output pm_low_deg]]
+} -result {0 38.8 38.8}
+
+test post-buffer-wrong-columns {a file without the buffer's columns fails} -body {
+    lassign [post buffer {bp_430_q2_inverting.dat buffer.dat}] status output
+    list $status $output
+} -result {1 {post: buffer.dat holds no response}}
+
+test margin-low-gain {a loop gain under 1 at the lowest frequency fails} -body {
+    loop::margin {{10 0.3333 0} {100 0.3333 0} {1000 0.3333 0} {10000 0.3333 0}}
+} -returnCodes error -result {loop: the loop gain is below 1 at the lowest frequency}
+
+test post-missing-file {a run folder without the bench's data fails} -body {
+    lassign [post ac {}] status output
+    list $status $output
+} -result {1 {bandpass: no data file */ac.dat}} -match glob
+
+test post-missing-column {data without the needed column fails} -body {
+    lassign [post ac {missing_column.dat ac.dat}] status output
+    list $status $output
+} -match glob -result {1 {post: * has no column him}}
+
+test post-lowpass {a response that is no band-pass fails} -body {
+    lassign [post ac {lowpass_430.dat ac.dat}] status output
+    set status
+} -result 1
+
+test post-unknown-mode {an unknown mode fails} -body {
+    lassign [post noise {}] status output
+    set status
+} -result 1
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
