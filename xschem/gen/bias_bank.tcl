@@ -1,0 +1,114 @@
+source [file join [file dirname [info script]] sheet.tcl]
+
+# UNIT SIZES
+array set size {
+    nb_w 0.3   nb_l 10.0
+    nt_w 1.2   nt_l 10.0
+    pb_w 1.5   pb_l 6.0
+    pt_w 3.0   pt_l 1.5
+    sw_w 0.3   sw_l 0.13
+    pu_w 0.15  pu_l 1.0
+    ra_w 1.0   ra_l 2.0
+    rb_w 4.55  rb_l 2.0
+    mid_w 0.15 mid_l 10.0
+}
+set stack 4     ;# tail replica devices in series
+set pitch 560
+
+# nMOS unit of two lower halves and a self-cascode upper device
+proc unit {name weight out} {
+    global size
+    set low [string tolower $name]_a
+    set mid [string tolower $name]_s
+    set width [expr {$size(nb_w) * $weight}]
+    set plural [expr {$weight > 1 ? "s" : ""}]
+    sheet::nmos M${name}_A $low nbias vss $width $size(nb_l) $weight \
+        "$weight unit$plural, narrow and long so the diode top keeps 2 UT at fast_hot"
+    sheet::nmos M${name}_B $mid nbias $low $width $size(nb_l) $weight {second lower half, L 20u in all}
+    sheet::nmos M${name}_C $out nbias $mid [expr {$size(nt_w) * $weight}] $size(nt_l) $weight \
+        {self-cascode upper, W/L 8x lower}
+}
+
+# Series switch, mid node pulled to vdd when off
+proc series_switch {name control inner out} {
+    global size
+    set mid [string tolower $name]_m
+    sheet::nmos M${name}_A $mid $control $inner $size(sw_w) $size(sw_l) 1 {L 0.13u leaks least at VGS 0}
+    sheet::nmos M${name}_B $out $control $mid $size(sw_w) $size(sw_l) 1 {off at VGS -Vout, mid node at vdd}
+    sheet::pmos M${name}_C $mid $control vdd $size(pu_w) $size(pu_l) 1 {L 1u, leaks little if high is only vdd}
+}
+
+sheet::start xschem/gen/bias_bank.tcl
+
+# PORTS
+set ports {
+    iopin vdd  iopin vss  iopin iref
+    ipin code0  ipin code1  ipin code2
+    ipin lp_en  ipin buf_en  ipin inj_en
+    opin iset1  opin iset2  opin iset3  opin iset4
+    opin vb  opin ibuf  opin itest
+}
+set y 0
+foreach {kind net} $ports {
+    sheet::port $kind $net -400 $y
+    incr y 40
+}
+
+# REFERENCE AND MID-SUPPLY
+sheet::section {REFERENCE AND MID-SUPPLY} 0
+sheet::pmos MR1 ref_s iref vdd $size(pb_w) $size(pb_l) 1 {reference diode, L 6u for matching}
+sheet::pmos MR2 iref iref ref_s $size(pt_w) $size(pt_l) 1 {self-cascode upper, W/L 8x lower}
+sheet::pmos MR3 copy_s iref vdd $size(pb_w) $size(pb_l) 1 {copy of the reference, 4 nA}
+sheet::pmos MR4 nbias iref copy_s $size(pt_w) $size(pt_l) 1 {self-cascode upper}
+sheet::nmos MN1 nbias_a nbias vss $size(nb_w) $size(nb_l) 1 {unit diode, same as every leg}
+sheet::nmos MN2 nbias_s nbias nbias_a $size(nb_w) $size(nb_l) 1 {second lower half}
+sheet::nmos MN3 nbias nbias nbias_s $size(nt_w) $size(nt_l) 1 {self-cascode upper}
+sheet::pmos MM1 vmid vmid vdd $size(mid_w) $size(mid_l) 1 {narrow, long: sub-nA divider} vdd
+sheet::pmos MM2 vss vss vmid $size(mid_w) $size(mid_l) 1 {own well, equal VSG puts vmid at vdd/2} vmid
+
+# VB REPLICA
+sheet::section {VB REPLICA} $pitch
+sheet::text {Replica sizes: 4 x W 1u L 2u tail stack, input W 4.55u L 2u (10u / 2.2 at Iset)} \
+    [expr {$pitch - 40}] -100 0.2
+set chain vdd
+for {set index 1} {$index < $stack} {incr index} { lappend chain rep_$index }
+lappend chain rep_cs
+for {set index 0} {$index < $stack} {incr index} {
+    set note [expr {$index == 0 ? "tail replica, stack sets vdd - rep_cs near 5 UT"
+                                : "stacked L 2u keeps the L 2u threshold"}]
+    sheet::pmos MA[expr {$index + 1}] [lindex $chain $index+1] vb [lindex $chain $index] \
+        $size(ra_w) $size(ra_l) 1 $note
+}
+sheet::pmos MB1 vb vb rep_cs $size(rb_w) $size(rb_l) 1 {input device at Iset, same nA/um as the pair} vmid
+
+# OUTPUT BANKS
+set outputs {
+    iset1 iset1     {}
+    iset2 iset2     {}
+    iset3 iset3_sum lp_en
+    iset4 iset4     {}
+    vb    vb        {}
+}
+set column 2
+foreach {output node enable} $outputs {
+    set tag [string toupper $output]
+    sheet::section "$tag BANK" [expr {$pitch * $column}]
+    unit ${tag}_U0 1 $node
+    foreach {bit weight} {0 1 1 2 2 4} {
+        unit ${tag}_U$weight $weight ${output}_x$weight
+        series_switch ${tag}_S$weight code$bit ${output}_x$weight $node
+    }
+    if {$enable ne ""} {
+        series_switch ${tag}_EN $enable $node $output
+    }
+    incr column
+}
+
+# BUFFER AND TEST BIAS
+sheet::section {BUFFER AND TEST BIAS} [expr {$pitch * 7}]
+unit BUF_U 5 ibuf_x
+series_switch BUF_EN buf_en ibuf_x ibuf
+unit TEST_U 1 itest_x
+series_switch TEST_EN inj_en itest_x itest
+
+sheet::write [expr {$argc ? [lindex $argv 0] : [file join [file dirname [info script]] .. bias_bank.sch]}]
