@@ -1,0 +1,36 @@
+CELLS := mimo_ota bias_bank test_switch test_buffer
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := typical slow_cold fast_hot fast_hot_low slow_cold_high
+
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+.PHONY: all netlist response test test-fit signoff char
+all: response
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@
+
+# MAIN JOB
+response: netlist
+	signoff sim signoff/monotone_sieve.toml ac --corner typical
+
+# TESTS
+test: test-fit signoff
+
+test-fit:
+	tclsh tests/measure.test
+
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# CHARACTERISATION
+char: netlist
+	tclsh char/report.tcl $(CORNERS)

@@ -1,0 +1,18 @@
+monotone-sieve band-pass response, vin to vo
+.param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=0 settle_end=1m iref_bench=4n iinj_bench=0 supply_start={vdd}
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/monotone_sieve.spice
+.include $ROOT/benches/fixture.spice
+vsource src 0 dc {vdd/2} ac 1
+
+.control
+set num_threads=1
+op
+ac dec 40 50 5k
+let hre = real(v(vo) / v(src))
+let him = imag(v(vo) / v(src))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat hre him
+.endc
+.end

@@ -1,0 +1,38 @@
+* SUPPLY AND REFERENCES
+vsupply vdd 0 dc {vdd} pwl(0 {supply_start} 100u {vdd})
+vreference vref_source 0 {vdd/2}
+rreference vref_source vref 100k
+ireference iref 0 {iref_bench}
+rreference_shunt iref 0 10g
+
+* INPUTS
+rinput src vin 1meg
+vlowpass lowpass_source 0 {vdd/2}
+rlowpass lowpass_source vin_lp 1meg
+
+* LOGIC PINS
+vcode0 code0_drive 0 {1.2 * (code - 2 * floor(code / 2))}
+vcode1 code1_drive 0 {1.2 * (floor(code / 2) - 2 * floor(code / 4))}
+vcode2 code2_drive 0 {1.2 * floor(code / 4)}
+rcode0 code0_drive code0 1k
+rcode1 code1_drive code1 1k
+rcode2 code2_drive code2 1k
+vlp_en lp_en_drive 0 {1.2 * lp_on}
+vbuf_en buf_en_drive 0 {1.2 * buf_on}
+vinj_en inj_en_drive 0 {1.2 * inj_on}
+rlp_en lp_en_drive lp_en 1k
+rbuf_en buf_en_drive buf_en 1k
+rinj_en inj_en_drive inj_en 1k
+vsettle settle_drive 0 dc 0 pwl(0 {1.2 * settle_on} {settle_end} {1.2 * settle_on} {settle_end + 10u} 0)
+rsettle settle_drive settle 1k
+
+* TESTER CURRENT, NORTON
+iinjection 0 iinj {iinj_bench}
+rinjection iinj 0 100meg
+cinjection iinj 0 5p
+
+* LOADS
+ccomparator vo 0 100f
+cbus tbus 0 20p
+
+xdut vdd 0 vin vin_lp vref iref code0 code1 code2 lp_en buf_en inj_en settle iinj vo tbus monotone_sieve

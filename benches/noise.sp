@@ -1,0 +1,16 @@
+monotone-sieve output noise, 10 Hz to 2 kHz
+.param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=0 settle_end=1m iref_bench=4n iinj_bench=0 supply_start={vdd}
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/monotone_sieve.spice
+.include $ROOT/benches/fixture.spice
+vsource src 0 dc {vdd/2} ac 1
+
+.control
+set num_threads=1
+op
+noise v(vo) vsource dec 40 10 2k
+setplot noise2
+let vn_uv = 1e6 * onoise_total
+print vn_uv
+.endc
+.end

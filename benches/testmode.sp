@@ -1,0 +1,32 @@
+monotone-sieve test-mode response through the injection path and the buffer
+.param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=0 settle_end=1m iref_bench=4n iinj_bench=0 supply_start={vdd}
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/monotone_sieve.spice
+.include $ROOT/benches/fixture.spice
+vsource src 0 dc {vdd/2} ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* normal mode, vin to vo
+op
+ac dec 40 50 5k
+let hre = real(v(vo) / v(src))
+let him = imag(v(vo) / v(src))
+wrdata normal.dat hre him
+
+* test mode: buffer and injection on, 32 nA into the pin, vin quiet
+alter vbuf_en dc = 1.2
+alter vinj_en dc = 1.2
+alter iinjection dc = 32n
+alter iinjection ac = 1
+alter vsource ac = 0
+op
+ac dec 40 50 5k
+let hre = real(v(tbus))
+let him = imag(v(tbus))
+wrdata test.dat hre him
+.endc
+.end

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Each
+finding below gives the case that fails, how serious it is, what we did, and the
+bench or run that shows it. The first ten come from the review of the plan (DR-1 to
+DR-10), the last four from a second reading of the plan and the specification
+(SR-1 to SR-4). Nothing in the reviews was simulated. Where a run below is named,
+its figures are in doc/characterisation.md or in the sign-off report of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR-1
+     - The lv PMOS body factor is 0.12 to 0.15, so a slot gives about 1.2 per volt
+       of pair current and f0 at code 4 would land at 180 to 240 Hz.
+     - blocks f0, job
+     - Fixed gain of about 2.2 from iset to each input device. OTA1 and OTA4 take
+       their main node on both slots. Sizes follow a measured g/I sweep.
+     - char/device_gm.sp and char/ota_gsweep.sp at the five corners (make char);
+       ac.f0_hz at typical.
+   * - DR-2
+     - The first budget left out OTA1's lp branch, FNT = 1.85, flicker noise and
+       the pseudo-resistor floor; white noise alone reaches about 410 uV at
+       fast_hot.
+     - blocks noise at fast_hot
+     - Budget rebuilt. Long, wide mirror devices for flicker corners under 30 Hz,
+       hv pseudo-resistors.
+     - noise.vn_uv at every corner. The per-device breakdown is still to be made
+       (listed in signoff/pending).
+   * - DR-3
+     - Running OTA1 at twice Iset doubles its current into lp: f0 608 Hz, Q 2.83.
+     - blocks f0, q
+     - OTA1's outn is a quarter of its outp, so its lp gain stays at g/2.
+     - ac.f0_hz and ac.q at every corner.
+   * - DR-4
+     - OTA3's output nMOS leaks 3 to 7 nA into lp at 70 C with its bias removed.
+     - risks thd, q
+     - T-switch between OTA3 and lp in the biquad, driven beyond the rail, with
+       its middle held at vref.
+     - thd.thd_pct and ac.q at every corner with OTA3 present and disabled.
+   * - DR-5
+     - Conductance at lp counts four times in Q; 3% at each node gives Q = 1.77.
+     - risks q
+     - At most 1.5% of g at lp and at bp.
+     - gout_p_ns and gout_n_ns of char/ota_gsweep.sp; ac.q at every corner.
+   * - DR-6
+     - A self-cascode output of ratio 5 gives 1.9% THD at 0.55 V and 70 C.
+     - risks thd at fast_hot_low
+     - Output self-cascode ratio 1 or less; vo's offset counted in the swing.
+     - char/ota_outputs.sp at fast_hot_low; thd.thd_pct at every corner.
+   * - DR-7
+     - The 5 pF pin against the mirror diode puts a pole at 3.7 kHz and reads f0
+       3.9% low in test mode.
+     - risks test_f0
+     - 8:1 injection mirror with 32 nA at the pin; buffer bandwidth above 100 f0.
+     - testmode.f0_error_pct at every corner.
+   * - DR-8
+     - vb = VGSn stacks both threshold spreads and starves the tail at slow_cold.
+     - risks thd, f0 at slow_cold
+     - vb from a replica of tail and input device referenced to vdd, at a
+       code-scaled current.
+     - vb and the pair source of char/bank_codes.sp and char/ota_gsweep.sp; thd
+       and ac at slow_cold.
+   * - DR-9
+     - The n-well junction is in neither the MOS model nor the extraction; it adds
+       40 to 150 fF per bulk and pulls the bulk with its leakage.
+     - risks f0, thd
+     - A dantenna diode on each bulk node, sized from the drawn well, counted in
+       the divider ratio.
+     - beta of char/ota_gsweep.sp; ac at every corner.
+   * - DR-10
+     - Through hv pseudo-resistors the bulks settle in seconds, or minutes at 0 C.
+     - wrong macro after power-up
+     - A settle switch on each bulk, held on by the settle pin after reset.
+     - startup.vo_error_mv at every corner (with bp and lp printed beside it).
+   * - SR-1
+     - Tying every bulk to vref during settle opens every loop, so vo runs to a
+       rail and the divider capacitors store the wrong levels.
+     - wrong macro after power-up
+     - The settle switch ties each bulk to its slot-1 input instead (bp on OTA2's
+       inn1), so every loop stays closed and the capacitors store the balance
+       point.
+     - startup bench: vo_error_mv, bp_error_mv and lp_error_mv at every corner.
+   * - SR-2
+     - msieve_ctrl raises settle only after its own reset, so a 0.6 V rail that
+       comes up late, or is cycled, gets no settle pulse.
+     - wrong macro after a late rail
+     - msieve_ctrl gets an analog-supply-good input that holds settle high while
+       low and restarts the 64 cycles when it rises. The block is not built yet.
+     - Listed in signoff/pending under msieve_ctrl, with the late-rail and
+       rail-cycle cases for its bench.
+   * - SR-3
+     - Every row runs at code 4, so dead or swapped legs for code bits 0 and 1
+       would pass every row.
+     - hides a broken bank
+     - The codes bench steps the transistor bank through all eight codes.
+     - codes.iset_error_pct at every corner, a row of the project's own.
+   * - SR-4
+     - The noise row must hold on the extracted netlist, but only the schematic
+       is judged, and extraction could lower beta by 15% and add 10% of noise.
+     - risks noise
+     - The noise bench will use the extracted mimo_ota in all four OTAs and fail
+       without it, and mimo_ota gets a configuration of kind analog with DRC and
+       LVS. The layout is not built yet.
+     - Listed in signoff/pending (mimo_ota_layout, noise_extracted).
