@@ -7,11 +7,14 @@ vsource src 0 dc {vdd/2} ac 1
 
 .control
 set num_threads=1
+* The bulks sit on pseudo-resistors of about a teraohm inside high-gain DC loops, and
+* Newton iteration does not reach the default 0.1% on them. 0.3% still places every
+* bias current within 0.3%.
+option reltol=3e-3
 set wr_singlescale
 set wr_vecnames
 
 * normal mode, vin to vo
-op
 ac dec 40 50 5k
 let hre = real(v(vo) / v(src))
 let him = imag(v(vo) / v(src))
@@ -23,7 +26,6 @@ alter vinj_en dc = 1.2
 alter iinjection dc = 32n
 alter iinjection ac = 1
 alter vsource ac = 0
-op
 ac dec 40 50 5k
 let hre = real(v(tbus))
 let him = imag(v(tbus))

@@ -9,7 +9,7 @@ array set size {
     sw_w 0.3   sw_l 0.13
     pu_w 0.15  pu_l 1.0
     ra_w 1.0   ra_l 2.0
-    rb_w 4.55  rb_l 2.0
+    rb_w 6.67  rb_l 2.0
     mid_w 0.15 mid_l 10.0
 }
 set stack 4     ;# tail replica devices in series

@@ -126,3 +126,20 @@ proc sheet::write {path} {
     puts $file [join $lines \n]
     close $file
 }
+
+# TWO-PIN DEVICES
+# top is the upper pin of the kit symbol: PLUS of cap_cmim, the cathode of dantenna
+proc sheet::two_pin {symbol name top bottom parameters note} {
+    variable lines
+    lassign [place] x y
+    lappend lines [format {C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s model=%s %s spiceprefix=X}} \
+        $symbol $x $y $name $symbol $parameters]
+    label $top $x [expr {$y - 30}] 2
+    label $bottom $x [expr {$y + 30}] 2
+    text $note [expr {$x + 140}] [expr {$y - 10}] 0.16
+}
+
+proc sheet::hvpmos {name drain gate source body width length fingers note} {
+    lassign [place] x y
+    mos hv_pmos $name $x $y $drain $gate $source $body $width $length $fingers $note
+}
