@@ -7,13 +7,11 @@ rreference_shunt iref 0 10g
 vcode0 code0_drive 0 0
 vcode1 code1_drive 0 0
 vcode2 code2_drive 0 0
-vlp_en lp_en_drive 0 1.2
 vbuf_en buf_en_drive 0 0
 vinj_en inj_en_drive 0 0
 rcode0 code0_drive code0 1k
 rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
-rlp_en lp_en_drive lp_en 1k
 rbuf_en buf_en_drive buf_en 1k
 rinj_en inj_en_drive inj_en 1k
 
@@ -28,7 +26,7 @@ cvb vb 0 1p
 vbuffer ibuf 0 {vdd - 0.3}
 vtest itest 0 {vdd / 2}
 
-xbank vdd 0 iref code0 code1 code2 lp_en buf_en inj_en iset1 iset2 iset3 iset4 vb ibuf itest bias_bank
+xbank vdd 0 iref code0 code1 code2 buf_en inj_en iset1 iset2 iset3 iset4 vb ibuf itest bias_bank
 
 .control
 set num_threads=1
@@ -48,11 +46,5 @@ foreach level2 0 1.2
         end
     end
 end
-
-* iset3 with lp_en low, at code 7
-alter vlp_en dc = 0
-op
-let iset3_off_na = 1e9 * abs(i(vset3))
-print iset3_off_na
 .endc
 .end

@@ -1,110 +1,115 @@
-mimo_ota transconductance per slot against iset
-* cells: mimo_ota
+mimo_ota slot transconductance and bias point, biased from bias_bank
+* cells: bias_bank mimo_ota
 .include corner.spi
 .include cells.spi
 
-.param gain=1.43
-.param iset=20n
+* BANK
+vbank vdd_bank 0 {vdd}
+iref iref 0 4n
+rref iref 0 10g
+vcode0 code0_drive 0 0
+vcode1 code1_drive 0 0
+vcode2 code2_drive 0 1.2
+rcode0 code0_drive code0 1k
+rcode1 code1_drive code1 1k
+rcode2 code2_drive code2 1k
+vlp lp_en_drive 0 1.2
+rlp lp_en_drive lp_en 1k
+rbuf buf_en 0 1k
+rinj inj_en 0 1k
+viset2 iset2 0 {vdd-0.3}
+viset3 iset3 0 {vdd-0.3}
+viset4 iset4 0 {vdd-0.3}
+vibuf ibuf 0 {vdd-0.3}
+vitest itest 0 {vdd-0.3}
+xbank vdd_bank 0 iref code0 code1 code2 lp_en buf_en inj_en iset_bank iset2 iset3 iset4 vb ibuf itest bias_bank
+viset iset iset_bank 0
 
-* SUPPLIES
+* OTA
 vdd vdd 0 {vdd}
 vref ref 0 {vdd/2}
+btemp kelvin 0 v=temper+273.15
+rsettle settle 0 1k
 
-* SLOTS
-* Equal and opposite AC on one slot of each side, so the output current is g for one slot.
+* Equal and opposite AC on one slot of each side, so the outp current is g for one slot.
 vinp1 inp1 ref dc 0 ac 0.5
 vinn1 inn1 ref dc 0 ac 0.5 180
 vinp2 inp2 ref 0
 vinn2 inn2 ref 0
-
-* OUTPUTS HELD AT VREF
-vop outp ref dc 0 ac 0
-von outn ref dc 0 ac 0
-
-* BANK STAND-IN
-iset iset 0 {iset}
-vsettle settle_drive 0 0
-rsettle settle_drive settle 1k
-
-* vb replica, input device at the tail current with its source 5 UT below vdd. vb is found by
-* iterating in the control block, because a diode-connected replica on an ideal current sink
-* made the operating point fail to converge.
-bsource replica_source 0 v=v(vdd)-5*8.617e-5*(temper+273.15)
-vreplica replica_drain 0 0.2
-vvb vb 0 0.25
-xreplica replica_drain vb replica_source ref sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+vop outp ref 0
+von outn ref 0
 
 xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle mimo_ota
 
-* The bulks sit on pseudo-resistors near 1 TOhm, so gmin is lowered to keep it out of their DC
-* level, and the operating point needs the extra iterations and the nodeset.
-.options gmin=1e-15 itl1=1000
-.nodeset v(xdut.bulkp)={vdd/2} v(xdut.bulkn)={vdd/2}
-
 .control
 set num_threads=1
-let gain = 1.43
+option reltol=3e-3
 
 * CODE-4 POINT
-let iset = 20n
-set vb = 0.25
-foreach step 1 2 3 4 5 6
-  alter @vvb[dc] = $vb
-  op
-  let next = $vb + 1.3*8.617e-5*(273.15 + 27)*ln(i(vreplica)/(gain*iset))
-  set vb = $&next
-end
-alter @vvb[dc] = $vb
 op
+let ut = 8.617e-5*v(kelvin)
+let iset_na = 1e9*i(viset)
+let idd_na = -1e9*i(vdd)
 let vb_mv = 1000*v(vb)
-let tail_vds_mv = 1000*(v(vdd) - v(xdut.sourcep))
-let pair_vds_mv = 1000*(v(xdut.sourcep) - v(xdut.drainp))
+let tail_vds_mv = 1000*min(v(vdd) - v(xdut.sourcep), v(vdd) - v(xdut.sourcen))
+let pair_vds_mv = 1000*min(v(xdut.sourcep) - v(xdut.drainp), v(xdut.sourcen) - v(xdut.drainn))
+let tail_vds_ut = 1e-3*tail_vds_mv/ut
+let pair_vds_ut = 1e-3*pair_vds_mv/ut
 let bulkp_error_mv = 1000*(v(xdut.bulkp) - v(ref))
 let bulkn_error_mv = 1000*(v(xdut.bulkn) - v(ref))
-let idd_na = -1e9*i(vdd)
-print vb_mv tail_vds_mv pair_vds_mv bulkp_error_mv bulkn_error_mv idd_na
+let vsb_mv = 1000*max(v(xdut.sourcep) - v(xdut.bulkp), v(xdut.sourcen) - v(xdut.bulkn))
+set iset_na = $&iset_na
+set idd_na = $&idd_na
+set vb_mv = $&vb_mv
+set tail_vds_mv = $&tail_vds_mv
+set pair_vds_mv = $&pair_vds_mv
+set tail_vds_ut = $&tail_vds_ut
+set pair_vds_ut = $&pair_vds_ut
+set bulkp_error_mv = $&bulkp_error_mv
+set bulkn_error_mv = $&bulkn_error_mv
+set vsb_mv = $&vsb_mv
+
+* SLOT GAIN
 ac lin 1 430 430
 let g_ns = 1e9*real(i(vop))
 let ratio_n = real(i(von))/real(i(vop))
-let beta = 2*mag(v(xdut.bulkp))
-print g_ns ratio_n beta
+let beta_p = 2*mag(v(xdut.bulkp))
+let beta_n = 2*mag(v(xdut.bulkn))
+let gmb_eff_ns = g_ns/(beta_p*2/3)
+echo "g_ns = $&g_ns"
+echo "ratio_n = $&ratio_n"
+echo "beta_p = $&beta_p"
+echo "beta_n = $&beta_n"
+echo "gmb_eff_ns = $&gmb_eff_ns"
+echo "iset_na = $iset_na"
+echo "idd_na = $idd_na"
+echo "vb_mv = $vb_mv"
+echo "tail_vds_mv = $tail_vds_mv"
+echo "tail_vds_ut = $tail_vds_ut"
+echo "pair_vds_mv = $pair_vds_mv"
+echo "pair_vds_ut = $pair_vds_ut"
+echo "bulkp_error_mv = $bulkp_error_mv"
+echo "bulkn_error_mv = $bulkn_error_mv"
+echo "vsb_mv = $vsb_mv"
 
-* OUTPUT CONDUCTANCE
-alter @vinp1[acmag] = 0
-alter @vinn1[acmag] = 0
-alter @vop[acmag] = 1
-alter @von[acmag] = 1
-ac lin 1 430 430
-let gout_p_ns = -1e9*real(i(vop))
-let gout_n_ns = -1e9*real(i(von))
-print gout_p_ns gout_n_ns
-alter @vinp1[acmag] = 0.5
-alter @vinn1[acmag] = 0.5
-alter @vop[acmag] = 0
-alter @von[acmag] = 0
-
-* OFF AT ISET = 0
-alter @iset[dc] = 0
-op
-let idd_off_na = -1e9*i(vdd)
-let outp_off_na = 1e9*i(vop)
-print idd_off_na outp_off_na
-
-* SWEEP OVER ISET
-foreach current 4n 8n 20n 32n
-  alter @iset[dc] = $current
-  let iset = $current
-  set vb = 0.25
-  foreach step 1 2 3 4 5 6
-    alter @vvb[dc] = $vb
-    op
-    let next = $vb + 1.3*8.617e-5*(273.15 + 27)*ln(i(vreplica)/(gain*iset))
-    set vb = $&next
-  end
-  alter @vvb[dc] = $vb
+* CODE SWEEP
+foreach code 0 1 4 7
+  let bit2 = floor($code/4)
+  let bit1 = floor(($code - 4*bit2)/2)
+  let bit0 = $code - 4*bit2 - 2*bit1
+  let level0 = 1.2*bit0
+  let level1 = 1.2*bit1
+  let level2 = 1.2*bit2
+  alter vcode0 dc = $&level0
+  alter vcode1 dc = $&level1
+  alter vcode2 dc = $&level2
+  op
+  let iset_code = 1e9*i(viset)
+  set iset_code = $&iset_code
   ac lin 1 430 430
   let g = 1e9*real(i(vop))
-  echo "g_ns_iset_$current = $&g"
+  echo "iset_na_code$code = $iset_code"
+  echo "g_ns_code$code = $&g"
 end
 .endc
 .end

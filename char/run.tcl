@@ -2,7 +2,7 @@
 # usage: tclsh char/run.tcl DECK CORNER ?OUTDIR?
 # Runs one characterisation deck at one corner of the locked limits file. The deck
 # includes corner.spi (models, temperature, vdd) and cells.spi (the netlists that its
-# "* cells:" line names).
+# "* cells:" line names, looked up in build/netlist, spice and benches).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set limits [file join $root signoff monotone_sieve.limits.toml]
@@ -47,7 +47,7 @@ proc corner_header {corner} {
         ".lib cornerDIO.lib $dio" \
         ".temp [dict get $corner temp]" \
         ".param vdd=[dict get $corner vdd]" \
-        ".options method=gear reltol=1e-4"] \n]\n
+        ".options method=gear gmin=1e-15"] \n]\n
 }
 
 if {[info script] eq $argv0} {
@@ -83,6 +83,7 @@ if {[info script] eq $argv0} {
     foreach cell $cells {
         set netlist [file join $root build netlist $cell.spice]
         if {![file exists $netlist]} { set netlist [file join $root spice $cell.spice] }
+        if {![file exists $netlist]} { set netlist [file join $root benches $cell.spice] }
         if {![file exists $netlist]} { puts stderr "no netlist for $cell"; exit 2 }
         puts $out ".include $netlist"
     }
@@ -101,7 +102,19 @@ if {[info script] eq $argv0} {
         puts stderr "$corner_name: $match (see $outdir/run.log)"
         exit 1
     }
+    set figures {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} { puts "$corner_name $name = $value" }
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {[regexp -nocase {^[-+]?(nan|inf)} $value]} {
+                puts stderr "$corner_name: $name is $value (see $outdir/run.log)"
+                exit 1
+            }
+            lappend figures "$corner_name $name = $value"
+        }
     }
+    if {![llength $figures]} {
+        puts stderr "$corner_name: no figures in $outdir/run.log"
+        exit 1
+    }
+    puts [join $figures \n]
 }

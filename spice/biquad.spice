@@ -10,12 +10,15 @@ xota3 vdd vss vin_lp vref vref vref lp3 vss iset3 vb settle mimo_ota
 xota4 vdd vss vref vref vo vo vo vss iset4 vb settle mimo_ota
 
 * T-SWITCH, OTA3 TO LP
-* Series nMOS pass lp while lp_en is 1.2 V and sit 0.3 V below their source when
-* it is 0. The pMOS shunt then holds the middle at vref, so the switch next to lp
-* sees no drain-source voltage and leaks nothing into it.
+* OTA3 stays biased while lp_en is low, because an unbiased OTA leaves every inner
+* node floating on femtoamps. Series nMOS pass lp while lp_en is 1.2 V and sit 0.3 V
+* below their source when it is 0. The pMOS shunts then hold the middle and OTA3's
+* output at vref, so the switch next to lp sees no drain-source voltage and leaks
+* nothing into it.
 xtseries1 lp3 lp_en tmid vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtseries2 tmid lp_en lp vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtshunt tmid lp_en vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtpark lp3 lp_en vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CAPACITORS
 * 2.5 pF units of 40.77 um square, top plate on the node, bottom plate on vss

@@ -72,11 +72,13 @@ proc bandpass::solve {matrix vector} {
 
 # BAND-PASS FIT
 # points: list of {frequency_hz real imaginary}. The model is
-# H(s) = b1 s / (1 + a1 s + a2 s^2) with s = j f / fref. Levy's linearisation is
-# reweighted by the last denominator (Sanathanan-Koerner), so the answer does not
-# lean towards the high-frequency points.
+# H(s) = (b0 + b1 s) / (1 + a1 s + a2 s^2) with s = j f / fref, a band-pass whose
+# zero may sit off the origin, as conductance at the low-pass node puts it. f0 and
+# Q are the poles'. Levy's linearisation is reweighted by the last denominator
+# (Sanathanan-Koerner), so the answer does not lean towards the high-frequency points.
+# A zero above 0.3 f0 is no band-pass and fails.
 proc bandpass::fit {points} {
-    if {[llength $points] < 4} { error "bandpass: need at least 4 points, got [llength $points]" }
+    if {[llength $points] < 5} { error "bandpass: need at least 5 points, got [llength $points]" }
     set logsum 0.0
     foreach point $points {
         if {[llength $point] != 3} { error "bandpass: point '$point' is not {frequency real imaginary}" }
@@ -93,24 +95,24 @@ proc bandpass::fit {points} {
 
     set weights [lrepeat [llength $points] 1.0]
     for {set iteration 0} {$iteration < 8} {incr iteration} {
-        set normal {{0.0 0.0 0.0} {0.0 0.0 0.0} {0.0 0.0 0.0}}
-        set right {0.0 0.0 0.0}
+        set normal [lrepeat 4 [lrepeat 4 0.0]]
+        set right [lrepeat 4 0.0]
         foreach point $points weight $weights {
             lassign $point frequency real imaginary
             set w [expr {$frequency / $reference}]
-            # unknowns b1 a1 a2: j w b1 - a1 j w H + a2 w^2 H = H
-            set rowre [list 0.0 [expr {$w * $imaginary}] [expr {$w * $w * $real}]]
-            set rowim [list $w [expr {-$w * $real}] [expr {$w * $w * $imaginary}]]
+            # unknowns b0 b1 a1 a2: b0 + j w b1 - a1 j w H + a2 w^2 H = H
+            set rowre [list 1.0 0.0 [expr {$w * $imaginary}] [expr {$w * $w * $real}]]
+            set rowim [list 0.0 $w [expr {-$w * $real}] [expr {$w * $w * $imaginary}]]
             foreach row [list $rowre $rowim] target [list $real $imaginary] {
-                for {set i 0} {$i < 3} {incr i} {
+                for {set i 0} {$i < 4} {incr i} {
                     lset right $i [expr {[lindex $right $i] + $weight * [lindex $row $i] * $target}]
-                    for {set j 0} {$j < 3} {incr j} {
+                    for {set j 0} {$j < 4} {incr j} {
                         lset normal $i $j [expr {[lindex $normal $i $j] + $weight * [lindex $row $i] * [lindex $row $j]}]
                     }
                 }
             }
         }
-        lassign [bandpass::solve $normal $right] b1 a1 a2
+        lassign [bandpass::solve $normal $right] b0 b1 a1 a2
         set weights {}
         foreach point $points {
             set w [expr {[lindex $point 0] / $reference}]
@@ -122,6 +124,10 @@ proc bandpass::fit {points} {
     set f0 [expr {$reference / sqrt($a2)}]
     set q [expr {sqrt($a2) / $a1}]
     set gain [expr {$b1 / $a1}]
+    if {$b1 == 0 || abs($b0 * sqrt($a2) / $b1) > 0.3} {
+        error "bandpass: the response has no band-pass zero near the origin"
+    }
+    set zero [expr {abs($b0 * sqrt($a2) / $b1)}]
 
     set worst 0.0
     foreach point $points {
@@ -130,12 +136,13 @@ proc bandpass::fit {points} {
         set denre [expr {1.0 - $a2 * $w * $w}]
         set denim [expr {$a1 * $w}]
         set magnitude [expr {$denre * $denre + $denim * $denim}]
-        set modelre [expr {$b1 * $w * $denim / $magnitude}]
-        set modelim [expr {$b1 * $w * $denre / $magnitude}]
+        set numim [expr {$b1 * $w}]
+        set modelre [expr {($b0 * $denre + $numim * $denim) / $magnitude}]
+        set modelim [expr {($numim * $denre - $b0 * $denim) / $magnitude}]
         set error [expr {hypot($real - $modelre, $imaginary - $modelim) / abs($gain)}]
         if {$error > $worst} { set worst $error }
     }
-    return [dict create f0 $f0 q $q gain $gain residual $worst]
+    return [dict create f0 $f0 q $q gain $gain zero $zero residual $worst]
 }
 
 # FOURIER INTEGRAL

@@ -62,6 +62,7 @@ if {[catch {
             figure f0_hz [dict get $result f0]
             figure q [dict get $result q]
             figure gain_db [expr {20.0 * log10(abs([dict get $result gain]))}]
+            figure zero_ratio [dict get $result zero]
             figure fit_residual [dict get $result residual]
         }
         testmode {
@@ -90,6 +91,7 @@ if {[catch {
             set result [checked_fit $points "the multitone response"]
             figure f0_hz [dict get $result f0]
             figure q [dict get $result q]
+            figure zero_ratio [dict get $result zero]
             figure fit_residual [dict get $result residual]
         }
         thd {

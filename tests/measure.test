@@ -51,6 +51,11 @@ test fit-descending {the same points in the other order give the same answer} -b
     fit_case bp_430_q2_descending.dat
 } -result {430.0000 2.0000 -1.0000}
 
+test fit-leaky {poles of a band-pass whose zero sits at 0.08 f0} -body {
+    set result [bandpass::fit [case_points bp_430_leaky.dat]]
+    format "%.4f %.4f %.4f %.4f" [dict get $result f0] [dict get $result q] [dict get $result gain] [dict get $result zero]
+} -result {430.0000 1.8000 -1.0000 0.0800}
+
 test fit-unequal-ascending {unequal spacing, ascending} -body {
     fit_case bp_430_unequal_ascending.dat
 } -result {430.0000 2.0000 -1.0000}
@@ -102,9 +107,13 @@ test fit-lowpass {a low-pass response is refused} -body {
     bandpass::fit [case_points lowpass_430.dat]
 } -returnCodes error -match glob -result {bandpass: *}
 
+test fit-zero-at-f0 {a zero at f0 is no band-pass} -body {
+    bandpass::fit [case_points bp_430_zero_at_f0.dat]
+} -returnCodes error -result {bandpass: the response has no band-pass zero near the origin}
+
 test fit-short {three points are too few} -body {
     bandpass::fit [case_points short_three_points.dat]
-} -returnCodes error -result {bandpass: need at least 4 points, got 3}
+} -returnCodes error -result {bandpass: need at least 5 points, got 3}
 
 test fit-duplicate {a frequency given twice is refused} -body {
     bandpass::fit [case_points duplicate_frequency.dat]

@@ -13,6 +13,18 @@ proc bandpass_point {frequency f0 q gain} {
     return [list $frequency [expr {$numim * $denim / $magnitude}] [expr {$numim * $denre / $magnitude}]]
 }
 
+# band-pass with its zero moved off the origin to zero x f0, as loss at lp does
+proc leaky_point {frequency f0 q gain zero} {
+    set w [expr {double($frequency) / $f0}]
+    set denre [expr {1.0 - $w * $w}]
+    set denim [expr {$w / $q}]
+    set magnitude [expr {$denre * $denre + $denim * $denim}]
+    set numre [expr {$gain * $zero / $q}]
+    set numim [expr {$gain * $w / $q}]
+    return [list $frequency [expr {($numre * $denre + $numim * $denim) / $magnitude}] \
+        [expr {($numim * $denre - $numre * $denim) / $magnitude}]]
+}
+
 proc write_table {name header rows} {
     set file [open [file join $::folder $name] w]
     puts $file $header
@@ -43,6 +55,14 @@ write_table bp_430_q2_descending.dat $header [lreverse $rows]
 set rows {}
 foreach frequency [log_grid 100 10000 31] { lappend rows [bandpass_point $frequency 860 1 0.5] }
 write_table bp_860_q1_half.dat $header $rows
+
+# lossy band-pass, and a zero at f0 that must fail
+set rows {}
+foreach frequency [log_grid 50 5000 41] { lappend rows [leaky_point $frequency 430 1.8 -1 0.08] }
+write_table bp_430_leaky.dat $header $rows
+set rows {}
+foreach frequency [log_grid 50 5000 41] { lappend rows [leaky_point $frequency 430 2 -1 1.0] }
+write_table bp_430_zero_at_f0.dat $header $rows
 
 # unequal spacing, dense below f0 and sparse above
 set rows {}

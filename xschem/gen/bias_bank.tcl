@@ -44,7 +44,7 @@ sheet::start xschem/gen/bias_bank.tcl
 set ports {
     iopin vdd  iopin vss  iopin iref
     ipin code0  ipin code1  ipin code2
-    ipin lp_en  ipin buf_en  ipin inj_en
+    ipin buf_en  ipin inj_en
     opin iset1  opin iset2  opin iset3  opin iset4
     opin vb  opin ibuf  opin itest
 }
@@ -85,7 +85,7 @@ sheet::pmos MB1 vb vb rep_cs $size(rb_w) $size(rb_l) 1 {input device at Iset, sa
 set outputs {
     iset1 iset1     {}
     iset2 iset2     {}
-    iset3 iset3_sum lp_en
+    iset3 iset3     {}
     iset4 iset4     {}
     vb    vb        {}
 }

@@ -8,7 +8,6 @@ array set size {
     nlow_w 1.0  nup_w 8.0  n_l 20.0
     p_w 2.0     p_l 10.0
     cap 16.0
-    well 9.6
 }
 set tail_fingers 6       ;# 6 set fingers against 4 in the iset diode
 set set_fingers 4
@@ -95,11 +94,12 @@ foreach {name bulk input} {R1 bulkp inp1  R2 bulkp inp2  R3 bulkn inn1  R4 bulkn
 sheet::section {SETTLE AND WELLS} 3360
 sheet::nmos MSETTLEP bulkp settle inp1 0.3 0.13 1 {short L, least leakage at VGS below 0}
 sheet::nmos MSETTLEN bulkn settle inn1 0.3 0.13 1 {short L, least leakage at VGS below 0}
-# The kit models no n-well to substrate junction. dpantenna stands in for its 76 fF,
-# because dantenna carries a soft-breakdown term of 43 pA at 27 C and 136 pA at 70 C
-# per instance, whatever its size, which would pull each bulk to ground.
-set well "l=[sheet::number $size(well)]u w=[sheet::number $size(well)]u"
-sheet::two_pin dpantenna DWELLP bulkp vss $well {76 fF of well junction at 0 V}
-sheet::two_pin dpantenna DWELLN bulkn vss $well {76 fF of well junction at 0 V}
+# The kit models no n-well to substrate junction, so its capacitance stands here as
+# a cparasitic of 68 fF, the 76 fF at 0 V of the planned well at 0.3 V of reverse
+# bias. dantenna carries a soft-breakdown term of 43 pA at 27 C and 136 pA at 70 C
+# per instance whatever its size, and the 173 kOhm series node of dpantenna stalls
+# Newton iteration on the teraohm bulk.
+sheet::two_pin cap_cpara CWELLP bulkp vss {C=68f} {n-well to substrate}
+sheet::two_pin cap_cpara CWELLN bulkn vss {C=68f} {n-well to substrate}
 
 sheet::write [expr {$argc ? [lindex $argv 0] : [file join [file dirname [info script]] .. mimo_ota.sch]}]

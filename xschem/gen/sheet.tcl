@@ -132,8 +132,9 @@ proc sheet::write {path} {
 proc sheet::two_pin {symbol name top bottom parameters note} {
     variable lines
     lassign [place] x y
+    set model [dict get {cap_cmim cap_cmim cap_cpara cparasitic dantenna dantenna dpantenna dpantenna} $symbol]
     lappend lines [format {C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s model=%s %s spiceprefix=X}} \
-        $symbol $x $y $name $symbol $parameters]
+        $symbol $x $y $name $model $parameters]
     label $top $x [expr {$y - 30}] 2
     label $bottom $x [expr {$y + 30}] 2
     text $note [expr {$x + 140}] [expr {$y - 10}] 0.16

@@ -1,0 +1,167 @@
+monotone_sieve output noise at vo, 10 Hz to 2 kHz, by device group
+* cells: bias_bank mimo_ota test_switch test_buffer biquad monotone_sieve fixture
+.include corner.spi
+.param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=0 settle_end=1m iref_bench=4n iinj_bench=0 supply_start={vdd}
+.include cells.spi
+vsource src 0 dc {vdd/2} ac 1
+
+* GROUPS
+* ngspice reports the noise of each source of each device integrated over the band (V rms)
+* in the noise2 plot, as onoise_total_<instance>_<source>, once a summary interval is given.
+* The per-instance figure that it also writes for a PSP device does not add up to the total,
+* so each device is summed here from its sources, and groups add in power. The sources of
+* every device add up to onoise_total exactly. PSP names two sources "flicker", and the one
+* that a name reaches is the intrinsic one (the edge transistor is off in the kit).
+* The input stage of OTA1 feeds both its outputs, so its share at vo holds the outp and
+* the outn paths together, and ota1_outp and ota1_outn hold only their own mirrors.
+* others is what the lists leave of the total: T-switch, test switch, buffer, bench resistors.
+
+.control
+set num_threads=1
+option reltol=3e-3
+noise v(vo) vsource dec 40 10 2k 1
+setplot noise2
+
+* MIMO_OTA
+set ota_input = ( xmset_a.nsg13_lv_pmos xmset_b.nsg13_lv_pmos xmtailp_a.nsg13_lv_pmos xmtailp_b.nsg13_lv_pmos xmtailn_a.nsg13_lv_pmos xmtailn_b.nsg13_lv_pmos xminp.nsg13_lv_pmos xmkjp.nsg13_lv_pmos xminn.nsg13_lv_pmos xmkjn.nsg13_lv_pmos xmdiodep_a.nsg13_lv_nmos xmdiodep_b.nsg13_lv_nmos xmdioden_a.nsg13_lv_nmos xmdioden_b.nsg13_lv_nmos )
+set ota_outp = ( xmfullp_a.nsg13_lv_nmos xmfullp_b.nsg13_lv_nmos xmfulln_a.nsg13_lv_nmos xmfulln_b.nsg13_lv_nmos xmpmirn_a.nsg13_lv_pmos xmpmirn_b.nsg13_lv_pmos xmpoutp_a.nsg13_lv_pmos xmpoutp_b.nsg13_lv_pmos )
+set ota_outn = ( xmquartp_a.nsg13_lv_nmos xmquartp_b.nsg13_lv_nmos xmquartn_a.nsg13_lv_nmos xmquartn_b.nsg13_lv_nmos xmpmirp_a.nsg13_lv_pmos xmpmirp_b.nsg13_lv_pmos xmpoutn_a.nsg13_lv_pmos xmpoutn_b.nsg13_lv_pmos )
+set ota_pseudo = ( xmr1_a.nsg13_hv_pmos xmr1_b.nsg13_hv_pmos xmr2_a.nsg13_hv_pmos xmr2_b.nsg13_hv_pmos xmr3_a.nsg13_hv_pmos xmr3_b.nsg13_hv_pmos xmr4_a.nsg13_hv_pmos xmr4_b.nsg13_hv_pmos )
+set ota_settle = ( xmsettlep.nsg13_lv_nmos xmsettlen.nsg13_lv_nmos )
+set ota_wells = ( xdwellp.d1 xdwellp.d2 xdwellp.d3 xdwelln.d1 xdwelln.d2 xdwelln.d3 )
+
+* BIAS_BANK
+set bank_fixed = ( xmr1.nsg13_lv_pmos xmr2.nsg13_lv_pmos xmr3.nsg13_lv_pmos xmr4.nsg13_lv_pmos xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmn3.nsg13_lv_nmos xmm1.nsg13_lv_pmos xmm2.nsg13_lv_pmos xma1.nsg13_lv_pmos xma2.nsg13_lv_pmos xma3.nsg13_lv_pmos xma4.nsg13_lv_pmos xmb1.nsg13_lv_pmos xmbuf_u_a.nsg13_lv_nmos xmbuf_u_b.nsg13_lv_nmos xmbuf_u_c.nsg13_lv_nmos xmbuf_en_a.nsg13_lv_nmos xmbuf_en_b.nsg13_lv_nmos xmbuf_en_c.nsg13_lv_pmos xmtest_u_a.nsg13_lv_nmos xmtest_u_b.nsg13_lv_nmos xmtest_u_c.nsg13_lv_nmos xmtest_en_a.nsg13_lv_nmos xmtest_en_b.nsg13_lv_nmos xmtest_en_c.nsg13_lv_pmos )
+set bank_legs = ( iset1 iset2 iset3 iset4 vb )
+set bank_leg = ( u0_a.nsg13_lv_nmos u0_b.nsg13_lv_nmos u0_c.nsg13_lv_nmos u1_a.nsg13_lv_nmos u1_b.nsg13_lv_nmos u1_c.nsg13_lv_nmos s1_a.nsg13_lv_nmos s1_b.nsg13_lv_nmos s1_c.nsg13_lv_pmos u2_a.nsg13_lv_nmos u2_b.nsg13_lv_nmos u2_c.nsg13_lv_nmos s2_a.nsg13_lv_nmos s2_b.nsg13_lv_nmos s2_c.nsg13_lv_pmos u4_a.nsg13_lv_nmos u4_b.nsg13_lv_nmos u4_c.nsg13_lv_nmos s4_a.nsg13_lv_nmos s4_b.nsg13_lv_nmos s4_c.nsg13_lv_pmos )
+set psp_sources = ( flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell )
+
+* OTAS
+* Every MOS of the lists goes on one list, with its power in the vector of the same order,
+* for the ranking below.
+set devices = ( )
+let power = vector(1000)*0
+let count = 0
+let ota_input = vector(4)*0
+let ota_outp = vector(4)*0
+let ota_outn = vector(4)*0
+let pseudo = 0
+let bulk = 0
+let index = 0
+foreach ota xota1 xota2 xota3 xota4
+  foreach group input outp outn pseudo settle
+    if $group eq input
+      set members = ( $ota_input )
+    end
+    if $group eq outp
+      set members = ( $ota_outp )
+    end
+    if $group eq outn
+      set members = ( $ota_outn )
+    end
+    if $group eq pseudo
+      set members = ( $ota_pseudo )
+    end
+    if $group eq settle
+      set members = ( $ota_settle )
+    end
+    foreach device $members
+      let device_power = 0
+      foreach source $psp_sources
+        let device_power = device_power + onoise_total_n.xdut.xcore.{$ota}.{$device}_{$source}^2
+      end
+      let power[count] = device_power
+      let count = count + 1
+      set devices = ( $devices {$ota}.{$device} )
+      if $group eq input
+        let ota_input[index] = ota_input[index] + device_power
+      end
+      if $group eq outp
+        let ota_outp[index] = ota_outp[index] + device_power
+      end
+      if $group eq outn
+        let ota_outn[index] = ota_outn[index] + device_power
+      end
+      if $group eq pseudo
+        let pseudo = pseudo + device_power
+      end
+      if $group eq settle
+        let bulk = bulk + device_power
+      end
+    end
+  end
+  foreach device $ota_wells
+    let bulk = bulk + onoise_total_d.xdut.xcore.{$ota}.{$device}^2
+  end
+  let index = index + 1
+end
+
+* BANK
+set members = ( $bank_fixed )
+foreach leg $bank_legs
+  foreach part $bank_leg
+    set members = ( $members xm{$leg}_{$part} )
+  end
+end
+let bank = 0
+foreach device $members
+  let device_power = 0
+  foreach source $psp_sources
+    let device_power = device_power + onoise_total_n.xdut.xbank.{$device}_{$source}^2
+  end
+  let power[count] = device_power
+  let count = count + 1
+  set devices = ( $devices xbank.{$device} )
+  let bank = bank + device_power
+end
+
+* FIGURES
+let total = onoise_total^2
+let ota = ota_input + ota_outp + ota_outn
+let others = total - ota[0] - ota[1] - ota[2] - ota[3] - pseudo - bulk - bank
+let total_uv = 1e6*onoise_total
+let ota1_uv = 1e6*sqrt(ota[0])
+let ota1_input_uv = 1e6*sqrt(ota_input[0])
+let ota1_outp_uv = 1e6*sqrt(ota_outp[0])
+let ota1_outn_uv = 1e6*sqrt(ota_outn[0])
+let ota2_uv = 1e6*sqrt(ota[1])
+let ota3_uv = 1e6*sqrt(ota[2])
+let ota4_uv = 1e6*sqrt(ota[3])
+let pseudo_uv = 1e6*sqrt(pseudo)
+let bulk_uv = 1e6*sqrt(bulk)
+let bank_uv = 1e6*sqrt(bank)
+let others_uv = 1e6*sqrt(others)
+echo "total_uv = $&total_uv"
+echo "ota1_uv = $&ota1_uv"
+echo "ota1_input_uv = $&ota1_input_uv"
+echo "ota1_outp_uv = $&ota1_outp_uv"
+echo "ota1_outn_uv = $&ota1_outn_uv"
+echo "ota2_uv = $&ota2_uv"
+echo "ota3_uv = $&ota3_uv"
+echo "ota4_uv = $&ota4_uv"
+echo "pseudo_uv = $&pseudo_uv"
+echo "bulk_uv = $&bulk_uv"
+echo "bank_uv = $&bank_uv"
+echo "others_uv = $&others_uv"
+
+* LARGEST DEVICES
+foreach rank 1 2 3 4 5
+  let best = 0
+  let best_index = -1
+  let index = 0
+  while index < count
+    if power[index] > best
+      let best = power[index]
+      let best_index = index
+    end
+    let index = index + 1
+  end
+  let position = best_index + 1
+  set position = "$&position"
+  let power[best_index] = 0
+  let best_uv = 1e6*sqrt(best)
+  echo "top{$rank}_device = $devices[$position]"
+  echo "top{$rank}_uv = $&best_uv"
+end
+.endc
+.end
