@@ -10,9 +10,9 @@ rbuf_en buf_en_drive buf_en 1k
 vlow code_low 0 0
 vhigh code_high 0 1.2
 
-xbank_mid vdd 0 iref_mid code_low code_low code_high code_low buf_en code_low iset1_mid iset2_mid iset3_mid iset4_mid vb_mid ibias_mid itest_mid bias_bank
-xbank_low vdd 0 iref_low code_low code_low code_high code_low buf_en code_low iset1_low iset2_low iset3_low iset4_low vb_low ibias_low itest_low bias_bank
-xbank_high vdd 0 iref_high code_low code_low code_high code_low buf_en code_low iset1_high iset2_high iset3_high iset4_high vb_high ibias_high itest_high bias_bank
+xbank_mid vdd 0 iref_mid code_low code_low code_high buf_en code_low iset1_mid iset2_mid iset3_mid iset4_mid vb_mid ibias_mid itest_mid bias_bank
+xbank_low vdd 0 iref_low code_low code_low code_high buf_en code_low iset1_low iset2_low iset3_low iset4_low vb_low ibias_low itest_low bias_bank
+xbank_high vdd 0 iref_high code_low code_low code_high buf_en code_low iset1_high iset2_high iset3_high iset4_high vb_high ibias_high itest_high bias_bank
 iref_mid iref_mid 0 4n
 iref_low iref_low 0 4n
 iref_high iref_high 0 4n

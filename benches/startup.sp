@@ -11,7 +11,7 @@ save v(vo) v(xdut.bp) v(xdut.lp) v(vdd)
 
 * settled levels: the operating point takes the sources' dc values, full supply and settle low
 * (0.3% tolerance, because of the teraohm bulks)
-option reltol=3e-3
+option reltol=3e-3 vntol=1e-5
 op
 let vo_dc = v(vo)
 let bp_dc = v(xdut.bp)
@@ -21,7 +21,7 @@ set bp_settled = "$&bp_dc"
 set lp_settled = "$&lp_dc"
 
 * the supply ramps from 0 to vdd in 100 us, so it reaches 90% at 90 us
-option reltol=1e-3
+option reltol=1e-3 vntol=1e-6
 tran 10u 10.2m 0 20u
 meas tran vo_late find v(vo) at=10.09m
 meas tran bp_late find v(xdut.bp) at=10.09m

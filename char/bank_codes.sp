@@ -9,13 +9,11 @@ rref iref 0 10g
 vcode0 code0_s 0 0
 vcode1 code1_s 0 0
 vcode2 code2_s 0 0
-vlp lp_en_s 0 1.2
 vbuf buf_en_s 0 0
 vinj inj_en_s 0 0
 rcode0 code0_s code0 1k
 rcode1 code1_s code1 1k
 rcode2 code2_s code2 1k
-rlp lp_en_s lp_en 1k
 rbuf buf_en_s buf_en 1k
 rinj inj_en_s inj_en 1k
 
@@ -29,21 +27,21 @@ vibuf ibuf 0 {vdd-0.3}
 vitest itest 0 {vdd-0.3}
 cvb vb 0 1p
 
-* Assumed OTA input device on vb, fed by an ideal tail of 2.2 Iset at code 4.
+* Assumed OTA input device on vb, fed by an ideal tail of 1.5 Iset at code 4.
 vpair pair_vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 vdrain pair_d 0 {vdd/3}
-itail pair_vdd pair_s 44n
+itail pair_vdd pair_s 30n
 xpair pair_d vb pair_s half sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 btemp kelvin 0 v=temper+273.15
 
-xdut vdd 0 iref code0 code1 code2 lp_en buf_en inj_en iset1 iset2 iset3 iset4 vb ibuf itest bias_bank
+xdut vdd 0 iref code0 code1 code2 buf_en inj_en iset1 iset2 iset3 iset4 vb ibuf itest bias_bank
 
 .control
 set num_threads=1
+option reltol=3e-3
 set err_max = 0
 set err_code = -1
-set off_max = 0
 
 * CODE STEPS
 let code = 0
@@ -58,7 +56,6 @@ while code < 8
   alter vcode0 dc = $&level0
   alter vcode1 dc = $&level1
   alter vcode2 dc = $&level2
-  alter vlp dc = 1.2
   op
   let expect = 4e-9*(codenow + 1)
   let err1 = abs(-i(viset1)/expect - 1)*100
@@ -76,14 +73,6 @@ while code < 8
     set err_max = "$&worst"
     set err_code = "$&codenow"
   end
-
-  alter vlp dc = 0
-  op
-  let off3 = abs(i(viset3))*1e9
-  let previous = $off_max
-  if off3 > previous
-    set off_max = "$&off3"
-  end
   destroy all
   let code = codenow + 1
 end
@@ -92,7 +81,6 @@ end
 alter vcode0 dc = 0
 alter vcode1 dc = 0
 alter vcode2 dc = 1.2
-alter vlp dc = 1.2
 alter vbuf dc = 1.2
 alter vinj dc = 1.2
 op
@@ -112,7 +100,6 @@ let headroom = (v(pair_vdd) - v(pair_s))/(8.617e-5*v(kelvin))
 
 echo "iset_err_max_pct = $err_max"
 echo "iset_err_code = $err_code"
-echo "iset3_off_na = $off_max"
 echo "vb_v = $&v(vb)"
 echo "pair_headroom_ut = $&headroom"
 echo "idd_na = $&idd"

@@ -1,4 +1,4 @@
-monotone_sieve operating point with lp_en low, OTA3 off behind its T-switch
+monotone_sieve operating point with lp_en low: offsets, T-switch leakage and the bias of every OTA
 * cells: bias_bank mimo_ota test_switch test_buffer biquad monotone_sieve fixture
 .include corner.spi
 .param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=0 settle_end=1m iref_bench=4n iinj_bench=0 supply_start={vdd}
@@ -47,5 +47,25 @@ echo "tmid_mv = $&tmid_mv"
 echo "ota3_out_pa = $&ota3_out_pa"
 echo "switch_lp_pa = $&switch_lp_pa"
 echo "switch_gds_ns = $&switch_gds_ns"
+
+* EVERY OTA
+* Worse side of each OTA: the smaller drain-source voltage, the larger source-bulk forward
+* bias and the bulk further from vref.
+foreach ota 1 2 3 4
+  set path = xdut.xcore.xota{$ota}
+  let tail = 1000*min(v(vdd) - v({$path}.sourcep), v(vdd) - v({$path}.sourcen))
+  let pair = 1000*min(v({$path}.sourcep) - v({$path}.drainp), v({$path}.sourcen) - v({$path}.drainn))
+  let vsb = 1000*max(v({$path}.sourcep) - v({$path}.bulkp), v({$path}.sourcen) - v({$path}.bulkn))
+  let bulkp = 1000*(v({$path}.bulkp) - vref_v)
+  let bulkn = 1000*(v({$path}.bulkn) - vref_v)
+  let bulk = bulkp
+  if abs(bulkn) > abs(bulkp)
+    let bulk = bulkn
+  end
+  echo "ota{$ota}_tail_vds_mv = $&tail"
+  echo "ota{$ota}_pair_vds_mv = $&pair"
+  echo "ota{$ota}_vsb_mv = $&vsb"
+  echo "ota{$ota}_bulk_mv = $&bulk"
+end
 .endc
 .end

@@ -15,6 +15,8 @@ vsource src 0 dc {vdd/2} ac 1
 * The input stage of OTA1 feeds both its outputs, so its share at vo holds the outp and
 * the outn paths together, and ota1_outp and ota1_outn hold only their own mirrors.
 * others is what the lists leave of the total: T-switch, test switch, buffer, bench resistors.
+* flicker_uv is the flicker part of the listed devices, and flicker_pct its share of the
+* total power.
 
 .control
 set num_threads=1
@@ -28,7 +30,6 @@ set ota_outp = ( xmfullp_a.nsg13_lv_nmos xmfullp_b.nsg13_lv_nmos xmfulln_a.nsg13
 set ota_outn = ( xmquartp_a.nsg13_lv_nmos xmquartp_b.nsg13_lv_nmos xmquartn_a.nsg13_lv_nmos xmquartn_b.nsg13_lv_nmos xmpmirp_a.nsg13_lv_pmos xmpmirp_b.nsg13_lv_pmos xmpoutn_a.nsg13_lv_pmos xmpoutn_b.nsg13_lv_pmos )
 set ota_pseudo = ( xmr1_a.nsg13_hv_pmos xmr1_b.nsg13_hv_pmos xmr2_a.nsg13_hv_pmos xmr2_b.nsg13_hv_pmos xmr3_a.nsg13_hv_pmos xmr3_b.nsg13_hv_pmos xmr4_a.nsg13_hv_pmos xmr4_b.nsg13_hv_pmos )
 set ota_settle = ( xmsettlep.nsg13_lv_nmos xmsettlen.nsg13_lv_nmos )
-set ota_wells = ( xdwellp.d1 xdwellp.d2 xdwellp.d3 xdwelln.d1 xdwelln.d2 xdwelln.d3 )
 
 * BIAS_BANK
 set bank_fixed = ( xmr1.nsg13_lv_pmos xmr2.nsg13_lv_pmos xmr3.nsg13_lv_pmos xmr4.nsg13_lv_pmos xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmn3.nsg13_lv_nmos xmm1.nsg13_lv_pmos xmm2.nsg13_lv_pmos xma1.nsg13_lv_pmos xma2.nsg13_lv_pmos xma3.nsg13_lv_pmos xma4.nsg13_lv_pmos xmb1.nsg13_lv_pmos xmbuf_u_a.nsg13_lv_nmos xmbuf_u_b.nsg13_lv_nmos xmbuf_u_c.nsg13_lv_nmos xmbuf_en_a.nsg13_lv_nmos xmbuf_en_b.nsg13_lv_nmos xmbuf_en_c.nsg13_lv_pmos xmtest_u_a.nsg13_lv_nmos xmtest_u_b.nsg13_lv_nmos xmtest_u_c.nsg13_lv_nmos xmtest_en_a.nsg13_lv_nmos xmtest_en_b.nsg13_lv_nmos xmtest_en_c.nsg13_lv_pmos )
@@ -46,52 +47,64 @@ let ota_input = vector(4)*0
 let ota_outp = vector(4)*0
 let ota_outn = vector(4)*0
 let pseudo = 0
-let bulk = 0
+let settle = 0
+let flicker = 0
 let index = 0
 foreach ota xota1 xota2 xota3 xota4
-  foreach group input outp outn pseudo settle
-    if $group eq input
-      set members = ( $ota_input )
+  foreach device $ota_input
+    let device_power = 0
+    foreach source $psp_sources
+      let device_power = device_power + onoise_total_n.xdut.xcore.{$ota}.{$device}_{$source}^2
     end
-    if $group eq outp
-      set members = ( $ota_outp )
-    end
-    if $group eq outn
-      set members = ( $ota_outn )
-    end
-    if $group eq pseudo
-      set members = ( $ota_pseudo )
-    end
-    if $group eq settle
-      set members = ( $ota_settle )
-    end
-    foreach device $members
-      let device_power = 0
-      foreach source $psp_sources
-        let device_power = device_power + onoise_total_n.xdut.xcore.{$ota}.{$device}_{$source}^2
-      end
-      let power[count] = device_power
-      let count = count + 1
-      set devices = ( $devices {$ota}.{$device} )
-      if $group eq input
-        let ota_input[index] = ota_input[index] + device_power
-      end
-      if $group eq outp
-        let ota_outp[index] = ota_outp[index] + device_power
-      end
-      if $group eq outn
-        let ota_outn[index] = ota_outn[index] + device_power
-      end
-      if $group eq pseudo
-        let pseudo = pseudo + device_power
-      end
-      if $group eq settle
-        let bulk = bulk + device_power
-      end
-    end
+    let flicker = flicker + onoise_total_n.xdut.xcore.{$ota}.{$device}_flicker^2
+    let power[count] = device_power
+    let count = count + 1
+    set devices = ( $devices {$ota}.{$device} )
+    let ota_input[index] = ota_input[index] + device_power
   end
-  foreach device $ota_wells
-    let bulk = bulk + onoise_total_d.xdut.xcore.{$ota}.{$device}^2
+  foreach device $ota_outp
+    let device_power = 0
+    foreach source $psp_sources
+      let device_power = device_power + onoise_total_n.xdut.xcore.{$ota}.{$device}_{$source}^2
+    end
+    let flicker = flicker + onoise_total_n.xdut.xcore.{$ota}.{$device}_flicker^2
+    let power[count] = device_power
+    let count = count + 1
+    set devices = ( $devices {$ota}.{$device} )
+    let ota_outp[index] = ota_outp[index] + device_power
+  end
+  foreach device $ota_outn
+    let device_power = 0
+    foreach source $psp_sources
+      let device_power = device_power + onoise_total_n.xdut.xcore.{$ota}.{$device}_{$source}^2
+    end
+    let flicker = flicker + onoise_total_n.xdut.xcore.{$ota}.{$device}_flicker^2
+    let power[count] = device_power
+    let count = count + 1
+    set devices = ( $devices {$ota}.{$device} )
+    let ota_outn[index] = ota_outn[index] + device_power
+  end
+  foreach device $ota_pseudo
+    let device_power = 0
+    foreach source $psp_sources
+      let device_power = device_power + onoise_total_n.xdut.xcore.{$ota}.{$device}_{$source}^2
+    end
+    let flicker = flicker + onoise_total_n.xdut.xcore.{$ota}.{$device}_flicker^2
+    let power[count] = device_power
+    let count = count + 1
+    set devices = ( $devices {$ota}.{$device} )
+    let pseudo = pseudo + device_power
+  end
+  foreach device $ota_settle
+    let device_power = 0
+    foreach source $psp_sources
+      let device_power = device_power + onoise_total_n.xdut.xcore.{$ota}.{$device}_{$source}^2
+    end
+    let flicker = flicker + onoise_total_n.xdut.xcore.{$ota}.{$device}_flicker^2
+    let power[count] = device_power
+    let count = count + 1
+    set devices = ( $devices {$ota}.{$device} )
+    let settle = settle + device_power
   end
   let index = index + 1
 end
@@ -109,6 +122,7 @@ foreach device $members
   foreach source $psp_sources
     let device_power = device_power + onoise_total_n.xdut.xbank.{$device}_{$source}^2
   end
+  let flicker = flicker + onoise_total_n.xdut.xbank.{$device}_flicker^2
   let power[count] = device_power
   let count = count + 1
   set devices = ( $devices xbank.{$device} )
@@ -118,7 +132,7 @@ end
 * FIGURES
 let total = onoise_total^2
 let ota = ota_input + ota_outp + ota_outn
-let others = total - ota[0] - ota[1] - ota[2] - ota[3] - pseudo - bulk - bank
+let others = total - ota[0] - ota[1] - ota[2] - ota[3] - pseudo - settle - bank
 let total_uv = 1e6*onoise_total
 let ota1_uv = 1e6*sqrt(ota[0])
 let ota1_input_uv = 1e6*sqrt(ota_input[0])
@@ -128,9 +142,11 @@ let ota2_uv = 1e6*sqrt(ota[1])
 let ota3_uv = 1e6*sqrt(ota[2])
 let ota4_uv = 1e6*sqrt(ota[3])
 let pseudo_uv = 1e6*sqrt(pseudo)
-let bulk_uv = 1e6*sqrt(bulk)
+let settle_uv = 1e6*sqrt(settle)
 let bank_uv = 1e6*sqrt(bank)
 let others_uv = 1e6*sqrt(others)
+let flicker_uv = 1e6*sqrt(flicker)
+let flicker_pct = 100*flicker/total
 echo "total_uv = $&total_uv"
 echo "ota1_uv = $&ota1_uv"
 echo "ota1_input_uv = $&ota1_input_uv"
@@ -140,9 +156,11 @@ echo "ota2_uv = $&ota2_uv"
 echo "ota3_uv = $&ota3_uv"
 echo "ota4_uv = $&ota4_uv"
 echo "pseudo_uv = $&pseudo_uv"
-echo "bulk_uv = $&bulk_uv"
+echo "settle_uv = $&settle_uv"
 echo "bank_uv = $&bank_uv"
 echo "others_uv = $&others_uv"
+echo "flicker_uv = $&flicker_uv"
+echo "flicker_pct = $&flicker_pct"
 
 * LARGEST DEVICES
 foreach rank 1 2 3 4 5

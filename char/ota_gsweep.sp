@@ -13,8 +13,6 @@ vcode2 code2_drive 0 1.2
 rcode0 code0_drive code0 1k
 rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
-vlp lp_en_drive 0 1.2
-rlp lp_en_drive lp_en 1k
 rbuf buf_en 0 1k
 rinj inj_en 0 1k
 viset2 iset2 0 {vdd-0.3}
@@ -22,7 +20,7 @@ viset3 iset3 0 {vdd-0.3}
 viset4 iset4 0 {vdd-0.3}
 vibuf ibuf 0 {vdd-0.3}
 vitest itest 0 {vdd-0.3}
-xbank vdd_bank 0 iref code0 code1 code2 lp_en buf_en inj_en iset_bank iset2 iset3 iset4 vb ibuf itest bias_bank
+xbank vdd_bank 0 iref code0 code1 code2 buf_en inj_en iset_bank iset2 iset3 iset4 vb ibuf itest bias_bank
 viset iset iset_bank 0
 
 * OTA

@@ -11,8 +11,6 @@ rcode0 code0 0 1k
 rcode1 code1 0 1k
 vcode2 code2_drive 0 1.2
 rcode2 code2_drive code2 1k
-vlp lp_en_drive 0 1.2
-rlp lp_en_drive lp_en 1k
 rbuf buf_en 0 1k
 rinj inj_en 0 1k
 viset2 iset2 0 {vdd-0.3}
@@ -20,7 +18,7 @@ viset3 iset3 0 {vdd-0.3}
 viset4 iset4 0 {vdd-0.3}
 vibuf ibuf 0 {vdd-0.3}
 vitest itest 0 {vdd-0.3}
-xbank vdd_bank 0 iref code0 code1 code2 lp_en buf_en inj_en iset iset2 iset3 iset4 vb ibuf itest bias_bank
+xbank vdd_bank 0 iref code0 code1 code2 buf_en inj_en iset iset2 iset3 iset4 vb ibuf itest bias_bank
 
 * OTA
 vdd vdd 0 {vdd}

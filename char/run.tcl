@@ -104,7 +104,8 @@ if {[info script] eq $argv0} {
     }
     set figures {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        # echo and print write "name = value", and meas pads its name, which keeps it out
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             if {[regexp -nocase {^[-+]?(nan|inf)} $value]} {
                 puts stderr "$corner_name: $name is $value (see $outdir/run.log)"
                 exit 1

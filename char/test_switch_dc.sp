@@ -10,11 +10,10 @@ vcode2 code2_s 0 1.2
 rcode0 code0 0 1k
 rcode1 code1 0 1k
 rcode2 code2_s code2 1k
-rlp lp_en 0 1k
 rbuf buf_en 0 1k
 viset iset 0 {vdd-0.3}
 cvb vb 0 1p
-xbank vdd 0 iref code0 code1 code2 lp_en buf_en inj_en iset iset iset iset vb ibuf_load itest bias_bank
+xbank vdd 0 iref code0 code1 code2 buf_en inj_en iset iset iset iset vb ibuf_load itest bias_bank
 vibuf ibuf_load 0 {vdd-0.3}
 
 * TESTER AND FILTER NODE

@@ -51,12 +51,29 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-set usage "usage: tclsh tcl/post.tcl ac|buffer|codes|job BASE_HZ HARMONIC...|testmode|thd"
+# A failed operating point becomes a transient one without an error, and leaves the
+# teraohm bulks wherever the short transient stopped, so any run that fell back to it
+# fails. ngspice's log is run.log in the run folder.
+proc check_log {} {
+    set path [run_file run.log]
+    if {![file readable $path]} { error "post: no simulator log $path" }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {[string match "*Transient op started*" $text]} {
+        error "post: the operating point fell back to a transient one (see run.log)"
+    }
+}
+
+set usage "usage: tclsh tcl/post.tcl ac|buffer|codes|job BASE_HZ HARMONIC...|log|testmode|thd"
 if {![llength $argv]} { puts stderr $usage; exit 2 }
 set arguments [lassign $argv mode]
 
 if {[catch {
+    if {$mode ni {ac buffer codes job log testmode thd}} { error $usage }
+    check_log
     switch -- $mode {
+        log {}
         ac {
             set result [checked_fit [complex_points [run_file ac.dat]] "vo/vin"]
             figure f0_hz [dict get $result f0]

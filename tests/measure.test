@@ -26,7 +26,10 @@ proc fit_case {name} {
 proc post {mode files args} {
     set folder [makeDirectory run_$mode]
     foreach file [glob -nocomplain -directory $folder *] { file delete $file }
-    foreach {source target} $files { file copy -force [file join $::cases $source] [file join $folder $target] }
+    if {"run.log" ni $files} { lappend files run_clean.log run.log }
+    foreach {source target} $files {
+        if {$source ne ""} { file copy -force [file join $::cases $source] [file join $folder $target] }
+    }
     set ::env(SIGNOFF_DIR) $folder
     set status [catch {exec tclsh [file join $::root tcl post.tcl] $mode {*}$args 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
@@ -231,6 +234,19 @@ test post-lowpass {a response that is no band-pass fails} -body {
     lassign [post ac {lowpass_430.dat ac.dat}] status output
     set status
 } -result 1
+
+test post-log-clean {a clean simulator log passes the log check} -body {
+    post log {}
+} -result {0 {}}
+
+test post-transient-op {a run whose operating point fell back to a transient one fails} -body {
+    post ac {bp_430_q2_inverting.dat ac.dat run_transient_op.log run.log}
+} -result {1 {post: the operating point fell back to a transient one (see run.log)}}
+
+test post-no-log {a run folder without the simulator log fails} -body {
+    lassign [post log {{} run.log}] status output
+    list $status [string match "post: no simulator log *" $output]
+} -result {1 1}
 
 test post-unknown-mode {an unknown mode fails} -body {
     lassign [post noise {}] status output

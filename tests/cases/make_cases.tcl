@@ -229,3 +229,11 @@ set file [open [file join $folder buffer_one_pole.dat] w]
 puts $file " frequency hre_mid him_mid"
 foreach row $rows { puts $file [format " %.12e %.12e %.12e" {*}$row] }
 close $file
+
+# simulator logs: one clean, one whose operating point fell back to a transient one
+set file [open [file join $folder run_clean.log] w]
+puts $file "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 161"
+close $file
+set file [open [file join $folder run_transient_op.log] w]
+puts $file "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\nNo. of Data Rows : 161"
+close $file
