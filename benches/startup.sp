@@ -9,9 +9,12 @@ vsource src 0 dc {vdd/2}
 set num_threads=1
 save v(vo) v(xdut.bp) v(xdut.lp) v(vdd)
 
-* settled levels: the operating point takes the sources' dc values, full supply and settle low
-* (0.3% tolerance, because of the teraohm bulks)
+* SETTLED LEVELS
+* The operating point at full supply with settle held high is the balance that the
+* settle pulse stores on the dividers. With settle low the bulks' level would rest on
+* femtoamps of leakage, which no run of milliseconds can reach.
 option reltol=3e-3 vntol=1e-5
+alter @vsettle[dc] = 1.2
 op
 let vo_dc = v(vo)
 let bp_dc = v(xdut.bp)

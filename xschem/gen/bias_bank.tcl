@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] sheet.tcl]
 array set size {
     nb_w 0.3   nb_l 10.0
     nt_w 1.2   nt_l 10.0
-    pb_w 1.5   pb_l 6.0
-    pt_w 3.0   pt_l 1.5
+    pb_w 3.0   pb_l 12.0
+    pt_w 6.0   pt_l 3.0
     sw_w 0.3   sw_l 0.13
     pu_w 0.15  pu_l 1.0
     ra_w 1.0   ra_l 2.0
@@ -56,7 +56,7 @@ foreach {kind net} $ports {
 
 # REFERENCE AND MID-SUPPLY
 sheet::section {REFERENCE AND MID-SUPPLY} 0
-sheet::pmos MR1 ref_s iref vdd $size(pb_w) $size(pb_l) 1 {reference diode, L 6u for matching}
+sheet::pmos MR1 ref_s iref vdd $size(pb_w) $size(pb_l) 1 {reference diode, 36 um2 because its error moves every Iset}
 sheet::pmos MR2 iref iref ref_s $size(pt_w) $size(pt_l) 1 {self-cascode upper, W/L 8x lower}
 sheet::pmos MR3 copy_s iref vdd $size(pb_w) $size(pb_l) 1 {copy of the reference, 4 nA}
 sheet::pmos MR4 nbias iref copy_s $size(pt_w) $size(pt_l) 1 {self-cascode upper}
@@ -68,7 +68,7 @@ sheet::pmos MM2 vss vss vmid $size(mid_w) $size(mid_l) 1 {own well, equal VSG pu
 
 # VB REPLICA
 sheet::section {VB REPLICA} $pitch
-sheet::text {Replica sizes: 4 x W 1u L 2u tail stack, input W 4.55u L 2u (10u / 2.2 at Iset)} \
+sheet::text {Replica sizes: 4 x W 1u L 2u tail stack, input W 6.67u L 2u (10u / 1.5 at Iset)} \
     [expr {$pitch - 40}] -100 0.2
 set chain vdd
 for {set index 1} {$index < $stack} {incr index} { lappend chain rep_$index }

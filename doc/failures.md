@@ -1,7 +1,50 @@
 # Design failures
 
 Each note gives what failed, why, and what we changed. Figures are from the
-schematic, run through char/run.tcl at the corner named.
+schematic, run through char/run.tcl or `signoff sim` at the corner named.
+
+## mimo_ota
+
+- **Tail gain.** With the plan's gain of 2.2 from iset to each input device, one
+  OTA gave 81 nS per slot at typical, which puts f0 near 650 Hz. The input device's
+  source sits 0.17 V above its bulk, and that forward bias raises gmb/Id to 6.6 /V
+  against the 4.4 /V of the plan's body factor. The tail is now 1.5 Iset (6 fingers
+  against 4), which gives 56 nS per slot and 426 Hz at typical.
+- **nMOS output conductance.** Self-cascode mirrors with equal upper and lower
+  devices (W 2 um, L 20 um) gave 7.2 nS at 30 nA, 13% of g at bp, for Q near 1.6.
+  Longer or shorter upper devices did not help, because the halo implants keep the
+  Early voltage near 2 V at every length. An upper device 8 times wider than the
+  lower one gives 0.9 nS and still holds its current to 0.18 V at typical
+  (DR-6 asked for a ratio of 1 or less, which we could not keep).
+- **Well diode.** dantenna on each bulk pulled the bulk to 0.11 V, because its
+  soft-breakdown term leaks 43 pA at 27 C whatever its size. dpantenna then stalled
+  Newton iteration on its 173 kOhm series node ("trouble with dparea-instance").
+  The well junction is now its capacitance, a cparasitic of 68 fF.
+- **Pseudo-resistor at 70 C.** The hv pair at W 0.3 um, L 1 um is 22 GOhm at zero
+  bias at fast_hot, against the 160 GOhm that the noise budget asks. The bulk then
+  sits 60 mV above its inputs from the source-bulk leakage, where the pair falls to
+  a few GOhm and adds phase to each integrator, so Q is 1.46 at fast_hot. L = 10 um
+  gave 438 GOhm there and Q 1.62, but left the bulks' DC level to femtoamps at
+  typical and at 0 C, where the operating point was no longer found. L = 1 um is
+  kept for the first cut, and the row is open.
+
+## Biquad and benches
+
+- **Operating point.** With reltol 1e-4 the whole macro's operating point failed
+  and ngspice fell back to a transient one without an error, which left the bias
+  bank and the bulks in a state that gave f0 = 347 Hz in test mode. Op-based benches
+  now run at reltol 3e-3 and vntol 10 uV, and the post step fails any run whose log
+  shows the fallback. At 0 C the operating point is still not found.
+- **OTA3 off.** With iset3 switched off by lp_en, every inner node of OTA3 floated
+  on femtoamps and the operating point failed. OTA3 now stays biased, and the
+  T-switch parks its output at vref while lp_en is low. Power rose from 295 to
+  388 nW at typical.
+- **THD drive.** The THD bench took the sine's offset from v(src) after the AC run,
+  which is the AC value of 1 V, so vin sat 0.7 V above vref and lp clipped (12.8%).
+  The offset now comes from the operating point.
+- **Tones during settle.** A tone present while settle is high is stored on the
+  divider at its value at release, which shifted vo by up to 70 mV. The THD and job
+  tones start at 3 ms, after the pulse.
 
 ## test_buffer
 
