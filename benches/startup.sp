@@ -13,7 +13,7 @@ save v(vo) v(xdut.bp) v(xdut.lp) v(vdd)
 * The operating point at full supply with settle held high is the balance that the
 * settle pulse stores on the dividers. With settle low the bulks' level would rest on
 * femtoamps of leakage, which no run of milliseconds can reach.
-option reltol=3e-3 vntol=1e-5
+option itl1=5000
 alter @vsettle[dc] = 1.2
 op
 let vo_dc = v(vo)
@@ -24,7 +24,6 @@ set bp_settled = "$&bp_dc"
 set lp_settled = "$&lp_dc"
 
 * the supply ramps from 0 to vdd in 100 us, so it reaches 90% at 90 us
-option reltol=1e-3 vntol=1e-6
 tran 10u 10.2m 0 20u
 meas tran vo_late find v(vo) at=10.09m
 meas tran bp_late find v(xdut.bp) at=10.09m

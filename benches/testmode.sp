@@ -8,9 +8,8 @@ vsource src 0 dc {vdd/2} ac 1
 .control
 set num_threads=1
 * The bulks sit on pseudo-resistors of about a teraohm inside high-gain DC loops, and
-* Newton iteration does not reach the default 0.1% and 1 uV on them. 0.3% and 10 uV
-* still place every bias current within 0.3%.
-option reltol=3e-3 vntol=1e-5
+* Newton iteration takes thousands of steps to settle them.
+option itl1=5000
 set wr_singlescale
 set wr_vecnames
 

@@ -9,8 +9,8 @@ vsource src 0 dc {vdd/2} ac 1 sin({vdd/2} 0.1 430)
 set num_threads=1
 save v(vo) v(src)
 
-* operating point and f0 at 0.3% tolerance, because of the teraohm bulks
-option reltol=3e-3 vntol=1e-5
+* operating point and f0; the teraohm bulks take thousands of Newton steps
+option itl1=5000
 op
 set offset = $&v(src)
 ac dec 100 100 2k
@@ -25,7 +25,6 @@ alter @vsource[sin] = [ $offset $&amplitude $&f0 3m ]
 * four measured. The tone waits for the end of settle, because the divider would
 * store its instantaneous value. The transient starts from a zero supply, so its
 * operating point is trivial.
-option reltol=1e-3 vntol=1e-6
 let period = 1 / f0
 let step = period / 400
 let stop = 3m + 12 * period

@@ -21,8 +21,10 @@ its figures are in doc/characterisation.md or in the sign-off report of that run
      - The lv PMOS body factor is 0.12 to 0.15, so a slot gives about 1.2 per volt
        of pair current and f0 at code 4 would land at 180 to 240 Hz.
      - blocks f0, job
-     - Fixed gain of about 2.2 from iset to each input device. OTA1 and OTA4 take
-       their main node on both slots. Sizes follow a measured g/I sweep.
+     - Fixed gain from iset to each input device, taken from the measured sweep.
+       The input device's source sits 0.17 V above its bulk, which raises gmb/Id to
+       6.6 /V, so the gain is 1.5 rather than 2.2 (56 nS per slot at code 4,
+       typical). OTA1 and OTA4 take their main node on both slots.
      - char/device_gm.sp and char/ota_gsweep.sp at the five corners (make char);
        ac.f0_hz at typical.
    * - DR-2
@@ -43,17 +45,24 @@ its figures are in doc/characterisation.md or in the sign-off report of that run
      - OTA3's output nMOS leaks 3 to 7 nA into lp at 70 C with its bias removed.
      - risks thd, q
      - T-switch between OTA3 and lp in the biquad, driven beyond the rail, with
-       its middle held at vref.
+       its middle held at vref. OTA3 stays biased while lp_en is low and its output
+       is parked at vref, because an unbiased OTA3 left its inner nodes floating and
+       the operating point failed.
      - thd.thd_pct and ac.q at every corner with OTA3 present and disabled.
    * - DR-5
      - Conductance at lp counts four times in Q; 3% at each node gives Q = 1.77.
      - risks q
-     - At most 1.5% of g at lp and at bp.
+     - Output self-cascodes with the upper device 8 times wider than the lower
+       one: 1.2 nS at outp and 0.3 nS at outn at 30 nA, typical (2.2% and 0.6% of
+       g). Equal devices gave 7.2 nS.
      - gout_p_ns and gout_n_ns of char/ota_gsweep.sp; ac.q at every corner.
    * - DR-6
      - A self-cascode output of ratio 5 gives 1.9% THD at 0.55 V and 70 C.
      - risks thd at fast_hot_low
-     - Output self-cascode ratio 1 or less; vo's offset counted in the swing.
+     - Not followed for the nMOS side: a ratio of 1 gives 7 nS of output
+       conductance on this kit and costs Q (DR-5). The ratio is 8, which holds the
+       current to 0.18 V at typical. THD is 0.94% at typical and 3.6% at fast_hot,
+       where the cause is the pseudo-resistors (see doc/failures.md).
      - char/ota_outputs.sp at fast_hot_low; thd.thd_pct at every corner.
    * - DR-7
      - The 5 pF pin against the mirror diode puts a pole at 3.7 kHz and reads f0
@@ -72,8 +81,10 @@ its figures are in doc/characterisation.md or in the sign-off report of that run
      - The n-well junction is in neither the MOS model nor the extraction; it adds
        40 to 150 fF per bulk and pulls the bulk with its leakage.
      - risks f0, thd
-     - A dantenna diode on each bulk node, sized from the drawn well, counted in
-       the divider ratio.
+     - The well's capacitance (68 fF) on each bulk, counted in the divider ratio.
+       The kit's diodes do not serve: dantenna leaks 43 pA at 27 C from a
+       soft-breakdown term whatever its size, and dpantenna stalls Newton iteration
+       on the teraohm bulk. The leakage of the real junction is not modelled.
      - beta of char/ota_gsweep.sp; ac at every corner.
    * - DR-10
      - Through hv pseudo-resistors the bulks settle in seconds, or minutes at 0 C.
@@ -87,7 +98,9 @@ its figures are in doc/characterisation.md or in the sign-off report of that run
      - The settle switch ties each bulk to its slot-1 input instead (bp on OTA2's
        inn1), so every loop stays closed and the capacitors store the balance
        point.
-     - startup bench: vo_error_mv, bp_error_mv and lp_error_mv at every corner.
+     - startup bench: vo_error_mv, bp_error_mv and lp_error_mv at every corner
+       (rows startup, startup_bp and startup_lp), and vo under 8 mismatch samples
+       at typical (row startup_mismatch).
    * - SR-2
      - msieve_ctrl raises settle only after its own reset, so a 0.6 V rail that
        comes up late, or is cycled, gets no settle pulse.

@@ -30,11 +30,13 @@ schematic, run through char/run.tcl or `signoff sim` at the corner named.
 
 ## Biquad and benches
 
-- **Operating point.** With reltol 1e-4 the whole macro's operating point failed
-  and ngspice fell back to a transient one without an error, which left the bias
-  bank and the bulks in a state that gave f0 = 347 Hz in test mode. Op-based benches
-  now run at reltol 3e-3 and vntol 10 uV, and the post step fails any run whose log
-  shows the fallback. At 0 C the operating point is still not found.
+- **Operating point.** The whole macro's operating point failed within the default
+  100 Newton steps, and ngspice fell back to a transient one without an error. That
+  left the bias bank and the bulks in a state that gave f0 = 347 Hz in test mode.
+  Tighter tolerances made it worse and looser ones only moved the failure from one
+  run to the next. Newton iteration converges slowly on the teraohm bulks, and with
+  itl1 = 5000 it reaches the default tolerances. The post step now fails any run
+  whose log shows the fallback. At 0 C the operating point is still not found.
 - **OTA3 off.** With iset3 switched off by lp_en, every inner node of OTA3 floated
   on femtoamps and the operating point failed. OTA3 now stays biased, and the
   T-switch parks its output at vref while lp_en is low. Power rose from 295 to
