@@ -25,19 +25,21 @@ run per bench. The verdict of record is the last line of `make test` in CI.
 
 | Figure | Bench | Typical | Limit |
 |---|---|---|---|
-| f0 at code 4 | ac | 426.3 Hz | 300 to 600 Hz |
+| f0 at code 4 | ac | 426.0 Hz | 300 to 600 Hz |
 | Q | ac | 2.04 | 1.6 to 2.4 |
-| f0 from a multitone transient of the whole macro | job | 439.1 Hz | 300 to 600 Hz |
+| f0 from a multitone transient of the whole macro | job | 438.0 Hz | 300 to 600 Hz |
 | Noise at vo, 10 Hz to 2 kHz (.noise estimate) | noise | 335 uV rms | 400 uV |
-| THD, 198 mVpp at vo at f0 | thd | 0.94% | 2% |
+| THD, 198 mVpp at vo at f0 | thd | 0.84% | 2% |
 | Supply power, code 4, test mode off | power | 388 nW | 800 nW |
-| vo error 10 ms after power-up | startup | 1.5 mV | 10 mV |
+| vo error 10 ms after power-up | startup | 0.31 mV | 10 mV |
 | Test-mode f0 against normal f0 | testmode | 0.22% | 3% |
 | Buffer phase margin into 20 pF | buffer | 62.8 deg | 55 deg |
-| Worst Iset error over the eight codes | codes | 0.66% | 5% (own row) |
+| Worst Iset error over the eight codes | codes | 0.58% | 5% (own row) |
+| f0 sigma/mean, 30 mismatch samples | mismatch | 0.042 | 0.0333 |
 
-The corners are not closed. At fast_hot Q falls to 1.46 and THD rises to 3.6%, and at
-the two cold corners the operating point does not converge. signoff/pending lists every
+The corners are not closed, and the f0 spread under mismatch misses its limit. At
+fast_hot Q falls to 1.45 and THD rises to 3.6%, and at the two cold corners the
+operating point is not found. signoff/pending lists every
 row that is not met, with its reason, and every part that is not built yet: the drawn
 OTA and its extracted noise, the real-number model, the control logic and its flow, and
 the planted faults.
