@@ -39,7 +39,6 @@ xdut vdd 0 iref code0 code1 code2 buf_en inj_en iset1 iset2 iset3 iset4 vb ibuf 
 
 .control
 set num_threads=1
-option reltol=3e-3
 set err_max = 0
 set err_code = -1
 

@@ -15,7 +15,6 @@ xdevice drain gate source bulk sg13_lv_pmos w=10u l=2u ng=2 m=1 as=3.4p ad=1.9p 
 
 .control
 set num_threads=1
-option reltol=3e-3
 
 * GATE FOR THE TARGET CURRENT
 * Newton steps on the weak-inversion law, n = 1.3

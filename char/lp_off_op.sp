@@ -15,7 +15,8 @@ vsource src 0 {vdd/2}
 
 .control
 set num_threads=1
-option reltol=3e-3
+* Newton iteration takes thousands of steps to settle the teraohm bulks.
+option itl1=5000
 op
 
 let vref_v = v(vref)

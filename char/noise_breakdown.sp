@@ -6,21 +6,19 @@ monotone_sieve output noise at vo, 10 Hz to 2 kHz, by device group
 vsource src 0 dc {vdd/2} ac 1
 
 * GROUPS
-* ngspice reports the noise of each source of each device integrated over the band (V rms)
-* in the noise2 plot, as onoise_total_<instance>_<source>, once a summary interval is given.
-* The per-instance figure that it also writes for a PSP device does not add up to the total,
-* so each device is summed here from its sources, and groups add in power. The sources of
-* every device add up to onoise_total exactly. PSP names two sources "flicker", and the one
-* that a name reaches is the intrinsic one (the edge transistor is off in the kit).
-* The input stage of OTA1 feeds both its outputs, so its share at vo holds the outp and
-* the outn paths together, and ota1_outp and ota1_outn hold only their own mirrors.
-* others is what the lists leave of the total: T-switch, test switch, buffer, bench resistors.
-* flicker_uv is the flicker part of the listed devices, and flicker_pct its share of the
-* total power.
+* With a summary interval, ngspice puts the band-integrated noise (V rms) of every source
+* of every device in the noise2 plot as onoise_total_<instance>_<source>. Its figure for
+* a whole PSP instance does not add up to the total, so each device is summed here from
+* its sources, which add up to onoise_total exactly. PSP names two sources "flicker",
+* and the name reaches the intrinsic one (the kit's edge transistor is off).
+* OTA1's input stage feeds both its outputs, so ota1_input holds both paths and
+* ota1_outp and ota1_outn hold only their own mirrors. others is the rest of the total:
+* T-switch, test switch, buffer and bench resistors. flicker covers the listed devices.
 
 .control
 set num_threads=1
-option reltol=3e-3
+* Newton iteration takes thousands of steps to settle the teraohm bulks.
+option itl1=5000
 noise v(vo) vsource dec 40 10 2k 1
 setplot noise2
 

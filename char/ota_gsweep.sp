@@ -41,12 +41,14 @@ xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle mimo_ota
 
 .control
 set num_threads=1
-option reltol=3e-3
+* Newton iteration takes thousands of steps to settle the teraohm bulks.
+option itl1=5000
 
 * CODE-4 POINT
 op
 let ut = 8.617e-5*v(kelvin)
 let iset_na = 1e9*i(viset)
+* idd_na holds Iset too, which the bank draws through the iset diode.
 let idd_na = -1e9*i(vdd)
 let vb_mv = 1000*v(vb)
 let tail_vds_mv = 1000*min(v(vdd) - v(xdut.sourcep), v(vdd) - v(xdut.sourcen))

@@ -36,7 +36,8 @@ xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle mimo_ota
 
 .control
 set num_threads=1
-option reltol=3e-3
+* Newton iteration takes thousands of steps to settle the teraohm bulks.
+option itl1=5000
 
 * CONDUCTANCES AT VREF, SETTLE LOW
 op

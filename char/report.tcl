@@ -37,6 +37,7 @@ foreach deck $decks {
         if {[catch {exec tclsh [file join $root char run.tcl] $deck $corner $outdir 2>@1} output]} {
             regsub {\nchild process exited abnormally$} $output {} output
             set output [string map [list "$root/" {} \n " "] $output]
+            regsub "^$corner: " $output {} output
             dict set reasons $corner $output
             incr failures
             continue

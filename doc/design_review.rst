@@ -32,10 +32,13 @@ its figures are in doc/characterisation.md or in the sign-off report of that run
        the pseudo-resistor floor; white noise alone reaches about 410 uV at
        fast_hot.
      - blocks noise at fast_hot
-     - Budget rebuilt. Long, wide mirror devices for flicker corners under 30 Hz,
-       hv pseudo-resistors.
-     - noise.vn_uv at every corner. The per-device breakdown is still to be made
-       (listed in signoff/pending).
+     - Budget rebuilt. Long, wide mirror devices, hv pseudo-resistors. The
+       breakdown at typical and fast_hot gives 336 and 388 uV in all: OTA1 257 and
+       273 uV (its quarter mirrors lead at typical), OTA4 172 and 219, OTA2 129 and
+       128, pseudo-resistors 24 and 108. Flicker is 35 to 41% of the power, so the
+       mirror flicker corners sit well above 30 Hz.
+     - noise.vn_uv at every corner; char/noise_breakdown.sp (make char) for the
+       breakdown. The cold corners give no operating point yet.
    * - DR-3
      - Running OTA1 at twice Iset doubles its current into lp: f0 608 Hz, Q 2.83.
      - blocks f0, q
@@ -53,8 +56,9 @@ its figures are in doc/characterisation.md or in the sign-off report of that run
      - Conductance at lp counts four times in Q; 3% at each node gives Q = 1.77.
      - risks q
      - Output self-cascodes with the upper device 8 times wider than the lower
-       one: 1.2 nS at outp and 0.3 nS at outn at 30 nA, typical (2.2% and 0.6% of
-       g). Equal devices gave 7.2 nS.
+       one: 1.23 nS at outp and 0.31 nS at outn at 30 nA, typical (2.3% and 0.6% of
+       g), 3.0% at outp at fast_hot. Equal devices gave 7.2 nS. outp stays above
+       the 1.5% budget, which Q absorbs at typical (2.04) but not at fast_hot.
      - gout_p_ns and gout_n_ns of char/ota_gsweep.sp; ac.q at every corner.
    * - DR-6
      - A self-cascode output of ratio 5 gives 1.9% THD at 0.55 V and 70 C.
@@ -75,8 +79,10 @@ its figures are in doc/characterisation.md or in the sign-off report of that run
      - risks thd, f0 at slow_cold
      - vb from a replica of tail and input device referenced to vdd, at a
        code-scaled current.
-     - vb and the pair source of char/bank_codes.sp and char/ota_gsweep.sp; thd
-       and ac at slow_cold.
+     - vb and the pair source of char/bank_codes.sp and char/ota_gsweep.sp; with
+       settle high, char/ota_bias_settled.sp gives the tail 134 mV (5.7 UT) and the
+       pair 198 mV at slow_cold. The source-bulk forward bias is 114 mV at
+       fast_hot. thd and ac at slow_cold give no operating point yet.
    * - DR-9
      - The n-well junction is in neither the MOS model nor the extraction; it adds
        40 to 150 fF per bulk and pulls the bulk with its leakage.
