@@ -6,7 +6,7 @@ finding below gives the case that fails, how serious it is, what we did, and the
 bench or run that shows it. The first ten come from the review of the plan (DR-1 to
 DR-10), the last four from a second reading of the plan and the specification
 (SR-1 to SR-4). Nothing in the reviews was simulated. Where a run below is named,
-its figures are in doc/characterisation.md or in the sign-off report of that run.
+its figures are on the Characterisation page or in the sign-off report of that run.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ its figures are in doc/characterisation.md or in the sign-off report of that run
      - blocks f0, job
      - Fixed gain from iset to each input device, taken from the measured sweep.
        The input device's source sits 0.17 V above its bulk, which raises gmb/Id to
-       6.6 /V, so the gain is 1.5 rather than 2.2 (56 nS per slot at code 4,
+       6.6 /V, so the gain is 1.5 rather than 2.2 (54 nS per slot at code 4,
        typical). OTA1 and OTA4 take their main node on both slots.
      - char/device_gm.sp and char/ota_gsweep.sp at the five corners (make char);
        ac.f0_hz at typical.
@@ -66,7 +66,7 @@ its figures are in doc/characterisation.md or in the sign-off report of that run
      - Not followed for the nMOS side: a ratio of 1 gives 7 nS of output
        conductance on this kit and costs Q (DR-5). The ratio is 8, which holds the
        current to 0.18 V at typical. THD is 0.94% at typical and 3.6% at fast_hot,
-       where the cause is the pseudo-resistors (see doc/failures.md).
+       where the cause is the pseudo-resistors (Design failures, mimo_ota).
      - char/ota_outputs.sp at fast_hot_low; thd.thd_pct at every corner.
    * - DR-7
      - The 5 pF pin against the mirror diode puts a pole at 3.7 kHz and reads f0

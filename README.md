@@ -77,7 +77,7 @@ make test    # the fit's tests, then signoff run on each configuration in signof
 ```
 
 `make test` is what CI runs (`.ci/run`). `make char` runs the characterisation decks in
-char/ at the five corners and rewrites doc/characterisation.md.
+char/ at the five corners and rewrites the Characterisation page in doc/.
 
 ## Layout of the repository
 

@@ -9,7 +9,7 @@ schematic, run through char/run.tcl or `signoff sim` at the corner named.
   OTA gave 81 nS per slot at typical, which puts f0 near 650 Hz. The input device's
   source sits 0.17 V above its bulk, and that forward bias raises gmb/Id to 6.6 /V
   against the 4.4 /V of the plan's body factor. The tail is now 1.5 Iset (6 fingers
-  against 4), which gives 56 nS per slot and 426 Hz at typical.
+  against 4), which gives 54 nS per slot and 426 Hz at typical.
 - **nMOS output conductance.** Self-cascode mirrors with equal upper and lower
   devices (W 2 um, L 20 um) gave 7.2 nS at 30 nA, 13% of g at bp, for Q near 1.6.
   Longer or shorter upper devices did not help, because the halo implants keep the
