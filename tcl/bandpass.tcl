@@ -124,10 +124,9 @@ proc bandpass::fit {points} {
     set f0 [expr {$reference / sqrt($a2)}]
     set q [expr {sqrt($a2) / $a1}]
     set gain [expr {$b1 / $a1}]
-    if {$b1 == 0 || abs($b0 * sqrt($a2) / $b1) > 0.3} {
-        error "bandpass: the response has no band-pass zero near the origin"
-    }
+    if {$b1 == 0} { error "bandpass: the response has no band-pass zero near the origin" }
     set zero [expr {abs($b0 * sqrt($a2) / $b1)}]
+    if {$zero > 0.3} { error "bandpass: the response has no band-pass zero near the origin" }
 
     set worst 0.0
     foreach point $points {
