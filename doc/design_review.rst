@@ -7,6 +7,8 @@ bench or run that shows it. The first ten come from the review of the plan (DR-1
 DR-10), the last four from a second reading of the plan and the specification
 (SR-1 to SR-4). Nothing in the reviews was simulated. Where a run below is named,
 its figures are on the Characterisation page or in the sign-off report of that run.
+Figures in the fix column come from ngspice runs of the schematic (make char, or
+signoff sim at the corner named); no layout is drawn yet.
 
 .. list-table::
    :header-rows: 1

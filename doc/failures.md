@@ -37,6 +37,11 @@ schematic, run through char/run.tcl or `signoff sim` at the corner named.
   run to the next. Newton iteration converges slowly on the teraohm bulks, and with
   itl1 = 5000 it reaches the default tolerances. The post step now fails any run
   whose log shows the fallback. At 0 C the operating point is still not found.
+- **Startup reference.** The startup bench took its settled levels from an
+  operating point with settle low, which after a change to the bank's reference
+  pair fell back to a transient one at typical. The bulks' level there rests on
+  femtoamps of leakage. The reference is now the operating point with settle held
+  high, the balance that the pulse stores (0.31 mV at typical, signoff sim).
 - **OTA3 off.** With iset3 switched off by lp_en, every inner node of OTA3 floated
   on femtoamps and the operating point failed. OTA3 now stays biased, and the
   T-switch parks its output at vref while lp_en is low. Power rose from 295 to
