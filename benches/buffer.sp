@@ -5,10 +5,10 @@ vsupply vdd 0 {vdd}
 * the closed-loop response: with a feedback factor of exactly 1, T = H/(1 - H)
 * where H = v(out)/v(inp). Three copies sit at vref and at vref -+100 mV, each fed
 * by its own bias bank as in the macro.
-vbuf_en buf_en_drive 0 1.2
+vbuf_en buf_en_drive 0 {vlogic}
 rbuf_en buf_en_drive buf_en 1k
 vlow code_low 0 0
-vhigh code_high 0 1.2
+vhigh code_high 0 {vlogic}
 
 xbank_mid vdd 0 iref_mid code_low code_low code_high buf_en code_low iset1_mid iset2_mid iset3_mid iset4_mid vb_mid ibias_mid itest_mid bias_bank
 xbank_low vdd 0 iref_low code_low code_low code_high buf_en code_low iset1_low iset2_low iset3_low iset4_low vb_low ibias_low itest_low bias_bank

@@ -14,7 +14,8 @@ save v(vo) v(xdut.bp) v(xdut.lp) v(vdd)
 * settle pulse stores on the dividers. With settle low the bulks' level would rest on
 * femtoamps of leakage, which no run of milliseconds can reach.
 option itl1=5000
-alter @vsettle[dc] = 1.2
+let logic = @vlogic_high[dc]
+alter @vsettle[dc] = $&logic
 op
 let vo_dc = v(vo)
 let bp_dc = v(xdut.bp)

@@ -20,8 +20,9 @@ let him = imag(v(vo) / v(src))
 wrdata normal.dat hre him
 
 * test mode: buffer and injection on, 32 nA into the pin, vin quiet
-alter vbuf_en dc = 1.2
-alter vinj_en dc = 1.2
+let logic = @vlogic_high[dc]
+alter vbuf_en dc = $&logic
+alter vinj_en dc = $&logic
 alter iinjection dc = 32n
 alter iinjection ac = 1
 alter vsource ac = 0

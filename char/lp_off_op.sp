@@ -56,9 +56,9 @@ foreach ota 1 2 3 4
   set path = xdut.xcore.xota{$ota}
   let tail = 1000*min(v(vdd) - v({$path}.sourcep), v(vdd) - v({$path}.sourcen))
   let pair = 1000*min(v({$path}.sourcep) - v({$path}.drainp), v({$path}.sourcen) - v({$path}.drainn))
-  let vsb = 1000*max(v({$path}.sourcep) - v({$path}.bulkp), v({$path}.sourcen) - v({$path}.bulkn))
-  let bulkp = 1000*(v({$path}.bulkp) - vref_v)
-  let bulkn = 1000*(v({$path}.bulkn) - vref_v)
+  let vsb = 1000*max(v({$path}.sourcep) - v(xdut.xcore.bulkp{$ota}), v({$path}.sourcen) - v(xdut.xcore.bulkn{$ota}))
+  let bulkp = 1000*(v(xdut.xcore.bulkp{$ota}) - vref_v)
+  let bulkn = 1000*(v(xdut.xcore.bulkn{$ota}) - vref_v)
   let bulk = bulkp
   if abs(bulkn) > abs(bulkp)
     let bulk = bulkn

@@ -40,7 +40,9 @@ vinn2 inn2 ref 0
 vop outp ref 0
 von outn ref 0
 
-xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle mimo_ota
+xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn mimo_ota
+cwellp bulkp 0 68f
+cwelln bulkn 0 68f
 
 .control
 set num_threads=1
@@ -65,7 +67,7 @@ foreach code 4 7
   let tail_ut = tail/ut
   let pair_mv = 1000*pair
   let pair_ut = pair/ut
-  let vsb_mv = 1000*max(v(xdut.sourcep) - v(xdut.bulkp), v(xdut.sourcen) - v(xdut.bulkn))
+  let vsb_mv = 1000*max(v(xdut.sourcep) - v(bulkp), v(xdut.sourcen) - v(bulkn))
   let iset_node_mv = 1000*v(iset)
   echo "iset_na_code$code = $&iset_na"
   echo "vb_mv_code$code = $&vb_mv"

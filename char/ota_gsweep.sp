@@ -37,7 +37,9 @@ vinn2 inn2 ref 0
 vop outp ref 0
 von outn ref 0
 
-xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle mimo_ota
+xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn mimo_ota
+cwellp bulkp 0 68f
+cwelln bulkn 0 68f
 
 .control
 set num_threads=1
@@ -55,9 +57,9 @@ let tail_vds_mv = 1000*min(v(vdd) - v(xdut.sourcep), v(vdd) - v(xdut.sourcen))
 let pair_vds_mv = 1000*min(v(xdut.sourcep) - v(xdut.drainp), v(xdut.sourcen) - v(xdut.drainn))
 let tail_vds_ut = 1e-3*tail_vds_mv/ut
 let pair_vds_ut = 1e-3*pair_vds_mv/ut
-let bulkp_error_mv = 1000*(v(xdut.bulkp) - v(ref))
-let bulkn_error_mv = 1000*(v(xdut.bulkn) - v(ref))
-let vsb_mv = 1000*max(v(xdut.sourcep) - v(xdut.bulkp), v(xdut.sourcen) - v(xdut.bulkn))
+let bulkp_error_mv = 1000*(v(bulkp) - v(ref))
+let bulkn_error_mv = 1000*(v(bulkn) - v(ref))
+let vsb_mv = 1000*max(v(xdut.sourcep) - v(bulkp), v(xdut.sourcen) - v(bulkn))
 set iset_na = $&iset_na
 set idd_na = $&idd_na
 set vb_mv = $&vb_mv
@@ -73,8 +75,8 @@ set vsb_mv = $&vsb_mv
 ac lin 1 430 430
 let g_ns = 1e9*real(i(vop))
 let ratio_n = real(i(von))/real(i(vop))
-let beta_p = 2*mag(v(xdut.bulkp))
-let beta_n = 2*mag(v(xdut.bulkn))
+let beta_p = 2*mag(v(bulkp))
+let beta_n = 2*mag(v(bulkn))
 let gmb_eff_ns = g_ns/(beta_p*2/3)
 echo "g_ns = $&g_ns"
 echo "ratio_n = $&ratio_n"

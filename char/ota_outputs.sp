@@ -32,7 +32,9 @@ vinn2 inn2 ref 0
 vop outp 0 dc {vdd/2} ac 0
 von outn ref dc 0 ac 0
 
-xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle mimo_ota
+xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn mimo_ota
+cwellp bulkp 0 68f
+cwelln bulkn 0 68f
 
 .control
 set num_threads=1

@@ -3,11 +3,11 @@
 
 * OTAS
 * OTA1 drives vo at x1 and lp at x1/4, both from bp on its two + slots
-xota1 vdd vss bp bp vref vref vo lp iset1 vb settle mimo_ota
-xota2 vdd vss lp lp bp vin bp vss iset2 vb settle mimo_ota
-xota3 vdd vss vin_lp vref vref vref lp3 vss iset3 vb settle mimo_ota
+xota1 vdd vss bp bp vref vref vo lp iset1 vb settle bulkp1 bulkn1 mimo_ota
+xota2 vdd vss lp lp bp vin bp vss iset2 vb settle bulkp2 bulkn2 mimo_ota
+xota3 vdd vss vin_lp vref vref vref lp3 vss iset3 vb settle bulkp3 bulkn3 mimo_ota
 * OTA4 closes vo on itself, a 1/(2g) load
-xota4 vdd vss vref vref vo vo vo vss iset4 vb settle mimo_ota
+xota4 vdd vss vref vref vo vo vo vss iset4 vb settle bulkp4 bulkn4 mimo_ota
 
 * T-SWITCH, OTA3 TO LP
 * OTA3 stays biased while lp_en is low, because an unbiased OTA leaves every inner
@@ -19,6 +19,22 @@ xtseries1 lp3 lp_en tmid vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34
 xtseries2 tmid lp_en lp vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtshunt tmid lp_en vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtpark lp3 lp_en vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* N-WELL JUNCTIONS
+* Neither the kit's MOS model nor the layout extraction holds the n-well to substrate
+* junction of the input wells, so its capacitance stands on each bulk here, in the
+* schematic and the extracted runs alike: 68 fF, the 76 fF at 0 V of the drawn well
+* at 0.3 V of reverse bias. The kit's diodes can't stand in, because dantenna leaks
+* 43 pA of soft breakdown at 27 C whatever its size and dpantenna's series node
+* stalls Newton iteration on the teraohm bulk.
+xwellp1 bulkp1 vss cparasitic c=68f
+xwelln1 bulkn1 vss cparasitic c=68f
+xwellp2 bulkp2 vss cparasitic c=68f
+xwelln2 bulkn2 vss cparasitic c=68f
+xwellp3 bulkp3 vss cparasitic c=68f
+xwelln3 bulkn3 vss cparasitic c=68f
+xwellp4 bulkp4 vss cparasitic c=68f
+xwelln4 bulkn4 vss cparasitic c=68f
 
 * CAPACITORS
 * 2.5 pF units of 40.77 um square, top plate on the node, bottom plate on vss

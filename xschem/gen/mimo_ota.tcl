@@ -19,6 +19,7 @@ set y 0
 foreach {kind net} {
     iopin vdd  iopin vss  ipin inp1  ipin inp2  ipin inn1  ipin inn2
     opin outp  opin outn  iopin iset  ipin vb  ipin settle
+    iopin bulkp  iopin bulkn
 } {
     sheet::port $kind $net -400 $y
     incr y 40
@@ -87,19 +88,13 @@ foreach {name bulk input} {R1 bulkp inp1  R2 bulkp inp2  R3 bulkn inn1  R4 bulkn
     sheet::hvpmos M${name}_B $bulk $input $input $input 0.3 1.0 1 {reverse half of the pair}
 }
 
-# SETTLE AND WELLS
+# SETTLE SWITCHES
 # The settle switch shorts each bulk to its slot 1 input, so every loop stays closed
-# and its DC balance is stored on the divider. Its gate goes to 1.2 V when on and to
-# vss, below the bulk, when off.
-sheet::section {SETTLE AND WELLS} 3360
+# and its DC balance is stored on the divider. Its gate goes to vlogic when on and to
+# vss, below the bulk, when off. The n-well junction of each bulk is no device of the
+# kit, so the bulks are ports and the well capacitance sits on them at the biquad level.
+sheet::section {SETTLE SWITCHES} 3360
 sheet::nmos MSETTLEP bulkp settle inp1 0.3 0.13 1 {short L, least leakage at VGS below 0}
 sheet::nmos MSETTLEN bulkn settle inn1 0.3 0.13 1 {short L, least leakage at VGS below 0}
-# The kit models no n-well to substrate junction, so its capacitance stands here as
-# a cparasitic of 68 fF, the 76 fF at 0 V of the planned well at 0.3 V of reverse
-# bias. dantenna carries a soft-breakdown term of 43 pA at 27 C and 136 pA at 70 C
-# per instance whatever its size, and the 173 kOhm series node of dpantenna stalls
-# Newton iteration on the teraohm bulk.
-sheet::two_pin cap_cpara CWELLP bulkp vss {C=68f} {n-well to substrate}
-sheet::two_pin cap_cpara CWELLN bulkn vss {C=68f} {n-well to substrate}
 
 sheet::write [expr {$argc ? [lindex $argv 0] : [file join [file dirname [info script]] .. mimo_ota.sch]}]
