@@ -7,7 +7,7 @@ CORNERS := typical slow_cold fast_hot fast_hot_low slow_cold_high
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlist response test test-fit signoff char
+.PHONY: all netlist response test test-fit test-rules signoff char crossings
 all: response
 
 netlist: $(NETLISTS)
@@ -23,10 +23,14 @@ response: netlist
 	signoff sim signoff/monotone_sieve.toml ac --corner typical
 
 # TESTS
-test: test-fit signoff
+test: test-fit test-rules signoff
 
 test-fit:
 	tclsh tests/measure.test
+
+# The rule scripts use KLayout's geometry through its Python module.
+test-rules:
+	tclsh tests/kit_rules.test
 
 signoff: netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -34,3 +38,6 @@ signoff: netlist
 # CHARACTERISATION
 char: netlist
 	tclsh char/report.tcl $(CORNERS)
+
+crossings: netlist
+	tclsh char/crossings.tcl doc/crossings.md
