@@ -8,11 +8,12 @@ array set size {
     pt_w 6.0   pt_l 3.0
     sw_w 0.3   sw_l 0.13
     pu_w 0.15  pu_l 1.0
-    ra_w 1.0   ra_l 2.0
-    rb_w 6.67  rb_l 2.0
+    ra_w 40.0  ra_l 2.0  ra_ng 8
+    rb_w 1.0   rb_l 2.0
     mid_w 0.15 mid_l 10.0
 }
-set stack 4     ;# tail replica devices in series
+set stack 2     ;# diode devices in series
+set copy 12     ;# reference copies feeding the follower
 set pitch 560
 
 # nMOS unit of two lower halves and a self-cascode upper device
@@ -67,19 +68,23 @@ sheet::pmos MM1 vmid vmid vdd $size(mid_w) $size(mid_l) 1 {narrow, long: sub-nA 
 sheet::pmos MM2 vss vss vmid $size(mid_w) $size(mid_l) 1 {own well, equal VSG puts vmid at vdd/2} vmid
 
 # VB REPLICA
+# vb is held a PTAT step below vmid, not a fixed drop below vdd. The pair source then
+# sits near the bulk level at 70 C, where the source and drain junctions of the input
+# devices would otherwise leak picoamps into the teraohm bulks, and stays high enough
+# at 0 C for the tail. The follower takes the copy current less the vb bank's Iset.
 sheet::section {VB REPLICA} $pitch
-sheet::text {Replica sizes: 4 x W 1u L 2u tail stack, input W 6.67u L 2u (10u / 1.5 at Iset)} \
-    [expr {$pitch - 40}] -100 0.2
-set chain vdd
+set copy_w [expr {$copy * $size(pb_w)}]
+set copy_top [expr {$copy * $size(pt_w)}]
+sheet::pmos MA1 rep_a iref vdd $copy_w $size(pb_l) $copy "$copy copies of the reference, above the code-7 Iset"
+sheet::pmos MA2 rep_src iref rep_a $copy_top $size(pt_l) $copy {self-cascode upper}
+sheet::pmos MF1 vss vmid rep_src $size(ra_w) $size(ra_l) $size(ra_ng) {wide follower, rep_src one small VSG above vmid} rep_src
+set chain rep_src
 for {set index 1} {$index < $stack} {incr index} { lappend chain rep_$index }
-lappend chain rep_cs
+lappend chain vb
 for {set index 0} {$index < $stack} {incr index} {
-    set note [expr {$index == 0 ? "tail replica, stack sets vdd - rep_cs near 5 UT"
-                                : "stacked L 2u keeps the L 2u threshold"}]
-    sheet::pmos MA[expr {$index + 1}] [lindex $chain $index+1] vb [lindex $chain $index] \
-        $size(ra_w) $size(ra_l) 1 $note
+    sheet::pmos MB[expr {$index + 1}] [lindex $chain $index+1] vb [lindex $chain $index] \
+        $size(rb_w) $size(rb_l) 1 {narrow diode stack, W/L ratio to the follower sets the step} rep_src
 }
-sheet::pmos MB1 vb vb rep_cs $size(rb_w) $size(rb_l) 1 {input device at Iset, same nA/um as the pair} vmid
 
 # OUTPUT BANKS
 set outputs {

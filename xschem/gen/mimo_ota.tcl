@@ -9,8 +9,8 @@ array set size {
     p_w 2.0     p_l 10.0
     cap 16.0
 }
-set tail_fingers 6       ;# 6 set fingers against 4 in the iset diode
-set set_fingers 4
+set tail_fingers 14      ;# 14 set fingers against 9 in the iset diode
+set set_fingers 9
 
 sheet::start xschem/gen/mimo_ota.tcl
 
@@ -32,7 +32,7 @@ sheet::pmos MSET_A set_s iset vdd $width $size(set_l) $set_fingers {one Iset fro
 sheet::pmos MSET_B iset iset set_s $width $size(set_l) $set_fingers {self-cascode upper, ratio 1}
 set width [expr {$tail_fingers * $size(set_w)}]
 foreach side {p n} {
-    sheet::pmos MTAIL${side}_A tail${side}_s iset vdd $width $size(set_l) $tail_fingers {tail 1.5 Iset, the fixed gain of the pair current}
+    sheet::pmos MTAIL${side}_A tail${side}_s iset vdd $width $size(set_l) $tail_fingers {tail 1.56 Iset, up from 1.5 for the gmb lost with the smaller source-bulk bias}
     sheet::pmos MTAIL${side}_B source$side iset tail${side}_s $width $size(set_l) $tail_fingers {self-cascode upper}
 }
 
@@ -81,11 +81,14 @@ foreach {name bulk input} {C1 bulkp inp1  C2 bulkp inp2  C3 bulkn inn1  C4 bulkn
 }
 
 # PSEUDO-RESISTORS
-# hv pMOS pairs, anti-parallel, with gate and bulk on their own source.
+# hv pMOS pairs, anti-parallel, with gate and bulk on their own source. L 0.7u puts
+# the pair's conductance at 70 C high enough against the input devices' junction
+# conductance that the slot phase at f0 stays within 1 degree. L 1u gave 0.9 degrees
+# of lead, L 0.5u 0.9 degrees of lag.
 sheet::section {PSEUDO-RESISTORS} 2800
 foreach {name bulk input} {R1 bulkp inp1  R2 bulkp inp2  R3 bulkn inn1  R4 bulkn inn2} {
-    sheet::hvpmos M${name}_A $input $bulk $bulk $bulk 0.3 1.0 1 {hv off-current, far above 160 GOhm}
-    sheet::hvpmos M${name}_B $bulk $input $input $input 0.3 1.0 1 {reverse half of the pair}
+    sheet::hvpmos M${name}_A $input $bulk $bulk $bulk 0.3 0.7 1 {hv off-current, 60 GOhm a pair at 70 C}
+    sheet::hvpmos M${name}_B $bulk $input $input $input 0.3 0.7 1 {reverse half of the pair}
 }
 
 # SETTLE SWITCHES
