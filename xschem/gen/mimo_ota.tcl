@@ -67,10 +67,14 @@ sheet::pmos MPMIRN_A pmirn_s mirrorn vdd $full $size(p_l) 4 {takes the x1 copy o
 sheet::pmos MPMIRN_B mirrorn mirrorn pmirn_s $full $size(p_l) 4 {self-cascode upper, ratio 1 for swing}
 sheet::pmos MPOUTP_A poutp_s mirrorn vdd $full $size(p_l) 4 {sources drainn into outp}
 sheet::pmos MPOUTP_B outp mirrorn poutp_s $full $size(p_l) 4 {self-cascode upper}
-sheet::pmos MPMIRP_A pmirp_s mirrorp vdd $size(p_w) $size(p_l) 1 {takes the x1/4 copy of drainp}
-sheet::pmos MPMIRP_B mirrorp mirrorp pmirp_s $size(p_w) $size(p_l) 1 {self-cascode upper}
-sheet::pmos MPOUTN_A poutn_s mirrorp vdd $size(p_w) $size(p_l) 1 {sources drainp/4 into outn}
-sheet::pmos MPOUTN_B outn mirrorp poutn_s $size(p_w) $size(p_l) 1 {self-cascode upper}
+# The quarter mirror has the same W/L as a full unit but four times its area, because
+# its flicker noise reaches vo through lp.
+set quarter_w [expr {2 * $size(p_w)}]
+set quarter_l [expr {2 * $size(p_l)}]
+sheet::pmos MPMIRP_A pmirp_s mirrorp vdd $quarter_w $quarter_l 2 {takes the x1/4 copy of drainp}
+sheet::pmos MPMIRP_B mirrorp mirrorp pmirp_s $quarter_w $quarter_l 2 {self-cascode upper}
+sheet::pmos MPOUTN_A poutn_s mirrorp vdd $quarter_w $quarter_l 2 {sources drainp/4 into outn}
+sheet::pmos MPOUTN_B outn mirrorp poutn_s $quarter_w $quarter_l 2 {self-cascode upper}
 
 # DIVIDER
 # Top plate on the bulk, bottom plate on the driven input.
