@@ -1,0 +1,487 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mimo_ota.tcl
+
+# DEVICES
+# name model W L fingers drain gate source bulk, as in the schematic. W is the total width.
+set devices {
+    MSET_A     lv_pmos 8    10   4  set_s     iset     vdd       vdd
+    MSET_B     lv_pmos 8    10   4  iset      iset     set_s     vdd
+    MTAILp_A   lv_pmos 12   10   6  tailp_s   iset     vdd       vdd
+    MTAILp_B   lv_pmos 12   10   6  sourcep   iset     tailp_s   vdd
+    MTAILn_A   lv_pmos 12   10   6  tailn_s   iset     vdd       vdd
+    MTAILn_B   lv_pmos 12   10   6  sourcen   iset     tailn_s   vdd
+    MINP       lv_pmos 10   2    2  drainp    vb       sourcep   bulkp
+    MKJP       lv_pmos 5    2    1  sourcen   vb       sourcep   bulkp
+    MINN       lv_pmos 10   2    2  drainn    vb       sourcen   bulkn
+    MKJN       lv_pmos 5    2    1  sourcep   vb       sourcen   bulkn
+    MDIODEp_A  lv_nmos 4    20   4  diodep_s  drainp   vss       vss
+    MDIODEp_B  lv_nmos 32   20   4  drainp    drainp   diodep_s  vss
+    MFULLp_A   lv_nmos 4    20   4  fullp_s   drainp   vss       vss
+    MFULLp_B   lv_nmos 32   20   4  outp      drainp   fullp_s   vss
+    MQUARTp_A  lv_nmos 1    20   1  quartp_s  drainp   vss       vss
+    MQUARTp_B  lv_nmos 8    20   1  mirrorp   drainp   quartp_s  vss
+    MDIODEn_A  lv_nmos 4    20   4  dioden_s  drainn   vss       vss
+    MDIODEn_B  lv_nmos 32   20   4  drainn    drainn   dioden_s  vss
+    MFULLn_A   lv_nmos 4    20   4  fulln_s   drainn   vss       vss
+    MFULLn_B   lv_nmos 32   20   4  mirrorn   drainn   fulln_s   vss
+    MQUARTn_A  lv_nmos 1    20   1  quartn_s  drainn   vss       vss
+    MQUARTn_B  lv_nmos 8    20   1  outn      drainn   quartn_s  vss
+    MPMIRN_A   lv_pmos 8    10   4  pmirn_s   mirrorn  vdd       vdd
+    MPMIRN_B   lv_pmos 8    10   4  mirrorn   mirrorn  pmirn_s   vdd
+    MPOUTP_A   lv_pmos 8    10   4  poutp_s   mirrorn  vdd       vdd
+    MPOUTP_B   lv_pmos 8    10   4  outp      mirrorn  poutp_s   vdd
+    MPMIRP_A   lv_pmos 2    10   1  pmirp_s   mirrorp  vdd       vdd
+    MPMIRP_B   lv_pmos 2    10   1  mirrorp   mirrorp  pmirp_s   vdd
+    MPOUTN_A   lv_pmos 2    10   1  poutn_s   mirrorp  vdd       vdd
+    MPOUTN_B   lv_pmos 2    10   1  outn      mirrorp  poutn_s   vdd
+    MR1_A      hv_pmos 0.3  1    1  inp1      bulkp    bulkp     bulkp
+    MR1_B      hv_pmos 0.3  1    1  bulkp     inp1     inp1      inp1
+    MR2_A      hv_pmos 0.3  1    1  inp2      bulkp    bulkp     bulkp
+    MR2_B      hv_pmos 0.3  1    1  bulkp     inp2     inp2      inp2
+    MR3_A      hv_pmos 0.3  1    1  inn1      bulkn    bulkn     bulkn
+    MR3_B      hv_pmos 0.3  1    1  bulkn     inn1     inn1      inn1
+    MR4_A      hv_pmos 0.3  1    1  inn2      bulkn    bulkn     bulkn
+    MR4_B      hv_pmos 0.3  1    1  bulkn     inn2     inn2      inn2
+    MSETTLEP   lv_nmos 0.3  0.13 1  bulkp     settle   inp1      vss
+    MSETTLEN   lv_nmos 0.3  0.13 1  bulkn     settle   inn1      vss
+}
+
+# DIVIDER
+# name side top bottom; top plate on the bulk, bottom plate on the driven input
+set cap_side 16
+set capacitors {
+    C1 bulkp inp1
+    C2 bulkp inp2
+    C3 bulkn inn1
+    C4 bulkn inn2
+}
+set cap_order {dummy C1 C3 C4 C2 dummy}
+
+# PLACEMENT
+# Rows from the bottom up. A group is a well net (vss for bare substrate), a unit
+# count per row and its devices, whose fingers are interleaved symmetrically.
+# A pattern row lists well segments, each with its fingers in order.
+set groups {
+    {pattern {bulkp MR1_A MR2_A} {inp1 MR1_B} {inp2 MR2_B}
+        {bulkn MR3_A MR4_A} {inn1 MR3_B} {inn2 MR4_B} {vss MSETTLEP MSETTLEN}}
+    {pattern {bulkn dummy MINN MKJN} {bulkp MINP dummy}}
+    {pattern {bulkp dummy MINP MKJP} {bulkn MINN dummy}}
+    {vss   5 MDIODEp_A MFULLp_A MQUARTp_A}
+    {vss   5 MDIODEp_B MFULLp_B MQUARTp_B}
+    {vss   5 MDIODEn_A MFULLn_A MQUARTn_A}
+    {vss   5 MDIODEn_B MFULLn_B MQUARTn_B}
+    {vdd   10 MPMIRN_A MPMIRN_B MPOUTP_A MPOUTP_B MPMIRP_A MPMIRP_B MPOUTN_A MPOUTN_B}
+    {vdd   8 MSET_A MSET_B MTAILp_A MTAILp_B MTAILn_A MTAILn_B}
+}
+set ports {vdd vss inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn}
+
+# The bulks are high-impedance nodes: their tracks and trunks keep a wider space
+# from every other net, and the trunks start with them.
+set quiet {bulkp bulkn}
+
+# PITCHES
+set track_pitch 0.7
+set trunk_pitch 0.8
+set well_gap 2.0
+set cap_pitch 20
+
+# ----------------------------------------------------------------------------
+
+foreach {name model width length fingers drain gate source bulk} $devices {
+    set device($name) [list $model $width $length $fingers $drain $gate $source $bulk]
+    lappend device_names $name
+}
+
+proc um {value} {return [format %.3fum $value]}
+
+# The kit's generators draw at the origin of the cell in edit, so each size is a
+# cell of its own, placed by its origin.
+proc generated {device parameters} {
+    set name [string map {. p} $device[join [lmap {key value} $parameters {
+        if {$key ni {w l}} continue
+        string cat _ $key $value
+    }] {}]]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        set parent [cellname list self]
+        cellname create $name
+        load $name
+        box values 0 0 0 0
+        sg13g2::${device}_draw [dict merge [sg13g2::${device}_defaults] $parameters]
+        load $parent
+    }
+    return $name
+}
+
+proc place {cell x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# Symmetric interleave: half of each device's fingers go left in turn, the odd
+# remainders sit in the middle, and the right half mirrors the left.
+proc interleave {names} {
+    global device
+    set left {}
+    set middle {}
+    set remaining {}
+    foreach name $names {
+        set count [lindex $device($name) 3]
+        lappend remaining [expr {$count / 2}]
+        if {$count % 2} {lappend middle $name}
+    }
+    while {[tcl::mathop::+ {*}$remaining] > 0} {
+        foreach name $names index [lsearch -all $names *] {
+            if {[lindex $remaining $index] > 0} {
+                lappend left $name
+                lset remaining $index [expr {[lindex $remaining $index] - 1}]
+            }
+        }
+    }
+    concat $left $middle [lreverse $left]
+}
+
+# ROUTING RECORD
+# Every terminal becomes a Metal2 stub from its via up to the track of its net in
+# the channel above its row; global nets join their tracks on a Metal4 trunk.
+set stubs {}
+proc stub {row net x y} {
+    global stubs
+    lappend stubs [list $row $net $x $y]
+}
+
+# UNITS
+# One finger of a device, drawn by the kit's generator with its gate contact on top.
+# The gate contact is carried right over the source to a via beside the finger.
+set gate_shift -0.095
+proc finger_extent {name} {
+    global device
+    lassign $device($name) model width length fingers
+    list [expr {$length + 1.54}] [expr {double($width) / $fingers}] $length
+}
+
+proc draw_finger {row name x y} {
+    global device gate_shift
+    lassign $device($name) model width length fingers drain gate source bulk
+    set w [expr {double($width) / $fingers}]
+    set parameters [list w $w l $length nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1 \
+        viasrc 0 viadrn 0 viagate 0 doports 0]
+    set center_x [expr {$x + 0.34 + $length / 2.0}]
+    set center_y [expr {$y + $w / 2.0 - $gate_shift}]
+    place [generated sg13_$model $parameters] $center_x $center_y
+
+    set drain_x [expr {$center_x - $length / 2.0 - 0.19}]
+    set source_x [expr {$center_x + $length / 2.0 + 0.19}]
+    set column_top [expr {$y + $w - 0.07}]
+    set via_y [expr {$column_top - 0.145}]
+    foreach column_x [list $drain_x $source_x] net [list $drain $source] {
+        paint_box metal1 [expr {$column_x - 0.13}] [expr {$column_top - 0.4}] \
+            [expr {$column_x + 0.13}] $column_top
+        paint_box via1 [expr {$column_x - 0.1}] [expr {$via_y - 0.1}] \
+            [expr {$column_x + 0.1}] [expr {$via_y + 0.1}]
+        stub $row $net $column_x [expr {$via_y - 0.145}]
+    }
+
+    set gate_y [expr {$y + $w + 0.22}]
+    set tab_x [expr {$source_x + 0.5}]
+    paint_box metal1 $center_x [expr {$gate_y - 0.08}] [expr {$tab_x + 0.15}] [expr {$gate_y + 0.08}]
+    paint_box metal1 [expr {$tab_x - 0.15}] [expr {$gate_y - 0.15}] \
+        [expr {$tab_x + 0.15}] [expr {$gate_y + 0.15}]
+    paint_box via1 [expr {$tab_x - 0.1}] [expr {$gate_y - 0.1}] \
+        [expr {$tab_x + 0.1}] [expr {$gate_y + 0.1}]
+    stub $row $gate $tab_x [expr {$gate_y - 0.145}]
+    return [expr {$y + $w + 0.45}]
+}
+
+# A dummy finger copies its neighbour's size, with every terminal on the well.
+proc dummy_of {name bulk} {
+    global device
+    lassign $device($name) model width length fingers
+    set dummy dummy_$name
+    set device($dummy) [list $model [expr {double($width) / $fingers}] $length 1 $bulk $bulk $bulk $bulk]
+    return $dummy
+}
+
+# SEGMENTS
+# A run of fingers on one well (or on the substrate), with its tie strip below them.
+proc draw_segment {row bulk names x y} {
+    global device
+    set hv [string match hv* [lindex $device([lindex $names 0]) 0]]
+    if {$bulk eq "vss"} {
+        set diffusion psd
+        set contact psc
+        set margin 0
+    } elseif {$hv} {
+        set diffusion hvnsd
+        set contact hvnsc
+        set margin 0.9
+    } else {
+        set diffusion nsd
+        set contact nsc
+        set margin 0.5
+    }
+    set start [expr {$x + $margin}]
+    set cursor [expr {$start + 0.8}]
+    set finger_y [expr {$y + 1.2}]
+    set top $finger_y
+    foreach name $names {
+        lassign [finger_extent $name] pitch
+        set top [expr {max($top, [draw_finger $row $name $cursor $finger_y])}]
+        set cursor [expr {$cursor + $pitch}]
+    }
+    set end [expr {$cursor - 0.4}]
+
+    paint_box $diffusion $start $y $end [expr {$y + 0.36}]
+    paint_box $contact [expr {$start + 0.1}] [expr {$y + 0.1}] [expr {$end - 0.1}] [expr {$y + 0.26}]
+    paint_box metal1 $start [expr {$y + 0.03}] $end [expr {$y + 0.33}]
+    set tap_x [expr {$start + 0.3}]
+    paint_box via1 [expr {$tap_x - 0.1}] [expr {$y + 0.08}] [expr {$tap_x + 0.1}] [expr {$y + 0.28}]
+    stub $row $bulk $tap_x [expr {$y + 0.035}]
+
+    if {$bulk ne "vss"} {
+        paint_box nwell [expr {$start - $margin}] [expr {$y - $margin}] \
+            [expr {$end + $margin}] [expr {$top + $margin}]
+        global wells
+        lappend wells [list $bulk [expr {$start - $margin}] [expr {$y - $margin}] \
+            [expr {$end + $margin}] [expr {$top + $margin}]]
+    }
+    return [list [expr {$end + $margin}] $top]
+}
+
+# ROWS
+set rows {}
+proc add_row {segments} {
+    global rows
+    lappend rows $segments
+}
+
+foreach group $groups {
+    if {[lindex $group 0] eq "pattern"} {
+        set segments {}
+        foreach segment [lrange $group 1 end] {
+            set bulk [lindex $segment 0]
+            set names {}
+            set members [lrange $segment 1 end]
+            foreach name $members index [lsearch -all $members *] {
+                if {$name eq "dummy"} {
+                    set neighbour [lindex $members [expr {$index ? $index - 1 : 1}]]
+                    lappend names [dummy_of $neighbour $bulk]
+                } else {
+                    lappend names $name
+                }
+            }
+            lappend segments [list $bulk $names]
+        }
+        add_row $segments
+        continue
+    }
+
+    # A device of several fingers is split into single fingers for the pattern,
+    # so a pattern row names it once for each finger it holds.
+    lassign $group bulk per_row
+    set order [interleave [lrange $group 2 end]]
+    for {set first 0} {$first < [llength $order]} {incr first $per_row} {
+        add_row [list [list $bulk [lrange $order $first [expr {$first + $per_row - 1}]]]]
+    }
+}
+
+# A pattern row lists a multi-finger device once per finger; check the counts.
+foreach name $device_names {set placed($name) 0}
+foreach row $rows {
+    foreach segment $row {
+        foreach name [lindex $segment 1] {
+            if {[info exists placed($name)]} {incr placed($name)}
+        }
+    }
+}
+foreach name $device_names {
+    if {$placed($name) != [lindex $device($name) 3]} {
+        error "$name: $placed($name) fingers placed, [lindex $device($name) 3] in the table"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# DRAWING
+
+file mkdir build/layout
+cellname create mimo_ota
+load mimo_ota
+snap internal
+set wells {}
+
+# DIVIDER ROW
+# Every capacitor gets a Metal5 tab from its bottom plate and a TopMetal1 tab from
+# its top plate, each ending in a Metal4 stub into the channel above.
+set cap_half [expr {$cap_side / 2.0}]
+set x [expr {0.6 + 0.6}]
+set cap_top 0
+foreach name $cap_order {
+    set center_x [expr {$x + $cap_half}]
+    set center_y [expr {$cap_half + 0.6}]
+    place [generated cap_cmim [list w $cap_side l $cap_side doports 0]] $center_x $center_y
+    if {$name eq "dummy"} {
+        set top vss
+        set bottom vss
+    } else {
+        set index [lsearch $capacitors $name]
+        set top [lindex $capacitors [expr {$index + 1}]]
+        set bottom [lindex $capacitors [expr {$index + 2}]]
+    }
+    set plate_top [expr {$center_y + $cap_half + 0.6}]
+
+    set tab_x [expr {$center_x + $cap_half - 2.0}]
+    paint_box metal5 [expr {$tab_x - 0.5}] [expr {$plate_top - 0.5}] [expr {$tab_x + 0.5}] [expr {$plate_top + 1.5}]
+    paint_box via4 [expr {$tab_x - 0.1}] [expr {$plate_top + 1.0}] [expr {$tab_x + 0.1}] [expr {$plate_top + 1.2}]
+    lappend cap_stubs [list $bottom $tab_x [expr {$plate_top + 0.955}]]
+
+    set tab_x [expr {$center_x - $cap_half + 2.5}]
+    paint_box metal6 [expr {$tab_x - 1.0}] [expr {$center_y + $cap_half - 0.2}] \
+        [expr {$tab_x + 1.0}] [expr {$plate_top + 4.0}]
+    paint_box metal5 [expr {$tab_x - 0.65}] [expr {$plate_top + 2.15}] \
+        [expr {$tab_x + 1.5}] [expr {$plate_top + 3.45}]
+    paint_box via5 [expr {$tab_x - 0.31}] [expr {$plate_top + 2.49}] \
+        [expr {$tab_x + 0.31}] [expr {$plate_top + 3.11}]
+    set via_x [expr {$tab_x + 1.1}]
+    paint_box via4 [expr {$via_x - 0.1}] [expr {$plate_top + 2.7}] [expr {$via_x + 0.1}] [expr {$plate_top + 2.9}]
+    lappend cap_stubs [list $top $via_x [expr {$plate_top + 2.655}]]
+
+    set cap_top [expr {$plate_top + 4.0}]
+    set x [expr {$x + $cap_pitch}]
+}
+
+# Channel above each row: one Metal3 track per net of the row.
+set channels {}
+proc channel {row_index base nets} {
+    global track_pitch channels quiet
+    set tracks {}
+    set y [expr {$base + 0.5}]
+    set nets [lsort -unique $nets]
+    set order [lmap net $nets {if {$net in $quiet} continue; set net}]
+    foreach net $quiet {
+        if {$net in $nets} {set order [linsert $order [expr {[llength $order] / 2}] $net]}
+    }
+    foreach net $order {
+        if {$net in $quiet} {set y [expr {$y + 2 * $track_pitch}]}
+        dict set tracks $net $y
+        set y [expr {$y + ($net in $quiet ? 3 : 1) * $track_pitch}]
+    }
+    lappend channels [list $row_index $tracks]
+    return [expr {$y + 0.3}]
+}
+
+set cap_nets [lmap entry $cap_stubs {lindex $entry 0}]
+set y [channel cap $cap_top $cap_nets]
+
+# TRANSISTOR ROWS
+set right 0
+foreach row $rows index [lsearch -all $rows *] {
+    set x 0
+    set top $y
+    set previous ""
+    foreach segment $row {
+        lassign $segment bulk names
+        if {$previous ne ""} {
+            set x [expr {$x + ($previous eq "vss" && $bulk eq "vss" ? 0.6 : $well_gap)}]
+        }
+        lassign [draw_segment $index $bulk $names $x $y] x segment_top
+        set top [expr {max($top, $segment_top)}]
+        set previous $bulk
+    }
+    set right [expr {max($right, $x)}]
+    set nets {}
+    foreach entry $stubs {
+        if {[lindex $entry 0] == $index} {lappend nets [lindex $entry 1]}
+    }
+    set y [channel $index [expr {$top + 0.6}] $nets]
+}
+set height $y
+
+# TRUNKS
+# Nets in more than one channel, and every port, get a Metal4 trunk right of the rows.
+foreach entry $channels {
+    foreach net [dict keys [lindex $entry 1]] {lappend channel_count($net) [lindex $entry 0]}
+}
+set trunk_nets [concat $quiet [lmap net $ports {if {$net in $quiet} continue; set net}]]
+foreach net [lsort [array names channel_count]] {
+    if {[llength $channel_count($net)] > 1 && $net ni $trunk_nets} {lappend trunk_nets $net}
+}
+set x [expr {max($right, [llength $cap_order] * $cap_pitch) + 2.0}]
+foreach net $trunk_nets {
+    set trunk_x($net) $x
+    set x [expr {$x + ($net in $quiet ? 3 : 1) * $trunk_pitch}]
+}
+set width [expr {$x + 0.5}]
+
+# TRACKS AND STUBS
+foreach entry $channels {
+    lassign $entry row tracks
+    dict for {net track_y} $tracks {
+        set xs {}
+        if {$row eq "cap"} {
+            foreach stub_entry $cap_stubs {
+                lassign $stub_entry stub_net stub_x stub_y
+                if {$stub_net ne $net} continue
+                paint_box metal4 [expr {$stub_x - 0.1}] $stub_y [expr {$stub_x + 0.1}] [expr {$track_y + 0.145}]
+                paint_box via3 [expr {$stub_x - 0.1}] [expr {$track_y - 0.1}] [expr {$stub_x + 0.1}] [expr {$track_y + 0.1}]
+                lappend xs $stub_x
+            }
+        } else {
+            foreach stub_entry $stubs {
+                lassign $stub_entry stub_row stub_net stub_x stub_y
+                if {$stub_row != $row || $stub_net ne $net} continue
+                paint_box metal2 [expr {$stub_x - 0.1}] $stub_y [expr {$stub_x + 0.1}] [expr {$track_y + 0.145}]
+                paint_box via2 [expr {$stub_x - 0.1}] [expr {$track_y - 0.1}] [expr {$stub_x + 0.1}] [expr {$track_y + 0.1}]
+                lappend xs $stub_x
+            }
+        }
+        if {[info exists trunk_x($net)]} {
+            lappend xs $trunk_x($net)
+            paint_box via3 [expr {$trunk_x($net) - 0.1}] [expr {$track_y - 0.1}] \
+                [expr {$trunk_x($net) + 0.1}] [expr {$track_y + 0.1}]
+            lappend trunk_span($net) $track_y
+        }
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        paint_box metal3 [expr {$low - 0.15}] [expr {$track_y - 0.15}] [expr {$high + 0.15}] [expr {$track_y + 0.15}]
+    }
+}
+
+foreach net $trunk_nets {
+    set low [tcl::mathfunc::min {*}$trunk_span($net)]
+    set high [tcl::mathfunc::max {*}$trunk_span($net)]
+    if {$net in $ports} {set high [expr {$high + 1.0}]}
+    set label_y($net) $high
+    paint_box metal4 [expr {$trunk_x($net) - 0.15}] [expr {$low - 0.15}] \
+        [expr {$trunk_x($net) + 0.15}] [expr {$high + 0.15}]
+}
+
+# PORTS
+# Labels sit on the trunks' upper ends.
+foreach net $ports index [lsearch -all $ports *] {
+    set x $trunk_x($net)
+    set y $label_y($net)
+    box values [um [expr {$x - 0.15}]] [um [expr {$y - 0.5}]] [um [expr {$x + 0.15}]] [um $y]
+    label $net c metal4
+    port make [expr {$index + 1}]
+}
+
+# WELL REPORT
+# Area and perimeter of every drawn n-well, for the bulk capacitance at the level above.
+set report [open build/layout/mimo_ota_wells.txt w]
+foreach well $wells {
+    lassign $well net x0 y0 x1 y1
+    set well_width [expr {$x1 - $x0}]
+    set well_height [expr {$y1 - $y0}]
+    puts $report [format "%-8s %10.2f um2 %8.2f um" $net [expr {$well_width * $well_height}] \
+        [expr {2 * ($well_width + $well_height)}]]
+}
+puts $report [format "size %.2f x %.2f um" $width $height]
+close $report
+
+select top cell
+gds write build/layout/mimo_ota.gds
+quit -noprompt
