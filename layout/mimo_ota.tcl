@@ -58,14 +58,17 @@ set capacitors {
 set cap_order {dummy C1 C3 C4 C2 dummy}
 
 # PLACEMENT
-# Rows from the bottom up. A group is a well net (vss for bare substrate), a unit
+# Rows from the bottom up. A group is a well net (vss for bare substrate), a finger
 # count per row and its devices, whose fingers are interleaved symmetrically.
-# A pattern row lists well segments, each with its fingers in order.
+# A pattern row lists well segments, each with whole devices in order.
+# The input devices are drawn whole: split fingers would not share their drains, and
+# the larger drain junction on the teraohm bulk left the biquad with no operating
+# point that ngspice could find.
 set groups {
     {pattern {bulkp MR1_A MR2_A} {inp1 MR1_B} {inp2 MR2_B}
         {bulkn MR3_A MR4_A} {inn1 MR3_B} {inn2 MR4_B} {vss MSETTLEP MSETTLEN}}
-    {pattern {bulkn dummy MINN MKJN} {bulkp MINP dummy}}
-    {pattern {bulkp dummy MINP MKJP} {bulkn MINN dummy}}
+    {pattern {bulkn dummy MINN MKJN dummy}}
+    {pattern {bulkp dummy MINP MKJP dummy}}
     {vss   5 MDIODEp_A MFULLp_A MQUARTp_A}
     {vss   5 MDIODEp_B MFULLp_B MQUARTp_B}
     {vss   5 MDIODEn_A MFULLn_A MQUARTn_A}
@@ -98,7 +101,7 @@ proc um {value} {return [format %.3fum $value]}
 # cell of its own, placed by its origin.
 proc generated {device parameters} {
     set name [string map {. p} $device[join [lmap {key value} $parameters {
-        if {$key ni {w l}} continue
+        if {$key ni {w l nf}} continue
         string cat _ $key $value
     }] {}]]
     if {[lsearch [cellname list allcells] $name] < 0} {
@@ -155,30 +158,33 @@ proc stub {row net x y} {
 }
 
 # UNITS
-# One finger of a device, drawn by the kit's generator with its gate contact on top.
-# The gate contact is carried right over the source to a via beside the finger.
+# A device, or one finger of it, drawn by the kit's generator with its gate contacts
+# on top. Columns alternate source and drain from the left, so a whole device has the
+# shared diffusions that the schematic's junction areas assume. The gate contacts are
+# strapped and carried right over the last column to a via beside the device.
 set gate_shift -0.095
-proc finger_extent {name} {
+proc device_pitch {name count} {
     global device
-    lassign $device($name) model width length fingers
-    list [expr {$length + 1.54}] [expr {double($width) / $fingers}] $length
+    set length [lindex $device($name) 2]
+    expr {$count * ($length + 0.38) + 1.16}
 }
 
-proc draw_finger {row name x y} {
+proc draw_device {row name count x y} {
     global device gate_shift
     lassign $device($name) model width length fingers drain gate source bulk
     set w [expr {double($width) / $fingers}]
-    set parameters [list w $w l $length nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1 \
+    set parameters [list w $w l $length nf $count m 1 guard 0 topc 1 botc 0 full_metal 1 \
         viasrc 0 viadrn 0 viagate 0 doports 0]
-    set center_x [expr {$x + 0.34 + $length / 2.0}]
+    set span [expr {$count * ($length + 0.38)}]
+    set center_x [expr {$x + 0.15 + $span / 2.0}]
     set center_y [expr {$y + $w / 2.0 - $gate_shift}]
     place [generated sg13_$model $parameters] $center_x $center_y
 
-    set drain_x [expr {$center_x - $length / 2.0 - 0.19}]
-    set source_x [expr {$center_x + $length / 2.0 + 0.19}]
     set column_top [expr {$y + $w - 0.07}]
     set via_y [expr {$column_top - 0.145}]
-    foreach column_x [list $drain_x $source_x] net [list $drain $source] {
+    for {set column 0} {$column <= $count} {incr column} {
+        set column_x [expr {$x + 0.15 + $column * ($length + 0.38)}]
+        set net [expr {$column % 2 ? $drain : $source}]
         paint_box metal1 [expr {$column_x - 0.13}] [expr {$column_top - 0.4}] \
             [expr {$column_x + 0.13}] $column_top
         paint_box via1 [expr {$column_x - 0.1}] [expr {$via_y - 0.1}] \
@@ -187,8 +193,9 @@ proc draw_finger {row name x y} {
     }
 
     set gate_y [expr {$y + $w + 0.22}]
-    set tab_x [expr {$source_x + 0.5}]
-    paint_box metal1 $center_x [expr {$gate_y - 0.08}] [expr {$tab_x + 0.15}] [expr {$gate_y + 0.08}]
+    set tab_x [expr {$column_x + 0.5}]
+    paint_box metal1 [expr {$x + 0.34 + $length / 2.0}] [expr {$gate_y - 0.08}] \
+        [expr {$tab_x + 0.15}] [expr {$gate_y + 0.08}]
     paint_box metal1 [expr {$tab_x - 0.15}] [expr {$gate_y - 0.15}] \
         [expr {$tab_x + 0.15}] [expr {$gate_y + 0.15}]
     paint_box via1 [expr {$tab_x - 0.1}] [expr {$gate_y - 0.1}] \
@@ -210,7 +217,7 @@ proc dummy_of {name bulk} {
 # A run of fingers on one well (or on the substrate), with its tie strip below them.
 proc draw_segment {row bulk names x y} {
     global device
-    set hv [string match hv* [lindex $device([lindex $names 0]) 0]]
+    set hv [string match hv* [lindex $device([lindex $names 0 0]) 0]]
     if {$bulk eq "vss"} {
         set diffusion psd
         set contact psc
@@ -228,10 +235,10 @@ proc draw_segment {row bulk names x y} {
     set cursor [expr {$start + 0.8}]
     set finger_y [expr {$y + 1.2}]
     set top $finger_y
-    foreach name $names {
-        lassign [finger_extent $name] pitch
-        set top [expr {max($top, [draw_finger $row $name $cursor $finger_y])}]
-        set cursor [expr {$cursor + $pitch}]
+    foreach unit $names {
+        lassign $unit name count
+        set top [expr {max($top, [draw_device $row $name $count $cursor $finger_y])}]
+        set cursor [expr {$cursor + [device_pitch $name $count]}]
     }
     set end [expr {$cursor - 0.4}]
 
@@ -269,9 +276,9 @@ foreach group $groups {
             foreach name $members index [lsearch -all $members *] {
                 if {$name eq "dummy"} {
                     set neighbour [lindex $members [expr {$index ? $index - 1 : 1}]]
-                    lappend names [dummy_of $neighbour $bulk]
+                    lappend names [list [dummy_of $neighbour $bulk] 1]
                 } else {
-                    lappend names $name
+                    lappend names [list $name [lindex $device($name) 3]]
                 }
             }
             lappend segments [list $bulk $names]
@@ -280,21 +287,20 @@ foreach group $groups {
         continue
     }
 
-    # A device of several fingers is split into single fingers for the pattern,
-    # so a pattern row names it once for each finger it holds.
     lassign $group bulk per_row
-    set order [interleave [lrange $group 2 end]]
+    set order [lmap name [interleave [lrange $group 2 end]] {list $name 1}]
     for {set first 0} {$first < [llength $order]} {incr first $per_row} {
         add_row [list [list $bulk [lrange $order $first [expr {$first + $per_row - 1}]]]]
     }
 }
 
-# A pattern row lists a multi-finger device once per finger; check the counts.
+# Every finger of the table is drawn once.
 foreach name $device_names {set placed($name) 0}
 foreach row $rows {
     foreach segment $row {
-        foreach name [lindex $segment 1] {
-            if {[info exists placed($name)]} {incr placed($name)}
+        foreach unit [lindex $segment 1] {
+            lassign $unit name count
+            if {[info exists placed($name)]} {incr placed($name) $count}
         }
     }
 }
