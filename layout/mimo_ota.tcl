@@ -55,7 +55,11 @@ set capacitors {
     C3 bulkn inn1
     C4 bulkn inn2
 }
-set cap_order {dummy C1 C3 C4 C2 dummy}
+# Rows from the bottom up: each pair is common-centroid, with a dummy between neighbours.
+set cap_rows {
+    {dummy C3 dummy C2 dummy}
+    {dummy C1 dummy C4 dummy}
+}
 
 # PLACEMENT
 # Rows from the bottom up. A group is a well net (vss for bare substrate), a finger
@@ -86,7 +90,7 @@ set quiet {bulkp bulkn}
 set track_pitch 0.7
 set trunk_pitch 0.8
 set well_gap 2.0
-set cap_pitch 20
+set cap_pitch 18.6
 
 # ----------------------------------------------------------------------------
 
@@ -319,46 +323,6 @@ load mimo_ota
 snap internal
 set wells {}
 
-# DIVIDER ROW
-# Every capacitor gets a Metal5 tab from its bottom plate and a TopMetal1 tab from
-# its top plate, each ending in a Metal4 stub into the channel above.
-set cap_half [expr {$cap_side / 2.0}]
-set x [expr {0.6 + 0.6}]
-set cap_top 0
-foreach name $cap_order {
-    set center_x [expr {$x + $cap_half}]
-    set center_y [expr {$cap_half + 0.6}]
-    place [generated cap_cmim [list w $cap_side l $cap_side doports 0]] $center_x $center_y
-    if {$name eq "dummy"} {
-        set top vss
-        set bottom vss
-    } else {
-        set index [lsearch $capacitors $name]
-        set top [lindex $capacitors [expr {$index + 1}]]
-        set bottom [lindex $capacitors [expr {$index + 2}]]
-    }
-    set plate_top [expr {$center_y + $cap_half + 0.6}]
-
-    set tab_x [expr {$center_x + $cap_half - 2.0}]
-    paint_box metal5 [expr {$tab_x - 0.5}] [expr {$plate_top - 0.5}] [expr {$tab_x + 0.5}] [expr {$plate_top + 1.5}]
-    paint_box via4 [expr {$tab_x - 0.1}] [expr {$plate_top + 1.0}] [expr {$tab_x + 0.1}] [expr {$plate_top + 1.2}]
-    lappend cap_stubs [list $bottom $tab_x [expr {$plate_top + 0.955}]]
-
-    set tab_x [expr {$center_x - $cap_half + 2.5}]
-    paint_box metal6 [expr {$tab_x - 1.0}] [expr {$center_y + $cap_half - 0.2}] \
-        [expr {$tab_x + 1.0}] [expr {$plate_top + 4.0}]
-    paint_box metal5 [expr {$tab_x - 0.65}] [expr {$plate_top + 2.15}] \
-        [expr {$tab_x + 1.5}] [expr {$plate_top + 3.45}]
-    paint_box via5 [expr {$tab_x - 0.31}] [expr {$plate_top + 2.49}] \
-        [expr {$tab_x + 0.31}] [expr {$plate_top + 3.11}]
-    set via_x [expr {$tab_x + 1.1}]
-    paint_box via4 [expr {$via_x - 0.1}] [expr {$plate_top + 2.7}] [expr {$via_x + 0.1}] [expr {$plate_top + 2.9}]
-    lappend cap_stubs [list $top $via_x [expr {$plate_top + 2.655}]]
-
-    set cap_top [expr {$plate_top + 4.0}]
-    set x [expr {$x + $cap_pitch}]
-}
-
 # Channel above each row: one Metal3 track per net of the row.
 set channels {}
 proc channel {row_index base nets} {
@@ -379,8 +343,54 @@ proc channel {row_index base nets} {
     return [expr {$y + 0.3}]
 }
 
-set cap_nets [lmap entry $cap_stubs {lindex $entry 0}]
-set y [channel cap $cap_top $cap_nets]
+# DIVIDER ROWS
+# Every capacitor gets a Metal5 tab from its bottom plate and a TopMetal1 tab from
+# its top plate, each ending in a Metal4 stub into the channel above its row.
+set cap_half [expr {$cap_side / 2.0}]
+set cap_stubs {}
+set y 0
+set cap_width 0
+foreach cap_row $cap_rows cap_index [lsearch -all $cap_rows *] {
+    set x 1.2
+    foreach name $cap_row {
+        set center_x [expr {$x + $cap_half}]
+        set center_y [expr {$y + $cap_half + 0.6}]
+        place [generated cap_cmim [list w $cap_side l $cap_side doports 0]] $center_x $center_y
+        if {$name eq "dummy"} {
+            set top vss
+            set bottom vss
+        } else {
+            set index [lsearch $capacitors $name]
+            set top [lindex $capacitors [expr {$index + 1}]]
+            set bottom [lindex $capacitors [expr {$index + 2}]]
+        }
+        set plate_top [expr {$center_y + $cap_half + 0.6}]
+
+        set tab_x [expr {$center_x + $cap_half - 2.0}]
+        paint_box metal5 [expr {$tab_x - 0.5}] [expr {$plate_top - 0.5}] [expr {$tab_x + 0.5}] [expr {$plate_top + 1.5}]
+        paint_box via4 [expr {$tab_x - 0.1}] [expr {$plate_top + 1.0}] [expr {$tab_x + 0.1}] [expr {$plate_top + 1.2}]
+        lappend cap_stubs [list cap$cap_index $bottom $tab_x [expr {$plate_top + 0.955}]]
+
+        set tab_x [expr {$center_x - $cap_half + 2.5}]
+        paint_box metal6 [expr {$tab_x - 1.0}] [expr {$center_y + $cap_half - 0.2}] \
+            [expr {$tab_x + 1.0}] [expr {$plate_top + 4.0}]
+        paint_box metal5 [expr {$tab_x - 0.65}] [expr {$plate_top + 2.15}] \
+            [expr {$tab_x + 1.5}] [expr {$plate_top + 3.45}]
+        paint_box via5 [expr {$tab_x - 0.31}] [expr {$plate_top + 2.49}] \
+            [expr {$tab_x + 0.31}] [expr {$plate_top + 3.11}]
+        set via_x [expr {$tab_x + 1.1}]
+        paint_box via4 [expr {$via_x - 0.1}] [expr {$plate_top + 2.7}] [expr {$via_x + 0.1}] [expr {$plate_top + 2.9}]
+        lappend cap_stubs [list cap$cap_index $top $via_x [expr {$plate_top + 2.655}]]
+
+        set x [expr {$x + $cap_pitch}]
+    }
+    set cap_width [expr {max($cap_width, $x)}]
+    set nets [lmap entry $cap_stubs {
+        if {[lindex $entry 0] ne "cap$cap_index"} continue
+        lindex $entry 1
+    }]
+    set y [channel cap$cap_index [expr {$plate_top + 4.0}] $nets]
+}
 
 # TRANSISTOR ROWS
 set right 0
@@ -415,7 +425,7 @@ set trunk_nets [concat $quiet [lmap net $ports {if {$net in $quiet} continue; se
 foreach net [lsort [array names channel_count]] {
     if {[llength $channel_count($net)] > 1 && $net ni $trunk_nets} {lappend trunk_nets $net}
 }
-set x [expr {max($right, [llength $cap_order] * $cap_pitch) + 2.0}]
+set x [expr {max($right, $cap_width) + 2.0}]
 foreach net $trunk_nets {
     set trunk_x($net) $x
     set x [expr {$x + ($net in $quiet ? 3 : 1) * $trunk_pitch}]
@@ -427,10 +437,10 @@ foreach entry $channels {
     lassign $entry row tracks
     dict for {net track_y} $tracks {
         set xs {}
-        if {$row eq "cap"} {
+        if {[string match cap* $row]} {
             foreach stub_entry $cap_stubs {
-                lassign $stub_entry stub_net stub_x stub_y
-                if {$stub_net ne $net} continue
+                lassign $stub_entry stub_row stub_net stub_x stub_y
+                if {$stub_row ne $row || $stub_net ne $net} continue
                 paint_box metal4 [expr {$stub_x - 0.1}] $stub_y [expr {$stub_x + 0.1}] [expr {$track_y + 0.145}]
                 paint_box via3 [expr {$stub_x - 0.1}] [expr {$track_y - 0.1}] [expr {$stub_x + 0.1}] [expr {$track_y + 0.1}]
                 lappend xs $stub_x
