@@ -418,19 +418,30 @@ set height $y
 
 # TRUNKS
 # Nets in more than one channel, and every port, get a Metal4 trunk right of the rows.
+# The bulks take theirs left of the rows, next to the input stage and the divider's top
+# plates, so that their tracks stay short.
 foreach entry $channels {
     foreach net [dict keys [lindex $entry 1]] {lappend channel_count($net) [lindex $entry 0]}
 }
-set trunk_nets [concat $quiet [lmap net $ports {if {$net in $quiet} continue; set net}]]
+set trunk_nets [lmap net $ports {if {$net in $quiet} continue; set net}]
 foreach net [lsort [array names channel_count]] {
-    if {[llength $channel_count($net)] > 1 && $net ni $trunk_nets} {lappend trunk_nets $net}
+    if {[llength $channel_count($net)] > 1 && $net ni $trunk_nets && $net ni $quiet} {
+        lappend trunk_nets $net
+    }
 }
 set x [expr {max($right, $cap_width) + 2.0}]
 foreach net $trunk_nets {
     set trunk_x($net) $x
-    set x [expr {$x + ($net in $quiet ? 3 : 1) * $trunk_pitch}]
+    set x [expr {$x + $trunk_pitch}]
 }
 set width [expr {$x + 0.5}]
+set x -2.0
+foreach net $quiet {
+    set trunk_x($net) $x
+    set x [expr {$x - 3 * $trunk_pitch}]
+}
+set left [expr {$x + 3 * $trunk_pitch - 0.5}]
+lappend trunk_nets {*}$quiet
 
 # TRACKS AND STUBS
 foreach entry $channels {
@@ -495,7 +506,7 @@ foreach well $wells {
     puts $report [format "%-8s %10.2f um2 %8.2f um" $net [expr {$well_width * $well_height}] \
         [expr {2 * ($well_width + $well_height)}]]
 }
-puts $report [format "size %.2f x %.2f um" $width $height]
+puts $report [format "size %.2f x %.2f um" [expr {$width - $left}] $height]
 close $report
 
 select top cell
