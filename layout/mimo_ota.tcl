@@ -82,8 +82,8 @@ set groups {
 }
 set ports {vdd vss inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn}
 
-# The bulks are high-impedance nodes: their tracks and trunks keep a wider space
-# from every other net, and the trunks start with them.
+# The bulks are high-impedance nodes: their tracks keep a wider space from every
+# other net, and their trunks stand apart.
 set quiet {bulkp bulkn}
 
 # PITCHES
@@ -501,10 +501,15 @@ foreach net $ports index [lsearch -all $ports *] {
 set report [open build/layout/mimo_ota_wells.txt w]
 foreach well $wells {
     lassign $well net x0 y0 x1 y1
-    set well_width [expr {$x1 - $x0}]
-    set well_height [expr {$y1 - $y0}]
-    puts $report [format "%-8s %10.2f um2 %8.2f um" $net [expr {$well_width * $well_height}] \
-        [expr {2 * ($well_width + $well_height)}]]
+    set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    set perimeter [expr {2 * ($x1 - $x0 + $y1 - $y0)}]
+    puts $report [format "%-8s %10.2f um2 %8.2f um" $net $area $perimeter]
+    dict incr well_area $net [expr {round($area * 100)}]
+    dict incr well_perimeter $net [expr {round($perimeter * 100)}]
+}
+foreach net $quiet {
+    puts $report [format "total %-8s %10.2f um2 %8.2f um" $net \
+        [expr {[dict get $well_area $net] / 100.0}] [expr {[dict get $well_perimeter $net] / 100.0}]]
 }
 puts $report [format "size %.2f x %.2f um" [expr {$width - $left}] $height]
 close $report
