@@ -101,6 +101,45 @@ foreach {name model width length fingers drain gate source bulk} $devices {
 
 proc um {value} {return [format %.3fum $value]}
 
+# A failed run must leave no layout behind for the checks.
+file delete -force build/layout/mimo_ota.gds build/layout/mimo_ota_wells.txt
+file mkdir build/layout
+
+# SCHEMATIC CHECK
+# The table must equal the schematic's netlist in nets, W, L and fingers, so a size
+# that moved there stops this script before LVS does.
+proc spice_number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set suffix [string index $text end]
+    if {[dict exists $scale $suffix]} {
+        return [expr {[string range $text 0 end-1] * [dict get $scale $suffix] * 1e6}]
+    }
+    expr {$text * 1e6}
+}
+
+set netlist [open build/netlist/mimo_ota.spice]
+set mismatches {}
+set found {}
+foreach line [split [read $netlist] \n] {
+    if {![regexp {^X(M\S+) (\S+) (\S+) (\S+) (\S+) sg13_(\S+) (.*)$} $line -> name drain gate source bulk model values]} continue
+    lappend found $name
+    regexp {w=(\S+)} $values -> width
+    regexp {l=(\S+)} $values -> length
+    regexp {ng=(\S+)} $values -> fingers
+    set expected [list $model [spice_number $width] [spice_number $length] $fingers $drain $gate $source $bulk]
+    if {![info exists device($name)]} {
+        lappend mismatches "$name is not in the table"
+    } elseif {[lmap value $device($name) {expr {[string is double $value] ? double($value) : $value}}] ne
+              [lmap value $expected {expr {[string is double $value] ? double($value) : $value}}]} {
+        lappend mismatches "$name: table $device($name), schematic $expected"
+    }
+}
+close $netlist
+foreach name $device_names {
+    if {$name ni $found} {lappend mismatches "$name is not in the schematic"}
+}
+if {[llength $mismatches]} {error [join $mismatches \n]}
+
 # The kit's generators draw at the origin of the cell in edit, so each size is a
 # cell of its own, placed by its origin.
 proc generated {device parameters} {
@@ -317,7 +356,6 @@ foreach name $device_names {
 # ----------------------------------------------------------------------------
 # DRAWING
 
-file mkdir build/layout
 cellname create mimo_ota
 load mimo_ota
 snap internal

@@ -23,7 +23,7 @@ gmin and source stepping all failed and the post step refused the transient fall
 
 Variant 1 and variant 2 differ only in the drain junction of MINP and MINN (3.4 against
 1.9 um2), and variants 2 to 4 are equal at DC: they differ in wiring capacitance and in
-the number of dummy capacitors. The operating point exists in each case. With nodesets
+the number of dummy capacitors, so the operating point of variant 2 is theirs too. With nodesets
 at the schematic's levels (bulks 353 mV, bp, lp and vo 300 mV) variant 1 converged once,
 with its wiring capacitors, its shorted dummies and pre_layout = 0 taken out, to the schematic's bulk levels within 1 mV.
 
