@@ -4,6 +4,8 @@ bias_bank code steps, off states, vb and supply current
 .include cells.spi
 
 * REFERENCE AND LOGIC
+* Logic highs at 1.08 V, the lowest vlogic of any corner, so every switch is seen
+* at its weakest drive.
 iref iref 0 4n
 rref iref 0 10g
 vcode0 code0_s 0 0
@@ -18,11 +20,21 @@ rbuf buf_en_s buf_en 1k
 rinj inj_en_s inj_en 1k
 
 * LOADS
+* Each iset output sinks from a copy of the OTA's iset diode (MSET_A and MSET_B of
+* mimo_ota), read by viset1 to viset4.
 vdd vdd 0 {vdd}
-viset1 iset1 0 {vdd-0.3}
-viset2 iset2 0 {vdd-0.3}
-viset3 iset3 0 {vdd-0.3}
-viset4 iset4 0 {vdd-0.3}
+viset1 diode1 iset1 0
+viset2 diode2 iset2 0
+viset3 diode3 iset3 0
+viset4 diode4 iset4 0
+xset1_a set1_s diode1 vdd vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xset1_b diode1 diode1 set1_s vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xset2_a set2_s diode2 vdd vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xset2_b diode2 diode2 set2_s vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xset3_a set3_s diode3 vdd vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xset3_b diode3 diode3 set3_s vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xset4_a set4_s diode4 vdd vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xset4_b diode4 diode4 set4_s vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 vibuf ibuf 0 {vdd-0.3}
 vitest itest 0 {vdd-0.3}
 cvb vb 0 1p
@@ -48,25 +60,25 @@ while code < 8
   let bit2 = floor(code/4)
   let bit1 = floor((code - 4*bit2)/2)
   let bit0 = code - 4*bit2 - 2*bit1
-  let level0 = 1.2*bit0
-  let level1 = 1.2*bit1
-  let level2 = 1.2*bit2
+  let level0 = 1.08*bit0
+  let level1 = 1.08*bit1
+  let level2 = 1.08*bit2
   let codenow = code
   alter vcode0 dc = $&level0
   alter vcode1 dc = $&level1
   alter vcode2 dc = $&level2
   op
   let expect = 4e-9*(codenow + 1)
-  let err1 = abs(-i(viset1)/expect - 1)*100
-  let err2 = abs(-i(viset2)/expect - 1)*100
-  let err3 = abs(-i(viset3)/expect - 1)*100
-  let err4 = abs(-i(viset4)/expect - 1)*100
+  let err1 = abs(i(viset1)/expect - 1)*100
+  let err2 = abs(i(viset2)/expect - 1)*100
+  let err3 = abs(i(viset3)/expect - 1)*100
+  let err4 = abs(i(viset4)/expect - 1)*100
   let worst = max(max(err1, err2), max(err3, err4))
-  let na1 = -i(viset1)*1e9
-  let na2 = -i(viset2)*1e9
-  let na3 = -i(viset3)*1e9
-  let na4 = -i(viset4)*1e9
-  echo "code $&codenow iset_na $&na1 $&na2 $&na3 $&na4 vb $&v(vb)"
+  let na1 = i(viset1)*1e9
+  let na2 = i(viset2)*1e9
+  let na3 = i(viset3)*1e9
+  let na4 = i(viset4)*1e9
+  echo "code $&codenow iset_na $&na1 $&na2 $&na3 $&na4 pin $&v(iset1) vb $&v(vb)"
   let previous = $err_max
   if worst > previous
     set err_max = "$&worst"
@@ -79,9 +91,9 @@ end
 * CODE 4, EVERY ENABLE HIGH
 alter vcode0 dc = 0
 alter vcode1 dc = 0
-alter vcode2 dc = 1.2
-alter vbuf dc = 1.2
-alter vinj dc = 1.2
+alter vcode2 dc = 1.08
+alter vbuf dc = 1.08
+alter vinj dc = 1.08
 op
 let ibuf_on = -i(vibuf)*1e9
 let itest_on = -i(vitest)*1e9

@@ -3,11 +3,11 @@ source [file join [file dirname [info script]] sheet.tcl]
 # UNIT SIZES
 array set size {
     nb_w 0.3   nb_l 10.0
-    nt_w 1.2   nt_l 10.0
+    nt_w 0.6   nt_l 20.0
     pb_w 3.0   pb_l 12.0
     pt_w 6.0   pt_l 3.0
     sw_w 0.3   sw_l 0.13
-    pu_w 0.15  pu_l 1.0
+    pu_w 0.3   pu_l 0.13
     ra_w 1.0   ra_l 2.0
     rb_w 6.67  rb_l 2.0
     mid_w 0.15 mid_l 10.0
@@ -26,16 +26,19 @@ proc unit {name weight out} {
         "$weight unit$plural, narrow and long so the diode top keeps 2 UT at fast_hot"
     sheet::nmos M${name}_B $mid nbias $low $width $size(nb_l) $weight {second lower half, L 20u in all}
     sheet::nmos M${name}_C $out nbias $mid [expr {$size(nt_w) * $weight}] $size(nt_l) $weight \
-        {self-cascode upper, W/L 8x lower}
+        {self-cascode upper, W/L 2x lower, L 20u against the drain pocket}
 }
 
 # Series switch, mid node pulled to vdd when off
+# The pull-up is a short pMOS. A long narrow one barely conducts at ss and 0 C, which
+# left the mid node of an off leg with no DC path and the cold operating point
+# singular. Its gate sits at vlogic, well above vdd, while the leg is on.
 proc series_switch {name control inner out} {
     global size
     set mid [string tolower $name]_m
     sheet::nmos M${name}_A $mid $control $inner $size(sw_w) $size(sw_l) 1 {L 0.13u leaks least at VGS 0}
     sheet::nmos M${name}_B $out $control $mid $size(sw_w) $size(sw_l) 1 {off at VGS -Vout, mid node at vdd}
-    sheet::pmos M${name}_C $mid $control vdd $size(pu_w) $size(pu_l) 1 {L 1u, leaks little if high is only vdd}
+    sheet::pmos M${name}_C $mid $control vdd $size(pu_w) $size(pu_l) 1 {L 0.13u, off at vlogic}
 }
 
 sheet::start xschem/gen/bias_bank.tcl
