@@ -1,25 +1,38 @@
 monotone-sieve test-mode response through the injection path and the buffer
-.param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=0 settle_end=1m iref_bench=4n iinj_bench=0 supply_start={vdd}
+.param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=1 settle_end=2.1m iref_bench=4n iinj_bench=0 supply_start=0
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/monotone_sieve.spice
 .include $ROOT/benches/fixture.spice
 vsource src 0 dc {vdd/2} ac 1
 
+* TESTER TONES
+* Harmonics 2 to 12 of 100 Hz, 2 nA each into the pin on top of its 32 nA, from 3 ms.
+* v(tones) carries them at 10 mV per nA for the fit.
+vtone2 tones tone2 dc 0 sin(0 20m 200 3m 0 30)
+vtone3 tone2 tone3 dc 0 sin(0 20m 300 3m 0 130)
+vtone4 tone3 tone4 dc 0 sin(0 20m 400 3m 0 250)
+vtone5 tone4 tone5 dc 0 sin(0 20m 500 3m 0 40)
+vtone6 tone5 tone6 dc 0 sin(0 20m 600 3m 0 200)
+vtone8 tone6 tone8 dc 0 sin(0 20m 800 3m 0 310)
+vtone12 tone8 0 dc 0 sin(0 20m 1200 3m 0 95)
+gtester 0 iinj tones 0 100n
+
 .control
 set num_threads=1
-* The bulks sit on pseudo-resistors of about a teraohm inside high-gain DC loops, and
-* Newton iteration takes thousands of steps to settle them.
-option itl1=5000
 set wr_singlescale
 set wr_vecnames
 
-* normal mode, vin to vo
+* NORMAL MODE, SETTLED
+* The operating point is the state after the bulks have settled, as in the ac testbench.
+option itl1=5000
 ac dec 40 50 5k
 let hre = real(v(vo) / v(src))
 let him = imag(v(vo) / v(src))
 wrdata normal.dat hre him
 
-* test mode: buffer and injection on, 32 nA into the pin, vin quiet
+* TEST MODE, SETTLED
+* The same state with the test path on, which parts the path's own error from the
+* bulks' drift after the pulse.
 let logic = @vlogic_high[dc]
 alter vbuf_en dc = $&logic
 alter vinj_en dc = $&logic
@@ -29,6 +42,14 @@ alter vsource ac = 0
 ac dec 40 50 5k
 let hre = real(v(tbus))
 let him = imag(v(tbus))
-wrdata test.dat hre him
+wrdata settled.dat hre him
+
+* TEST MODE AFTER THE SETTLE PULSE
+* Power-up from a zero supply with buffer and injection enabled and 32 nA in the pin.
+* settle is high until 2.1 ms, the tones start at 3 ms, and the post step fits the
+* record from 10 to 30 ms at tbus, whole and as two 10 ms halves.
+save v(tones) v(tbus)
+tran 10u 30m 0 10u
+wrdata test.dat v(tones) v(tbus)
 .endc
 .end

@@ -146,12 +146,15 @@ proc bandpass::fit {points} {
 
 # FOURIER INTEGRAL
 # Trapezoidal integral of signal times exp(-j 2 pi f t) over [start, stop], on any
-# time grid. Returns {real imaginary}.
+# time grid. Returns {real imaginary}. The segments that cross start or stop are cut
+# there by linear interpolation, because a simulator's grid seldom lands on the window
+# edges and a missing piece of a large DC level leaks into every tone.
 proc bandpass::transform {time signal frequency start stop} {
     if {[llength $time] < 2 || [llength $time] != [llength $signal]} {
         error "bandpass: time and signal differ in length or are empty"
     }
     if {$stop <= $start} { error "bandpass: empty window" }
+    set omega [expr {2.0 * acos(-1) * $frequency}]
     set real 0.0
     set imaginary 0.0
     set count 0
@@ -160,19 +163,22 @@ proc bandpass::transform {time signal frequency start stop} {
         if {![string is double -strict $t] || ![string is double -strict $x]} {
             error "bandpass: sample '$t $x' is no number"
         }
-        if {$t < $start || $t > $stop} { set previous {}; continue }
-        set phase [expr {2.0 * acos(-1) * $frequency * $t}]
-        set c [expr {$x * cos($phase)}]
-        set s [expr {$x * sin($phase)}]
+        if {$t >= $start && $t <= $stop} { incr count }
         if {$previous ne {}} {
-            lassign $previous t0 c0 s0
+            lassign $previous t0 x0
             if {$t <= $t0} { error "bandpass: time does not rise at $t" }
-            set half [expr {($t - $t0) / 2.0}]
-            set real [expr {$real + $half * ($c + $c0)}]
-            set imaginary [expr {$imaginary - $half * ($s + $s0)}]
+            set left [expr {max($t0, $start)}]
+            set right [expr {min($t, $stop)}]
+            if {$right > $left} {
+                set slope [expr {($x - $x0) / ($t - $t0)}]
+                set xleft [expr {$x0 + $slope * ($left - $t0)}]
+                set xright [expr {$x0 + $slope * ($right - $t0)}]
+                set half [expr {($right - $left) / 2.0}]
+                set real [expr {$real + $half * ($xleft * cos($omega * $left) + $xright * cos($omega * $right))}]
+                set imaginary [expr {$imaginary - $half * ($xleft * sin($omega * $left) + $xright * sin($omega * $right))}]
+            }
         }
-        set previous [list $t $c $s]
-        incr count
+        set previous [list $t $x]
     }
     if {$count < 8} { error "bandpass: only $count samples in the window" }
     return [list $real $imaginary]

@@ -65,7 +65,7 @@ proc check_log {} {
     }
 }
 
-set usage "usage: tclsh tcl/post.tcl ac|buffer|codes|job BASE_HZ HARMONIC...|log|testmode|thd"
+set usage "usage: tclsh tcl/post.tcl ac|buffer|codes|job BASE_HZ HARMONIC...|log|testmode BASE_HZ HARMONIC...|thd"
 if {![llength $argv]} { puts stderr $usage; exit 2 }
 set arguments [lassign $argv mode]
 
@@ -83,13 +83,40 @@ if {[catch {
             figure fit_residual [dict get $result residual]
         }
         testmode {
+            if {[llength $arguments] < 5} { error "post: testmode needs a base frequency and at least 4 harmonics" }
+            set harmonics [lassign $arguments base]
+            set tones {}
+            foreach harmonic $harmonics { lappend tones [expr {$base * $harmonic}] }
             set normal [checked_fit [complex_points [run_file normal.dat]] "vo/vin"]
-            set test [checked_fit [complex_points [run_file test.dat]] "tbus/iinj"]
+            set settled [checked_fit [complex_points [run_file settled.dat]] "tbus/iinj at the settled state"]
+            set table [bandpass::read_table [run_file test.dat]]
+            foreach column {time v(tones) v(tbus)} {
+                if {![dict exists $table $column]} { error "post: test.dat has no column $column" }
+            }
+            set time [dict get $table time]
+            set input [dict get $table v(tones)]
+            set output [dict get $table v(tbus)]
+
+            # the record is the last two periods of the base tone, fitted whole and by halves
+            set stop [lindex $time end]
+            set middle [expr {$stop - 1.0 / $base}]
+            set start [expr {$stop - 2.0 / $base}]
+            if {$start < [lindex $time 0]} { error "post: test.dat is shorter than two periods of $base Hz" }
+            set whole [checked_fit [bandpass::response $time $input $output $tones $start $stop] "tbus/iinj"]
+            set first [checked_fit [bandpass::response $time $input $output $tones $start $middle] "the first half of tbus/iinj"]
+            set second [checked_fit [bandpass::response $time $input $output $tones $middle $stop] "the second half of tbus/iinj"]
+
             set f0normal [dict get $normal f0]
-            set f0test [dict get $test f0]
+            set f0test [dict get $whole f0]
+            set f0first [dict get $first f0]
+            set f0second [dict get $second f0]
             figure f0_normal_hz $f0normal
             figure f0_test_hz $f0test
-            figure q_test [dict get $test q]
+            figure q_test [dict get $whole q]
+            figure f0_test_settled_hz [dict get $settled f0]
+            figure f0_first_half_hz $f0first
+            figure f0_second_half_hz $f0second
+            figure halves_pct [expr {200.0 * abs($f0second - $f0first) / ($f0first + $f0second)}]
             figure f0_error_pct [expr {100.0 * abs($f0test - $f0normal) / $f0normal}]
         }
         job {

@@ -78,6 +78,18 @@ test response-tones {gain 2 at one tone, -0.5 at the other} -body {
     lmap point $points { format "%.0f %.4f %.4f" [lindex $point 0] [lindex $point 1] [expr {abs([lindex $point 2])}] }
 } -result {{150 2.0000 0.0000} {450 -0.5000 0.0000}}
 
+test transform-offset-grid {a tone on a large DC level, on a grid that misses the window edges} -body {
+    set table [bandpass::read_table [file join $cases offset_grid_200hz.dat]]
+    lassign [bandpass::transform [dict get $table time] [dict get $table v(vo)] 200 0.01 0.02] real imaginary
+    format "%.5f mV" [expr {1000.0 * 2.0 * hypot($real, $imaginary) / 0.01}]
+} -result {1.00000 mV}
+
+test transform-offset-grid-dc {the same window holds the DC level exactly} -body {
+    set table [bandpass::read_table [file join $cases offset_grid_200hz.dat]]
+    lassign [bandpass::transform [dict get $table time] [dict get $table v(vo)] 0 0.01 0.02] real imaginary
+    format "%.6f V" [expr {$real / 0.01}]
+} -result {0.300000 V}
+
 test thd-known {2nd and 3rd harmonics of 1 and 2 percent give 2.2361 percent} -body {
     set table [bandpass::read_table [file join $cases thd_500hz.dat]]
     format %.4f [bandpass::thd [dict get $table time] [dict get $table v(vo)] 500 0.02 0.04]
@@ -141,20 +153,49 @@ test post-ac {figures of the ac bench} -body {
     list $status [figure $output f0_hz] [figure $output q] [expr {abs([figure $output gain_db]) < 1e-6}]
 } -result {0 430 2 1}
 
-test post-testmode-high {test f0 above normal f0} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_440.dat test.dat}] status output
-    list $status [figure $output f0_error_pct]
-} -result {0 2.32558}
+set tones {100 2 3 4 5 6 8 12}
 
-test post-testmode-low {test f0 below normal f0 gives the same size of error} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_420.dat test.dat}] status output
-    list $status [figure $output f0_error_pct]
-} -result {0 2.32558}
+test post-testmode-high {test f0 above normal f0, a steady record} -body {
+    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_steady_440.dat test.dat} {*}$tones] status output
+    list $status [figure $output f0_test_hz] [figure $output f0_error_pct] [expr {[figure $output halves_pct] < 1e-6}]
+} -result {0 440 2.32558 1}
 
-test post-testmode-swapped {normal and test swapped: the error is taken against normal f0} -body {
-    lassign [post testmode {pair_test_440.dat normal.dat pair_normal_430.dat test.dat}] status output
-    list $status [figure $output f0_error_pct]
-} -result {0 2.27273}
+test post-testmode-low {normal f0 above test f0: the error is taken against normal f0} -body {
+    lassign [post testmode {pair_test_440.dat normal.dat pair_test_440.dat settled.dat testmode_steady_430.dat test.dat} {*}$tones] status output
+    list $status [figure $output f0_normal_hz] [figure $output f0_test_hz] [figure $output f0_error_pct]
+} -result {0 440 430 2.27273}
+
+test post-testmode-drift-up {f0 430 Hz in the first half of the record and 440 Hz in the second} -body {
+    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_drift_up.dat test.dat} {*}$tones] status output
+    list $status [figure $output f0_first_half_hz] [figure $output f0_second_half_hz] [figure $output halves_pct]
+} -result {0 430 440 2.29885}
+
+test post-testmode-drift-down {the same drift the other way gives the same halves figure} -body {
+    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_drift_down.dat test.dat} {*}$tones] status output
+    list $status [figure $output f0_first_half_hz] [figure $output f0_second_half_hz] [figure $output halves_pct]
+} -result {0 440 430 2.29885}
+
+test post-testmode-no-settled {a run without the settled test-mode response fails} -body {
+    lassign [post testmode {pair_normal_430.dat normal.dat testmode_steady_440.dat test.dat} {*}$tones] status output
+    list $status [string match {*no data file*settled.dat*} $output]
+} -result {1 1}
+
+test post-testmode-no-tbus {a record without tbus fails} -body {
+    post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_no_tbus.dat test.dat} {*}$tones
+} -result {1 {post: test.dat has no column v(tbus)}}
+
+test post-testmode-garbled {a garbled number in the record fails} -body {
+    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_garbled.dat test.dat} {*}$tones] status output
+    list $status [string match {*'3.O0e-01' is no number*} $output]
+} -result {1 1}
+
+test post-testmode-short {a record shorter than two base periods fails} -body {
+    post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_steady_440.dat test.dat} 50 2 3 4 5 6
+} -result {1 {post: test.dat is shorter than two periods of 50 Hz}}
+
+test post-testmode-no-tones {the tones must be given} -body {
+    post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_steady_440.dat test.dat} 100 2 3
+} -result {1 {post: testmode needs a base frequency and at least 4 harmonics}}
 
 test post-job {f0 and Q fitted from a multitone record} -body {
     lassign [post job {job_430.dat job.dat} 50 3 5 7 9 12 16 24] status output

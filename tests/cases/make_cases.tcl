@@ -197,6 +197,51 @@ for {set code 0} {$code < 8} {incr code} {
 write_table codes_legs_swapped.dat $header $rows
 write_table codes_missing_one.dat $header [lrange $rows 0 6]
 
+# a 1 mV tone at 200 Hz on 0.3 V, on a grid that misses the window edges by 1.66 us
+set rows {}
+for {set i 0} {$i <= 3000} {incr i} {
+    set t [expr {1.66e-6 + $i * 1e-5}]
+    lappend rows [list $t [expr {0.3 + 0.001 * sin(2.0 * acos(-1) * 200.0 * $t + 0.5)}]]
+}
+write_table offset_grid_200hz.dat " time v(vo)" $rows
+
+# test-mode records: 100 Hz base, tones at its harmonics, each half with its own f0.
+# The half-way sample is written twice, 1 ps apart, so each half holds one response.
+proc testmode_record {name first second} {
+    set harmonics {2 3 4 5 6 8 12}
+    set rows {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set times [expr {$i == 1000 ? [list [expr {$i * 1e-5}] [expr {$i * 1e-5 + 1e-12}]] : [expr {$i * 1e-5}]}]
+        foreach t $times f0 [expr {$i == 1000 ? [list $first $second] : ($i < 1000 ? $first : $second)}] {
+            set input 0.0
+            set output 0.0
+            foreach harmonic $harmonics {
+                set frequency [expr {100.0 * $harmonic}]
+                set phase [expr {2.0 * acos(-1) * $frequency * $t + 0.9 * $harmonic}]
+                lassign [bandpass_point $frequency $f0 2 1.8e7] f real imaginary
+                set input [expr {$input + 0.02 * sin($phase)}]
+                set output [expr {$output + 0.02 * hypot($real, $imaginary) * sin($phase + atan2($imaginary, $real))}]
+            }
+            lappend rows [list $t $input [expr {0.3 + 1e-9 * $output}]]
+        }
+    }
+    write_table $name " time v(tones) v(tbus)" $rows
+}
+testmode_record testmode_steady_440.dat 440 440
+testmode_record testmode_steady_430.dat 430 430
+testmode_record testmode_drift_up.dat 430 440
+testmode_record testmode_drift_down.dat 440 430
+set file [open [file join $folder testmode_no_tbus.dat] w]
+puts $file " time v(tones) v(vo)"
+for {set i 0} {$i <= 20} {incr i} { puts $file [format " %.12e 0.0 0.3" [expr {$i * 1e-3}]] }
+close $file
+set file [open [file join $folder testmode_garbled.dat] w]
+puts $file " time v(tones) v(tbus)"
+puts $file " 0.0e+00 0.0e+00 3.0e-01"
+puts $file " 1.0e-05 1.2e-03 3.0e-01"
+puts $file " 2.0e-05 2.4e-03 3.O0e-01"
+close $file
+
 # follower loops T = 1000 / ((1 + jf/50) (1 + jf/p2)), closed-loop H = T/(1 + T)
 proc follower_point {frequency second} {
     set are [expr {1.0}]
