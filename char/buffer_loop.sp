@@ -14,7 +14,8 @@ test_buffer loop gain, closed-loop bandwidth and supply currents into 20 pF
 
 * ENABLED AT VREF
 von vdd_on 0 {vdd}
-ven enable 0 1.2
+* enable high at 1.08 V, the lowest vlogic of any corner
+ven enable 0 1.08
 ren enable buf_en_on 1k
 iib ibias_on 0 20n
 rib ibias_on 0 10G

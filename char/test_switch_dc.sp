@@ -4,9 +4,10 @@ test_switch DC balance, injection gain, pin pole and off state at bp
 .include cells.spi
 
 * BANK AT CODE 4
+* Logic highs at 1.08 V, the lowest vlogic of any corner.
 iref iref 0 4n
 rref iref 0 10g
-vcode2 code2_s 0 1.2
+vcode2 code2_s 0 1.08
 rcode0 code0 0 1k
 rcode1 code1 0 1k
 rcode2 code2_s code2 1k
@@ -18,7 +19,7 @@ vibuf ibuf_load 0 {vdd-0.3}
 
 * TESTER AND FILTER NODE
 vdd vdd 0 {vdd}
-vinj inj_en_s 0 1.2
+vinj inj_en_s 0 1.08
 rinj inj_en_s inj_en 1k
 iinj 0 iinj dc 32n ac 1
 rpin iinj 0 100meg

@@ -12,6 +12,7 @@ array set size {
     rb_w 6.67  rb_l 2.0
     mid_w 0.15 mid_l 10.0
 }
+set strings 4   ;# nbias diode: strings of the unit in parallel and in series
 set stack 4     ;# tail replica devices in series
 set pitch 560
 
@@ -63,9 +64,23 @@ sheet::pmos MR1 ref_s iref vdd $size(pb_w) $size(pb_l) 1 {reference diode, 36 um
 sheet::pmos MR2 iref iref ref_s $size(pt_w) $size(pt_l) 1 {self-cascode upper, W/L 8x lower}
 sheet::pmos MR3 copy_s iref vdd $size(pb_w) $size(pb_l) 1 {copy of the reference, 4 nA}
 sheet::pmos MR4 nbias iref copy_s $size(pt_w) $size(pt_l) 1 {self-cascode upper}
-sheet::nmos MN1 nbias_a nbias vss $size(nb_w) $size(nb_l) 1 {unit diode, same as every leg}
-sheet::nmos MN2 nbias_s nbias nbias_a $size(nb_w) $size(nb_l) 1 {second lower half}
-sheet::nmos MN3 nbias nbias nbias_s $size(nt_w) $size(nt_l) 1 {self-cascode upper}
+
+# The nbias diode sets every Iset at once, so its mismatch enters f0 in full. It is
+# built from the unit's own devices, strings in parallel of strings units in series,
+# which keeps the unit's W/L and current density at strings squared its area.
+for {set string 1} {$string <= $strings} {incr string} {
+    set node vss
+    for {set index 1} {$index <= 2 * $strings} {incr index} {
+        set next [expr {$index == 2 * $strings ? "nbias_s$string" : "nbias_${string}_a$index"}]
+        sheet::nmos MN${string}_A$index $next nbias $node $size(nb_w) $size(nb_l) 1 {lower half of a unit}
+        set node $next
+    }
+    for {set index 1} {$index <= $strings} {incr index} {
+        set next [expr {$index == $strings ? "nbias" : "nbias_${string}_c$index"}]
+        sheet::nmos MN${string}_C$index $next nbias $node $size(nt_w) $size(nt_l) 1 {self-cascode upper of a unit}
+        set node $next
+    }
+}
 sheet::pmos MM1 vmid vmid vdd $size(mid_w) $size(mid_l) 1 {narrow, long: sub-nA divider} vdd
 sheet::pmos MM2 vss vss vmid $size(mid_w) $size(mid_l) 1 {own well, equal VSG puts vmid at vdd/2} vmid
 

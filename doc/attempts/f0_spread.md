@@ -22,6 +22,53 @@ lower device) carry 4 to 7% of current sigma each, more than the whole limit.
 | 2 | pMOS reference pair at four times its area (3 x 12 um lower, 6 x 3 um upper) | 0.0421 | Iset error 0.58% at typical, 4.67% at fast_hot | yes |
 | 3 | as 2, and the nbias diode as four units fed 16 nA | no value | Iset error 6.5% at fast_hot, and 2 of 30 operating points fell back to a transient one | no |
 
-The row stays open at 0.042 after attempt 2. The next lever is the nbias diode and the
-unit legs together, sized so that the code-0 leg and the fast_hot leakage of the off
-legs stay within the own row.
+Attempts 1 to 3 were made on the first cut, before the breakdown below.
+
+## Breakdown by device group
+
+char/mismatch_groups.tcl reruns the 30 decks of the mismatch testbench with mismatch on in
+one group only (mm_ok=0 on every other instance of the kit's MOS and MIM subcircuits,
+each OTA with its own copy of mimo_ota). It was run on the design of attempt 2, at
+typical, with
+
+```
+signoff sim signoff/monotone_sieve.toml mismatch --corner typical --samples 30 --out build/work/b2
+tclsh char/mismatch_groups.tcl build/work/b2 GROUP ...
+tclsh char/mismatch_groups.tcl build/work/b2 -report
+```
+
+The kit draws no random number for an instance with mm_ok=0, so a group's devices get
+other draws than in the full run of the same seed. Each share is an estimate from its
+own 30 samples (about 26% of its value at one sigma). A few samples of each group found
+no operating point and are left out, as counted below. The shares add to 66%, and the
+rest is the curvature of f0 against the shared bias: the full run's mean sits 6 Hz above
+the nominal 426 Hz, and the nbias group alone moves it 4 Hz.
+
+| Group | Devices | Samples | sigma/mean | Share of the variance |
+|---|---|---|---|---|
+| every instance | | 30 | 0.0421 | 100% |
+| bank nbias diode | MN1 to MN3 | 28 | 0.0278 | 43.2% |
+| bank pMOS reference and copy | MR1 to MR4 | 28 | 0.0118 | 7.6% |
+| bank Iset legs and switches | MISET* | 28 | 0.0108 | 6.3% |
+| OTA full and quarter copies | MFULL*, MQUART* | 30 | 0.0098 | 5.3% |
+| OTA nMOS diodes | MDIODE* | 29 | 0.0054 | 1.6% |
+| OTA input pairs | MINP, MKJP, MINN, MKJN | 30 | 0.0044 | 1.1% |
+| OTA Iset mirror and tails | MSET*, MTAIL* | 29 | 0.0037 | 0.8% |
+| OTA pMOS mirrors | MPMIR*, MPOUT* | 29 | 0.0024 | 0.3% |
+| OTA pseudo-resistors and settle switches | MR*, MSETTLE* | 30 | 0.0007 | 0.0% |
+| bank vb, buffer and test legs, mid-supply | | 29 | 0.0003 | 0.0% |
+| OTA divider capacitors | C1 to C4 | 30 | 0.0000 | 0.0% |
+| C1 and C2 units | | 30 | 0.0001 | 0.0% |
+| T-switch, test switch, buffer | | 27 | 0.0001 | 0.0% |
+
+The leader is the nbias diode, a single unit that sets every Iset. The MIM capacitors
+match to far better than the transistors (1% over the square root of the area in um2).
+
+## Attempts on the measured breakdown
+
+| # | Change | f0 sigma/mean | Other effect | Kept |
+|---|---|---|---|---|
+| 4 | nbias diode as 4 strings in parallel of 4 units in series (16 times the unit's area at its W/L and density), bank self-cascode upper 0.6/20 (code_steps) | 0.0208 | code_steps worst 2.28% at fast_hot | yes |
+
+The row is met at 0.0208 with attempt 4
+(`signoff sim signoff/monotone_sieve.toml mismatch --corner typical --samples 30`).
