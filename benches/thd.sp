@@ -9,28 +9,65 @@ vsource src 0 dc {vdd/2} ac 1 sin({vdd/2} 0.1 430)
 set num_threads=1
 save v(vo) v(src)
 
-* operating point and f0; the teraohm bulks take thousands of Newton steps
+* FIRST GUESS FROM THE SETTLED STATE
+* f0, the peak and the half-power points of the settled response; the teraohm bulks
+* take thousands of Newton steps
 option itl1=5000
 op
 set offset = $&v(src)
 ac dec 100 100 2k
-
-* f0 where the response turns real, and the drive for 100 mV of amplitude there
 meas ac f0 when vi(vo)=0
 meas ac peak find vm(vo) at=f0
+let half_power = peak / sqrt(2)
+meas ac low when vm(vo)=half_power rise=1
+meas ac high when vm(vo)=half_power fall=1
+let q = f0 / (high - low)
 let amplitude = 0.1 / peak
-alter @vsource[sin] = [ $offset $&amplitude $&f0 3m ]
+set frequency = "$&f0"
+set amplitude = "$&amplitude"
+set quality = "$&q"
 
-* Power-up with the settle pulse, then twelve periods of the tone from 3 ms, the last
-* four measured. The tone waits for the end of settle, because the divider would
-* store its instantaneous value. The transient starts from a zero supply, so its
-* operating point is trivial.
-let period = 1 / f0
-let step = period / 400
-let stop = 3m + 12 * period
-let start = 3m + 8 * period
-set window = "$&f0 $&start $&stop"
-tran $&step $&stop 0 $&step
+* THREE TRANSIENTS
+* Each is a power-up with the settle pulse, then twelve periods of the tone from 3 ms,
+* the last four measured. The tone waits for the end of settle, because the divider
+* would store its instantaneous value. The transient starts from a zero supply, so its
+* operating point is trivial. The bulks sit in their pulse state here, not in the
+* settled one, so each run corrects the tone to the transient's own f0 from the phase
+* of vo, and the drive to 200 mVpp at vo from its swing. The third run is measured.
+foreach pass 1 2 3
+    alter @vsource[sin] = [ $offset $amplitude $frequency 3m ]
+    let period = 1 / $frequency
+    let step = period / 400
+    let stop = 3m + 12 * period
+    let start = 3m + 8 * period
+    set start = "$&start"
+    set stop = "$&stop"
+    tran $&step $&stop 0 $&step
+    let omega = 2 * pi * $frequency
+    let vo_cos = v(vo) * cos(omega * time)
+    let vo_sin = v(vo) * sin(omega * time)
+    let src_cos = v(src) * cos(omega * time)
+    let src_sin = v(src) * sin(omega * time)
+    meas tran vo_re integ vo_cos from=$start to=$stop
+    meas tran vo_im integ vo_sin from=$start to=$stop
+    meas tran src_re integ src_cos from=$start to=$stop
+    meas tran src_im integ src_sin from=$start to=$stop
+    meas tran vo_pp pp v(vo) from=$start to=$stop
+    let response = -(vo_re - j(vo_im)) / (src_re - j(src_im))
+    let lag = ph(response)
+    echo "pass $pass at $frequency Hz: vo $&vo_pp Vpp, phase off f0 $&lag rad"
+    if $pass < 3
+        * band-pass phase -atan(Q (x - 1/x)) at x = f / f0, gain cos(phase) of the peak
+        let u = -tan(lag) / $quality
+        let x = (u + sqrt(u^2 + 4)) / 2
+        let next_amplitude = $amplitude * 0.2 / vo_pp * cos(lag)
+        let next_frequency = $frequency / x
+        set amplitude = "$&next_amplitude"
+        set frequency = "$&next_frequency"
+    end
+end
+
+set window = "$frequency $start $stop"
 echo "$window" > thd.window
 set wr_singlescale
 set wr_vecnames

@@ -36,7 +36,8 @@ and the short pull-up of the final design.
 | 10 | 1.2/20, nbias diode and its pMOS copy doubled (8 nA) | 5.45% | fast_hot, code 7 | no |
 | 11 | 1.2/20, nbias diode and its pMOS copy four times (16 nA) | 6.31% | fast_hot, code 7 | no |
 | 12 | 0.6/20 | 2.57% | fast_hot, code 7 | yes |
+| 13 | as 12, nbias diode as 16 units (4 in parallel of 4 in series) for the f0 spread | 2.28% | fast_hot, code 7 | yes |
 
-With attempt 12 the codes testbench gives 0.80% at typical, 1.73% at slow_cold, 2.57% at
-fast_hot, 1.49% at fast_hot_low and 0.39% at slow_cold_high
+With attempt 13 the codes testbench gives 0.33% at typical, 0.73% at slow_cold, 2.28% at
+fast_hot, 1.77% at fast_hot_low and 0.79% at slow_cold_high
 (`signoff sim signoff/monotone_sieve.toml codes --corner CORNER`).
