@@ -157,8 +157,9 @@ set tones {100 2 3 4 5 6 8 12}
 
 test post-testmode-high {test f0 above normal f0, a steady record} -body {
     lassign [post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_steady_440.dat test.dat} {*}$tones] status output
-    list $status [figure $output f0_test_hz] [figure $output f0_error_pct] [expr {[figure $output halves_pct] < 1e-6}]
-} -result {0 440 2.32558 1}
+    list $status [figure $output f0_test_hz] [figure $output f0_error_pct] [expr {[figure $output halves_pct] < 1e-6}] \
+        [figure $output f0_test_settled_hz]
+} -result {0 440 2.32558 1 440}
 
 test post-testmode-low {normal f0 above test f0: the error is taken against normal f0} -body {
     lassign [post testmode {pair_test_440.dat normal.dat pair_test_440.dat settled.dat testmode_steady_430.dat test.dat} {*}$tones] status output
@@ -178,6 +179,11 @@ test post-testmode-drift-down {the same drift the other way gives the same halve
 test post-testmode-no-settled {a run without the settled test-mode response fails} -body {
     lassign [post testmode {pair_normal_430.dat normal.dat testmode_steady_440.dat test.dat} {*}$tones] status output
     list $status [string match {*no data file*settled.dat*} $output]
+} -result {1 1}
+
+test post-testmode-settled-lowpass {a settled test-mode response that is no band-pass fails} -body {
+    lassign [post testmode {pair_normal_430.dat normal.dat lowpass_430.dat settled.dat testmode_steady_440.dat test.dat} {*}$tones] status output
+    list $status [string match {bandpass:*} $output]
 } -result {1 1}
 
 test post-testmode-no-tbus {a record without tbus fails} -body {
