@@ -3,15 +3,16 @@ source [file join [file dirname [info script]] sheet.tcl]
 # UNIT SIZES
 array set size {
     nb_w 0.3   nb_l 10.0
-    nt_w 1.2   nt_l 10.0
+    nt_w 0.6   nt_l 20.0
     pb_w 3.0   pb_l 12.0
     pt_w 6.0   pt_l 3.0
     sw_w 0.3   sw_l 0.13
-    pu_w 0.15  pu_l 1.0
+    pu_w 0.3   pu_l 0.13
     ra_w 40.0  ra_l 2.0  ra_ng 8
     rb_w 1.0   rb_l 2.0
     mid_w 0.15 mid_l 10.0
 }
+set strings 4   ;# nbias diode: strings of the unit in parallel and in series
 set stack 2     ;# diode devices in series
 set copy 12     ;# reference copies feeding the follower
 set pitch 560
@@ -27,16 +28,19 @@ proc unit {name weight out} {
         "$weight unit$plural, narrow and long so the diode top keeps 2 UT at fast_hot"
     sheet::nmos M${name}_B $mid nbias $low $width $size(nb_l) $weight {second lower half, L 20u in all}
     sheet::nmos M${name}_C $out nbias $mid [expr {$size(nt_w) * $weight}] $size(nt_l) $weight \
-        {self-cascode upper, W/L 8x lower}
+        {self-cascode upper, W/L 2x lower, L 20u against the drain pocket}
 }
 
 # Series switch, mid node pulled to vdd when off
+# The pull-up is a short pMOS. A long narrow one barely conducts at ss and 0 C, which
+# left the mid node of an off leg with no DC path and the cold operating point
+# singular. Its gate sits at vlogic, well above vdd, while the leg is on.
 proc series_switch {name control inner out} {
     global size
     set mid [string tolower $name]_m
     sheet::nmos M${name}_A $mid $control $inner $size(sw_w) $size(sw_l) 1 {L 0.13u leaks least at VGS 0}
     sheet::nmos M${name}_B $out $control $mid $size(sw_w) $size(sw_l) 1 {off at VGS -Vout, mid node at vdd}
-    sheet::pmos M${name}_C $mid $control vdd $size(pu_w) $size(pu_l) 1 {L 1u, leaks little if high is only vdd}
+    sheet::pmos M${name}_C $mid $control vdd $size(pu_w) $size(pu_l) 1 {L 0.13u, off at vlogic}
 }
 
 sheet::start xschem/gen/bias_bank.tcl
@@ -61,9 +65,23 @@ sheet::pmos MR1 ref_s iref vdd $size(pb_w) $size(pb_l) 1 {reference diode, 36 um
 sheet::pmos MR2 iref iref ref_s $size(pt_w) $size(pt_l) 1 {self-cascode upper, W/L 8x lower}
 sheet::pmos MR3 copy_s iref vdd $size(pb_w) $size(pb_l) 1 {copy of the reference, 4 nA}
 sheet::pmos MR4 nbias iref copy_s $size(pt_w) $size(pt_l) 1 {self-cascode upper}
-sheet::nmos MN1 nbias_a nbias vss $size(nb_w) $size(nb_l) 1 {unit diode, same as every leg}
-sheet::nmos MN2 nbias_s nbias nbias_a $size(nb_w) $size(nb_l) 1 {second lower half}
-sheet::nmos MN3 nbias nbias nbias_s $size(nt_w) $size(nt_l) 1 {self-cascode upper}
+
+# The nbias diode sets every Iset at once, so its mismatch enters f0 in full. It is
+# built from the unit's own devices, strings in parallel of strings units in series,
+# which keeps the unit's W/L and current density at strings squared its area.
+for {set string 1} {$string <= $strings} {incr string} {
+    set node vss
+    for {set index 1} {$index <= 2 * $strings} {incr index} {
+        set next [expr {$index == 2 * $strings ? "nbias_s$string" : "nbias_${string}_a$index"}]
+        sheet::nmos MN${string}_A$index $next nbias $node $size(nb_w) $size(nb_l) 1 {lower half of a unit}
+        set node $next
+    }
+    for {set index 1} {$index <= $strings} {incr index} {
+        set next [expr {$index == $strings ? "nbias" : "nbias_${string}_c$index"}]
+        sheet::nmos MN${string}_C$index $next nbias $node $size(nt_w) $size(nt_l) 1 {self-cascode upper of a unit}
+        set node $next
+    }
+}
 sheet::pmos MM1 vmid vmid vdd $size(mid_w) $size(mid_l) 1 {narrow, long: sub-nA divider} vdd
 sheet::pmos MM2 vss vss vmid $size(mid_w) $size(mid_l) 1 {own well, equal VSG puts vmid at vdd/2} vmid
 
