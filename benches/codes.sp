@@ -26,14 +26,14 @@ vmeter1 diode1 iset1 0
 vmeter2 diode2 iset2 0
 vmeter3 diode3 iset3 0
 vmeter4 diode4 iset4 0
-xset1_a set1_s diode1 vdd vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xset1_b diode1 diode1 set1_s vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xset2_a set2_s diode2 vdd vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xset2_b diode2 diode2 set2_s vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xset3_a set3_s diode3 vdd vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xset3_b diode3 diode3 set3_s vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xset4_a set4_s diode4 vdd vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xset4_b diode4 diode4 set4_s vdd sg13_lv_pmos w=8u l=10u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xset1_a set1_s diode1 vdd vdd sg13_lv_pmos w=18u l=10u ng=9 m=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+xset1_b diode1 diode1 set1_s vdd sg13_lv_pmos w=18u l=10u ng=9 m=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+xset2_a set2_s diode2 vdd vdd sg13_lv_pmos w=18u l=10u ng=9 m=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+xset2_b diode2 diode2 set2_s vdd sg13_lv_pmos w=18u l=10u ng=9 m=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+xset3_a set3_s diode3 vdd vdd sg13_lv_pmos w=18u l=10u ng=9 m=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+xset3_b diode3 diode3 set3_s vdd sg13_lv_pmos w=18u l=10u ng=9 m=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+xset4_a set4_s diode4 vdd vdd sg13_lv_pmos w=18u l=10u ng=9 m=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+xset4_b diode4 diode4 set4_s vdd sg13_lv_pmos w=18u l=10u ng=9 m=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 cvb vb 0 1p
 vbuffer ibuf 0 {vdd - 0.3}
 vtest itest 0 {vdd / 2}

@@ -4,12 +4,12 @@
 # DEVICES
 # name model W L fingers drain gate source bulk, as in the schematic. W is the total width.
 set devices {
-    MSET_A     lv_pmos 8    10   4  set_s     iset     vdd       vdd
-    MSET_B     lv_pmos 8    10   4  iset      iset     set_s     vdd
-    MTAILp_A   lv_pmos 12   10   6  tailp_s   iset     vdd       vdd
-    MTAILp_B   lv_pmos 12   10   6  sourcep   iset     tailp_s   vdd
-    MTAILn_A   lv_pmos 12   10   6  tailn_s   iset     vdd       vdd
-    MTAILn_B   lv_pmos 12   10   6  sourcen   iset     tailn_s   vdd
+    MSET_A     lv_pmos 18   10   9  set_s     iset     vdd       vdd
+    MSET_B     lv_pmos 18   10   9  iset      iset     set_s     vdd
+    MTAILp_A   lv_pmos 28   10   14  tailp_s   iset     vdd       vdd
+    MTAILp_B   lv_pmos 28   10   14  sourcep   iset     tailp_s   vdd
+    MTAILn_A   lv_pmos 28   10   14  tailn_s   iset     vdd       vdd
+    MTAILn_B   lv_pmos 28   10   14  sourcen   iset     tailn_s   vdd
     MINP       lv_pmos 10   2    2  drainp    vb       sourcep   bulkp
     MKJP       lv_pmos 5    2    1  sourcen   vb       sourcep   bulkp
     MINN       lv_pmos 10   2    2  drainn    vb       sourcen   bulkn
@@ -30,18 +30,18 @@ set devices {
     MPMIRN_B   lv_pmos 8    10   4  mirrorn   mirrorn  pmirn_s   vdd
     MPOUTP_A   lv_pmos 8    10   4  poutp_s   mirrorn  vdd       vdd
     MPOUTP_B   lv_pmos 8    10   4  outp      mirrorn  poutp_s   vdd
-    MPMIRP_A   lv_pmos 2    10   1  pmirp_s   mirrorp  vdd       vdd
-    MPMIRP_B   lv_pmos 2    10   1  mirrorp   mirrorp  pmirp_s   vdd
-    MPOUTN_A   lv_pmos 2    10   1  poutn_s   mirrorp  vdd       vdd
-    MPOUTN_B   lv_pmos 2    10   1  outn      mirrorp  poutn_s   vdd
-    MR1_A      hv_pmos 0.3  1    1  inp1      bulkp    bulkp     bulkp
-    MR1_B      hv_pmos 0.3  1    1  bulkp     inp1     inp1      inp1
-    MR2_A      hv_pmos 0.3  1    1  inp2      bulkp    bulkp     bulkp
-    MR2_B      hv_pmos 0.3  1    1  bulkp     inp2     inp2      inp2
-    MR3_A      hv_pmos 0.3  1    1  inn1      bulkn    bulkn     bulkn
-    MR3_B      hv_pmos 0.3  1    1  bulkn     inn1     inn1      inn1
-    MR4_A      hv_pmos 0.3  1    1  inn2      bulkn    bulkn     bulkn
-    MR4_B      hv_pmos 0.3  1    1  bulkn     inn2     inn2      inn2
+    MPMIRP_A   lv_pmos 4    20   2  pmirp_s   mirrorp  vdd       vdd
+    MPMIRP_B   lv_pmos 4    20   2  mirrorp   mirrorp  pmirp_s   vdd
+    MPOUTN_A   lv_pmos 4    20   2  poutn_s   mirrorp  vdd       vdd
+    MPOUTN_B   lv_pmos 4    20   2  outn      mirrorp  poutn_s   vdd
+    MR1_A      hv_pmos 0.3  0.7  1  inp1      bulkp    bulkp     bulkp
+    MR1_B      hv_pmos 0.3  0.7  1  bulkp     inp1     inp1      inp1
+    MR2_A      hv_pmos 0.3  0.7  1  inp2      bulkp    bulkp     bulkp
+    MR2_B      hv_pmos 0.3  0.7  1  bulkp     inp2     inp2      inp2
+    MR3_A      hv_pmos 0.3  0.7  1  inn1      bulkn    bulkn     bulkn
+    MR3_B      hv_pmos 0.3  0.7  1  bulkn     inn1     inn1      inn1
+    MR4_A      hv_pmos 0.3  0.7  1  inn2      bulkn    bulkn     bulkn
+    MR4_B      hv_pmos 0.3  0.7  1  bulkn     inn2     inn2      inn2
     MSETTLEP   lv_nmos 0.3  0.13 1  bulkp     settle   inp1      vss
     MSETTLEN   lv_nmos 0.3  0.13 1  bulkn     settle   inn1      vss
 }
@@ -78,7 +78,7 @@ set groups {
     {vss   5 MDIODEn_A MFULLn_A MQUARTn_A}
     {vss   5 MDIODEn_B MFULLn_B MQUARTn_B}
     {vdd   10 MPMIRN_A MPMIRN_B MPOUTP_A MPOUTP_B MPMIRP_A MPMIRP_B MPOUTN_A MPOUTN_B}
-    {vdd   8 MSET_A MSET_B MTAILp_A MTAILp_B MTAILn_A MTAILn_B}
+    {vdd   16 MSET_A MSET_B MTAILp_A MTAILp_B MTAILn_A MTAILn_B}
 }
 set ports {vdd vss inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn}
 
