@@ -7,7 +7,7 @@ CORNERS := typical slow_cold fast_hot fast_hot_low slow_cold_high
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlist response test test-fit test-rules signoff char crossings
+.PHONY: all netlist layout response test test-fit test-rules kit-rules signoff char crossings
 all: response
 
 netlist: $(NETLISTS)
@@ -18,12 +18,20 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
 
+# LAYOUT
+# The script checks its device table against the schematic netlist, so it needs it.
+layout: build/layout/mimo_ota.gds
+
+build/layout/mimo_ota.gds: layout/mimo_ota.tcl build/netlist/mimo_ota.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mimo_ota.tcl
+	@test -s $@
+
 # MAIN JOB
 response: netlist
 	signoff sim signoff/monotone_sieve.toml ac --corner typical
 
 # TESTS
-test: test-fit test-rules signoff
+test: test-fit test-rules kit-rules signoff
 
 test-fit:
 	tclsh tests/measure.test
@@ -32,7 +40,10 @@ test-fit:
 test-rules:
 	tclsh tests/kit_rules.test
 
-signoff: netlist
+kit-rules: layout
+	tclsh rules/compare.tcl build/layout/mimo_ota.gds mimo_ota build/rules
+
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # CHARACTERISATION

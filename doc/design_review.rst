@@ -4,11 +4,11 @@ Design review
 The plan was reviewed before design work by readers who had no part in it. Each
 finding below gives the case that fails, how serious it is, what we did, and the
 bench or run that shows it. The first ten come from the review of the plan (DR-1 to
-DR-10), the last four from a second reading of the plan and the specification
-(SR-1 to SR-4). Nothing in the reviews was simulated. Where a run below is named,
+DR-10), four from a second reading of the plan and the specification
+(SR-1 to SR-4), and RV-1 to RV-9 come from the review of the first cut. Nothing in the first two reviews was simulated. Where a run below is named,
 its figures are on the Characterisation page or in the sign-off report of that run.
 Figures in the fix column come from ngspice runs of the schematic (make char, or
-signoff sim at the corner named); no layout is drawn yet.
+signoff sim at the corner named).
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +131,69 @@ signoff sim at the corner named); no layout is drawn yet.
        without it, and mimo_ota gets a configuration of kind analog with DRC and
        LVS. The layout is not built yet.
      - Listed in signoff/pending (mimo_ota_layout, noise_extracted).
+   * - RV-1
+     - About 10 pA of junction current into each bulk at fast_hot and the
+       pseudo-resistors put a doublet near 100 Hz in every slot (4.5 degrees of
+       lead at f0), which took Q to 1.45.
+     - blocks q, thd, test_f0 at 70 C
+     - vb is held a temperature-proportional step below vmid by a follower and a
+       diode stack, so the pair source sits near its bulk at 70 C. Tail gain 14/9,
+       pseudo-resistors at L 0.7 um. Slot phase at f0 is -0.63 degrees at typical
+       and +0.33 to +0.40 at the hot corners; Q 1.89 at fast_hot.
+     - char/ota_bulk.sp at the five corners (slot g at 10 Hz, f0 and 2 kHz, phase,
+       bulk current by device); ac.q at every corner. The cold corners give no
+       operating point.
+   * - RV-2
+     - No operating point at slow_cold and slow_cold_high.
+     - blocks rows at 0 C
+     - Open. The bank switch's middle node has a pull-up of 0.3/0.13 um and the
+       bulks a starting point, so the singular bank node is gone, but at 0 C each
+       bulk's DC conductance is about 1e-17 S and Newton does not settle it. The
+       transient fallback stays refused.
+     - ac, noise and startup at slow_cold; listed in signoff/pending.
+   * - RV-3
+     - 388 uV at fast_hot on the schematic, before extraction.
+     - risks noise
+     - Quarter pMOS mirror at four times its area. 384 uV at fast_hot on the
+       schematic, against our own target of 360 uV (doc/attempts/noise.md).
+     - noise.vn_uv at every corner; the mimo_ota configuration on the extracted OTA.
+   * - RV-4
+     - f0 spread 0.042 with no measured breakdown.
+     - blocks f0_spread
+     - Breakdown by device group with mm_ok switched per instance: the bank's
+       nbias diode carried 43% of the variance. It is now 16 units (4 strings of
+       4), which gave 0.0208 before the bulk network was merged.
+     - char/mismatch_groups.tcl; mismatch.f0_hz over 30 samples at typical.
+   * - RV-5
+     - The bulks drift after the settle pulse and move f0 by 2.8%, which the
+       testmode bench could not see.
+     - hides a test-mode error
+     - testmode fits a transient after the pulse at tbus, whole and in two halves,
+       against the settled normal-mode f0 (own row testmode_halves, 0.5%). Drift is
+       1.11% at typical against the 1% budget, -0.57% at fast_hot.
+     - char/f0_drift.sp at the five corners; testmode at every corner.
+   * - RV-6
+     - The codes bench held the iset pins at vdd - 0.3 V, not at the OTA's diode.
+     - hides a bank error
+     - Each bank output sinks from a copy of the OTA's iset diode. The bank's upper
+       devices are 0.6/20 um; worst error 3.1% at fast_hot_low.
+     - codes.iset_error_pct at every corner (row code_steps).
+   * - RV-7
+     - Logic highs were anything between vdd and 1.32 V.
+     - wrong range
+     - Every bench drives logic highs at the corner's vlogic (1.08 to 1.32 V).
+     - Every bench at slow_cold and fast_hot_low (vlogic 1.08 V).
+   * - RV-8
+     - The well capacitance was an ideal element inside mimo_ota, which LVS refuses
+       and extraction drops.
+     - blocks LVS
+     - bulkp and bulkn are ports, and the 68 fF of each well sits on them in the
+       biquad in both the schematic and the extracted runs. The drawn wells are to
+       be counted again (signoff/pending).
+     - signoff run on signoff/mimo_ota.toml (drc, lvs, pex) and its noise row.
+   * - RV-9
+     - The THD drive came from the settled AC peak, so vo swung 181 to 191 mVpp.
+     - hides THD misses
+     - The drive is rescaled from the transient's own swing at the transient's own
+       f0, three times. vo swings 199 to 200 mVpp (own row thd_swing).
+     - thd.thd_pct and thd.vo_pp_mv at every corner.

@@ -19,30 +19,29 @@ band-pass node and read the response through a buffer on the analog test bus.
 
 ## Results
 
-All figures below come from the schematic netlists (no layout is drawn yet), simulated
-by `signoff sim signoff/monotone_sieve.toml BENCH --corner typical` on 2026-12-24, one
-run per bench. The verdict of record is the last line of `make test` in CI.
+The figures below come from `signoff sim signoff/monotone_sieve.toml BENCH --corner C`
+on the schematic netlists, except the extracted row, which comes from
+`signoff sim signoff/mimo_ota.toml noise` with the drawn mimo_ota extracted in all four
+OTAs. Each gives the worst of the corners where it has a value. The verdict of record
+is the last line of `make test` in CI.
 
-| Figure | Bench | Typical | Limit |
-|---|---|---|---|
-| f0 at code 4 | ac | 426.0 Hz | 300 to 600 Hz |
-| Q | ac | 2.04 | 1.6 to 2.4 |
-| f0 from a multitone transient of the whole macro | job | 438.0 Hz | 300 to 600 Hz |
-| Noise at vo, 10 Hz to 2 kHz (.noise estimate) | noise | 335 uV rms | 400 uV |
-| THD, 198 mVpp at vo at f0 | thd | 0.84% | 2% |
-| Supply power, code 4, test mode off | power | 388 nW | 800 nW |
-| vo error 10 ms after power-up | startup | 0.31 mV | 10 mV |
-| Test-mode f0 against normal f0 | testmode | 0.22% | 3% |
-| Buffer phase margin into 20 pF | buffer | 62.8 deg | 55 deg |
-| Worst Iset error over the eight codes | codes | 0.58% | 5% (own row) |
-| f0 sigma/mean, 30 mismatch samples | mismatch | 0.042 | 0.0333 |
+| Figure | Bench | Typical | Worst corner with a value | Limit |
+|---|---|---|---|---|
+| f0 at code 4 | ac | 433 Hz | 351 Hz, fast_hot_low | 300 to 600 Hz |
+| Q | ac | 2.08 | 1.84, fast_hot_low | 1.6 to 2.4 |
+| Noise at vo, 10 Hz to 2 kHz, schematic (.noise estimate) | noise | 330 uV | 384 uV, fast_hot | 400 uV |
+| Noise at vo, extracted mimo_ota (.noise estimate) | noise | no value | 394 uV, fast_hot | 400 uV |
+| THD, 200 mVpp at vo at f0 | thd | 0.78% | 1.49%, fast_hot_low | 2% |
+| Supply power, code 4, test mode off | power | 415 nW | typical only | 800 nW |
+| f0 from a multitone transient of the whole macro | job | 439 Hz | typical only | 300 to 600 Hz |
+| vo error 10 ms after power-up | startup | 0.11 mV | | 10 mV |
+| Test-mode f0 against settled normal f0 | testmode | no value | 0.93%, fast_hot_low | 3% |
+| Worst Iset error over the eight codes | codes | 0.78% | 3.06%, fast_hot_low | 5% (own row) |
 
-The corners are not closed, and the f0 spread under mismatch misses its limit. At
-fast_hot Q falls to 1.45 and THD rises to 3.6%, and at the two cold corners the
-operating point is not found. signoff/pending lists every
-row that is not met, with its reason, and every part that is not built yet: the drawn
-OTA and its extracted noise, the real-number model, the control logic and its flow, and
-the planted faults.
+No operating point is found at slow_cold and slow_cold_high, so every row that needs
+one has no value there. signoff/pending lists every row that is not met, with its
+reason and best figure, and every part that is not built yet (the real-number model,
+the control logic and its flow, the planted faults and the datasheet).
 
 ## Ports
 
@@ -62,18 +61,21 @@ the planted faults.
 | vo | out | filter output, 100 fF comparator load |
 | tbus | out | buffered vo, 20 pF bus, high impedance while buf_en is low |
 
-Logic inputs swing from vss to a level between vdd and 1.32 V.
+Logic inputs swing from vss to vlogic, the high level of the 1.2 V domain (1.08 to
+1.32 V), because every switch must be driven beyond the rail.
 
 ## Set-up
 
-The project needs ngspice, xschem, Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 kit
-under `$PDK_ROOT` and the `signoff` command. signoff is the project's sign-off tool: it
+The project needs ngspice, xschem, Magic, netgen, KLayout with its Python module (in
+`$PYTHON_EXE`), Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`
+and the `signoff` command. signoff is the project's sign-off tool: it
 runs the benches at the corners of the locked limits and judges each figure. The last
 line of its run is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
 make         # netlists from the xschem sources, then the filter's response at typical
-make test    # the fit's tests, then signoff run on each configuration in signoff/
+make test    # the fit's and rule scripts' tests, the rule counts on the drawn OTA,
+             # then signoff run on each configuration in signoff/
 ```
 
 `make test` is what CI runs (`.ci/run`). `make char` runs the characterisation decks in
@@ -89,5 +91,7 @@ char/ at the five corners and rewrites the Characterisation page in doc/.
 | tcl/ | the band-pass fit, the loop-margin reader and the post step of the benches |
 | tests/ | the fit's tcltest suite and its synthetic cases |
 | char/ | characterisation decks and their runner |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws mimo_ota, and the plot of its layout |
+| rules/ | our own counts of the LU.b and wide-metal spacing rules, and their comparison with the kit deck |
+| signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design review table, failures, attempts and characterisation |

@@ -90,3 +90,42 @@ schematic, run through char/run.tcl or `signoff sim` at the corner named.
   At 32 nA a weak-inversion diode reaches only about 1 uS, about 31 kHz against
   the 5 pF pin, so the plan's 70 f0 at 600 Hz (42 kHz) is out of reach at this
   pin current.
+
+## Corner closure
+
+- **vdd-referenced vb.** The replica held the pair source 5 UT below vdd, so it sat
+  110 to 115 mV above the bulk at every corner and the 70 C junction current made a
+  doublet in every slot. vb is now a temperature-proportional step below vmid.
+- **Pseudo-resistors alone.** Lower-resistance pseudo-resistors made the doublet
+  worse (4.1 to 4.9 degrees at fast_hot), because the bulk fell and the forward bias
+  grew. They help only once the forward bias is gone.
+- **Typical operating point.** With little forward bias the typical operating point
+  fell back to a transient one, and later it came and went with bank changes that
+  have no DC effect. Newton now starts each bulk at the settled offset of 24 mV.
+- **Cold operating point.** At 0 C each bulk's DC conductance is about 1e-17 S, and
+  no starting point, gmin, source stepping or pivot setting gave an operating point.
+  A 1 GOhm resistor from each bulk converges and 1 TOhm does not. Open.
+- **Bank into the real diode.** The bank gave 5.1% too much at fast_hot, code 7,
+  because the upper device's drain moved the middle node of the 2 UT lower halves.
+  The upper device is now 0.6/20 um. A larger gate area made it worse, because the
+  off legs' gate current loads nbias.
+- **Cold bank node.** The 0.15/1 um pull-up of each switch's middle node barely
+  conducted at ss and 0 C, which left a node with no DC path. It is now 0.3/0.13 um.
+- **Transform edges.** Window edges between time points let the 0.3 V at tbus leak
+  into every tone, up to 0.18 of fit residual. Edge segments are now cut by
+  interpolation.
+- **nbias diode mismatch.** A single-unit diode carried 43% of the f0 variance. It
+  is now 16 units.
+
+## Layout
+
+- **Generators at the origin.** The kit's generators reset the box, so every device
+  landed on one spot. Each size is now its own cell, placed by its origin.
+- **Cell names.** Generated names left out the finger count, so a one-finger dummy
+  and the two-finger MINN shared a cell and LVS split four nets. The name now holds
+  nf.
+- **Bulk coupling.** The first floorplan put 65 fF between bulkp and bulkn. The input
+  stage now sits next to the divider, with bulk trunks on the left and a wider space
+  around the bulk tracks.
+- **Split input fingers.** Splitting MINP and MINN grew the drain junction on the bulk
+  from 1.9 to 3.4 um2 and the biquad lost its operating point. They are drawn whole.
