@@ -47,6 +47,17 @@ proc checked_fit {points what} {
     return $result
 }
 
+# A base frequency and its harmonics from the command line; returns {base tones}.
+proc tones {mode arguments least} {
+    if {[llength $arguments] < $least + 1} {
+        error "post: $mode needs a base frequency and at least $least harmonics"
+    }
+    set harmonics [lassign $arguments base]
+    set tones {}
+    foreach harmonic $harmonics { lappend tones [expr {$base * $harmonic}] }
+    return [list $base $tones]
+}
+
 proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -83,10 +94,7 @@ if {[catch {
             figure fit_residual [dict get $result residual]
         }
         testmode {
-            if {[llength $arguments] < 5} { error "post: testmode needs a base frequency and at least 4 harmonics" }
-            set harmonics [lassign $arguments base]
-            set tones {}
-            foreach harmonic $harmonics { lappend tones [expr {$base * $harmonic}] }
+            lassign [tones testmode $arguments 4] base tones
             set normal [checked_fit [complex_points [run_file normal.dat]] "vo/vin"]
             # The settled test-mode response parts the path's error from the bulks' drift.
             # It has no row, so it is printed with its residual instead of held to the limit.
@@ -123,10 +131,7 @@ if {[catch {
             figure f0_error_pct [expr {100.0 * abs($f0test - $f0normal) / $f0normal}]
         }
         job {
-            if {[llength $arguments] < 4} { error "post: job needs a base frequency and at least 4 harmonics" }
-            set harmonics [lassign $arguments base]
-            set tones {}
-            foreach harmonic $harmonics { lappend tones [expr {$base * $harmonic}] }
+            lassign [tones job $arguments 3] base tones
             set table [bandpass::read_table [run_file job.dat]]
             foreach column {time v(src) v(vo)} {
                 if {![dict exists $table $column]} { error "post: job.dat has no column $column" }
