@@ -36,6 +36,7 @@ is the last line of `make test` in CI.
 | f0 from a multitone transient of the whole macro | job | 439 Hz | typical only | 300 to 600 Hz |
 | vo error 10 ms after power-up | startup | 0.11 mV | | 10 mV |
 | Test-mode f0 against settled normal f0 | testmode | no value | 0.93%, fast_hot_low | 3% |
+| Buffer phase margin into 20 pF | buffer | 62.8 deg | 61.8 deg, fast_hot | 55 deg |
 | Worst Iset error over the eight codes | codes | 0.78% | 3.06%, fast_hot_low | 5% (own row) |
 
 No operating point is found at slow_cold and slow_cold_high, so every row that needs

@@ -119,6 +119,9 @@ schematic, run through char/run.tcl or `signoff sim` at the corner named.
 
 ## Layout
 
+The capacitances below come from `signoff extract` of the drawn mimo_ota at each
+stage of the script.
+
 - **Generators at the origin.** The kit's generators reset the box, so every device
   landed on one spot. Each size is now its own cell, placed by its origin.
 - **Cell names.** Generated names left out the finger count, so a one-finger dummy
