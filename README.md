@@ -20,7 +20,8 @@ band-pass node and read the response through a buffer on the analog test bus.
 ## Results
 
 The figures below come from `signoff sim signoff/monotone_sieve.toml BENCH --corner C`
-on the schematic netlists, except the extracted row, which comes from
+on the schematic netlists (the buffer margin from the whole `make test` run), except the
+extracted row, which comes from
 `signoff sim signoff/mimo_ota.toml noise` with the drawn mimo_ota extracted in all four
 OTAs. Each gives the worst of the corners where it has a value. The verdict of record
 is the last line of `make test` in CI.
