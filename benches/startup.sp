@@ -24,8 +24,10 @@ set vo_settled = "$&vo_dc"
 set bp_settled = "$&bp_dc"
 set lp_settled = "$&lp_dc"
 
-* the supply ramps from 0 to vdd in 100 us, so it reaches 90% at 90 us
-tran 10u 10.2m 0 20u
+* The supply ramps from 0 to vdd in 100 us, so it reaches 90% at 90 us. At slow_cold
+* a 20 us step limit stopped the run on a step too small while bp and lp slewed up from
+* ground (40 pF on tens of nanoamps takes about 0.3 ms), and 5 us carries it through.
+tran 10u 10.2m 0 5u
 meas tran vo_late find v(vo) at=10.09m
 meas tran bp_late find v(xdut.bp) at=10.09m
 meas tran lp_late find v(xdut.lp) at=10.09m

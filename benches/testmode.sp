@@ -30,19 +30,11 @@ let hre = real(v(vo) / v(src))
 let him = imag(v(vo) / v(src))
 wrdata normal.dat hre him
 
-* TEST MODE, SETTLED
-* The same state with the test path on, which parts the path's own error from the
-* bulks' drift after the pulse.
+* TEST PATH ON
 let logic = @vlogic_high[dc]
 alter vbuf_en dc = $&logic
 alter vinj_en dc = $&logic
 alter iinjection dc = 32n
-alter iinjection ac = 1
-alter vsource ac = 0
-ac dec 40 50 5k
-let hre = real(v(tbus))
-let him = imag(v(tbus))
-wrdata settled.dat hre him
 
 * TEST MODE AFTER THE SETTLE PULSE
 * Power-up from a zero supply with buffer and injection enabled and 32 nA in the pin.

@@ -9,32 +9,24 @@ vsource src 0 dc {vdd/2} ac 1 sin({vdd/2} 0.1 430)
 set num_threads=1
 save v(vo) v(src)
 
-* FIRST GUESS FROM THE SETTLED STATE
-* f0, the peak and the half-power points of the settled response; the teraohm bulks
-* take thousands of Newton steps
-option itl1=5000
-op
-set offset = $&v(src)
-ac dec 100 100 2k
-meas ac f0 when vi(vo)=0
-meas ac peak find vm(vo) at=f0
-let half_power = peak / sqrt(2)
-meas ac low when vm(vo)=half_power rise=1
-meas ac high when vm(vo)=half_power fall=1
-let q = f0 / (high - low)
-let amplitude = 0.1 / peak
-set frequency = "$&f0"
-set amplitude = "$&amplitude"
-set quality = "$&q"
+* FIRST GUESS
+* The design's f0, Q and unity peak gain. The settled operating point is not used,
+* because at 0 C Newton iteration finds none on the teraohm bulks, and the transients
+* run in the pulse state anyway.
+let dc_level = @vsource[dc]
+set offset = "$&dc_level"
+set frequency = 430
+set amplitude = 0.1
+set quality = 2
 
-* THREE TRANSIENTS
+* FOUR TRANSIENTS
 * Each is a power-up with the settle pulse, then twelve periods of the tone from 3 ms,
 * the last four measured. The tone waits for the end of settle, because the divider
 * would store its instantaneous value. The transient starts from a zero supply, so its
 * operating point is trivial. The bulks sit in their pulse state here, not in the
 * settled one, so each run corrects the tone to the transient's own f0 from the phase
-* of vo, and the drive to 200 mVpp at vo from its swing. The third run is measured.
-foreach pass 1 2 3
+* of vo, and the drive to 200 mVpp at vo from its swing. The fourth run is measured.
+foreach pass 1 2 3 4
     alter @vsource[sin] = [ $offset $amplitude $frequency 3m ]
     let period = 1 / $frequency
     let step = period / 400
@@ -56,7 +48,7 @@ foreach pass 1 2 3
     let response = -(vo_re - j(vo_im)) / (src_re - j(src_im))
     let lag = ph(response)
     echo "pass $pass at $frequency Hz: vo $&vo_pp Vpp, phase off f0 $&lag rad"
-    if $pass < 3
+    if $pass < 4
         * band-pass phase -atan(Q (x - 1/x)) at x = f / f0, gain cos(phase) of the peak
         let u = -tan(lag) / $quality
         let x = (u + sqrt(u^2 + 4)) / 2

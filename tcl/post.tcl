@@ -96,9 +96,6 @@ if {[catch {
         testmode {
             lassign [tones testmode $arguments 4] base tones
             set normal [checked_fit [complex_points [run_file normal.dat]] "vo/vin"]
-            # The settled test-mode response parts the path's error from the bulks' drift.
-            # It has no row, so it is printed with its residual instead of held to the limit.
-            set settled [bandpass::fit [complex_points [run_file settled.dat]]]
             set table [bandpass::read_table [run_file test.dat]]
             foreach column {time v(tones) v(tbus)} {
                 if {![dict exists $table $column]} { error "post: test.dat has no column $column" }
@@ -123,8 +120,6 @@ if {[catch {
             figure f0_normal_hz $f0normal
             figure f0_test_hz $f0test
             figure q_test [dict get $whole q]
-            figure f0_test_settled_hz [dict get $settled f0]
-            figure settled_fit_residual [dict get $settled residual]
             figure f0_first_half_hz $f0first
             figure f0_second_half_hz $f0second
             figure halves_pct [expr {200.0 * abs($f0second - $f0first) / ($f0first + $f0second)}]

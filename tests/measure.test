@@ -156,51 +156,50 @@ test post-ac {figures of the ac bench} -body {
 set tones {100 2 3 4 5 6 8 12}
 
 test post-testmode-high {test f0 above normal f0, a steady record} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_steady_440.dat test.dat} {*}$tones] status output
-    list $status [figure $output f0_test_hz] [figure $output f0_error_pct] [expr {[figure $output halves_pct] < 1e-6}] \
-        [figure $output f0_test_settled_hz]
-} -result {0 440 2.32558 1 440}
+    lassign [post testmode {pair_normal_430.dat normal.dat testmode_steady_440.dat test.dat} {*}$tones] status output
+    list $status [figure $output f0_test_hz] [figure $output f0_error_pct] [expr {[figure $output halves_pct] < 1e-6}]
+} -result {0 440 2.32558 1}
 
 test post-testmode-low {normal f0 above test f0: the error is taken against normal f0} -body {
-    lassign [post testmode {pair_test_440.dat normal.dat pair_test_440.dat settled.dat testmode_steady_430.dat test.dat} {*}$tones] status output
+    lassign [post testmode {pair_test_440.dat normal.dat testmode_steady_430.dat test.dat} {*}$tones] status output
     list $status [figure $output f0_normal_hz] [figure $output f0_test_hz] [figure $output f0_error_pct]
 } -result {0 440 430 2.27273}
 
 test post-testmode-drift-up {f0 430 Hz in the first half of the record and 440 Hz in the second} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_drift_up.dat test.dat} {*}$tones] status output
+    lassign [post testmode {pair_normal_430.dat normal.dat testmode_drift_up.dat test.dat} {*}$tones] status output
     list $status [figure $output f0_first_half_hz] [figure $output f0_second_half_hz] [figure $output halves_pct]
 } -result {0 430 440 2.29885}
 
 test post-testmode-drift-down {the same drift the other way gives the same halves figure} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_drift_down.dat test.dat} {*}$tones] status output
+    lassign [post testmode {pair_normal_430.dat normal.dat testmode_drift_down.dat test.dat} {*}$tones] status output
     list $status [figure $output f0_first_half_hz] [figure $output f0_second_half_hz] [figure $output halves_pct]
 } -result {0 440 430 2.29885}
 
-test post-testmode-no-settled {a run without the settled test-mode response fails} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat testmode_steady_440.dat test.dat} {*}$tones] status output
-    list $status [string match {*no data file*settled.dat*} $output]
+test post-testmode-no-normal {a run without the normal-mode response fails} -body {
+    lassign [post testmode {testmode_steady_440.dat test.dat} {*}$tones] status output
+    list $status [string match {*no data file*normal.dat*} $output]
 } -result {1 1}
 
-test post-testmode-settled-lowpass {a settled test-mode response that is no band-pass fails} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat lowpass_430.dat settled.dat testmode_steady_440.dat test.dat} {*}$tones] status output
+test post-testmode-normal-lowpass {a normal-mode response that is no band-pass fails} -body {
+    lassign [post testmode {lowpass_430.dat normal.dat testmode_steady_440.dat test.dat} {*}$tones] status output
     list $status [string match {bandpass:*} $output]
 } -result {1 1}
 
 test post-testmode-no-tbus {a record without tbus fails} -body {
-    post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_no_tbus.dat test.dat} {*}$tones
+    post testmode {pair_normal_430.dat normal.dat testmode_no_tbus.dat test.dat} {*}$tones
 } -result {1 {post: test.dat has no column v(tbus)}}
 
 test post-testmode-garbled {a garbled number in the record fails} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_garbled.dat test.dat} {*}$tones] status output
+    lassign [post testmode {pair_normal_430.dat normal.dat testmode_garbled.dat test.dat} {*}$tones] status output
     list $status [string match {*'3.O0e-01' is no number*} $output]
 } -result {1 1}
 
 test post-testmode-short {a record shorter than two base periods fails} -body {
-    post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_steady_440.dat test.dat} 50 2 3 4 5 6
+    post testmode {pair_normal_430.dat normal.dat testmode_steady_440.dat test.dat} 50 2 3 4 5 6
 } -result {1 {post: test.dat is shorter than two periods of 50 Hz}}
 
 test post-testmode-no-tones {the tones must be given} -body {
-    post testmode {pair_normal_430.dat normal.dat pair_test_440.dat settled.dat testmode_steady_440.dat test.dat} 100 2 3
+    post testmode {pair_normal_430.dat normal.dat testmode_steady_440.dat test.dat} 100 2 3
 } -result {1 {post: testmode needs a base frequency and at least 4 harmonics}}
 
 test post-job {f0 and Q fitted from a multitone record} -body {
