@@ -104,7 +104,20 @@ schematic, run through char/run.tcl or `signoff sim` at the corner named.
   have no DC effect. Newton now starts each bulk at the settled offset of 24 mV.
 - **Cold operating point.** At 0 C each bulk's DC conductance is about 1e-17 S, and
   no starting point, gmin, source stepping or pivot setting gave an operating point.
-  A 1 GOhm resistor from each bulk converges and 1 TOhm does not. Open.
+  With a resistor from each bulk to its slot 1 input the good point holds down to
+  1e-12 S a bulk, stepped from one solution to the next, and below that every method
+  falls into a second solution with bp and lp near ground. Open.
+- **Cold power-up.** The startup transient at slow_cold stopped on a step too small at
+  0.2 ms, while bp and lp slewed up from ground on tens of nanoamps. It was not a
+  latch: with a 5 us step limit the run goes through and vo is 0.64 mV from its
+  pulse-state level at 10 ms.
+- **THD first guess.** The THD testbench took its first tone and drive from the
+  settled ac response, so it failed at 0 C with the operating point. It now starts
+  from 430 Hz, Q 2 and unity gain, and takes a fourth pass to close in on f0 and on
+  200 mVpp.
+- **Test-mode diagnostic.** The settled test-mode ac response, printed as a
+  diagnostic only, lost its operating point at typical and took the test_f0 row with
+  it. It was taken out of the testbench.
 - **Bank into the real diode.** The bank gave 5.1% too much at fast_hot, code 7,
   because the upper device's drain moved the middle node of the 2 UT lower halves.
   The upper device is now 0.6/20 um. A larger gate area made it worse, because the

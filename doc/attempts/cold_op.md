@@ -12,9 +12,33 @@ slow_cold_high without the transient fallback, which the post step refuses.
 | 4 | as 2 with pivtol 1e-20 or 1e-24 | fails | no, probe |
 | 5 | as 2 with a 1 GOhm resistor from each bulk to vref | converges | no, probe only |
 | 6 | as 2 with 1 TOhm | fails | no, probe |
+| 7 | whole macro, .nodeset of bp, lp and vo at vdd/2 and of the bulks at +24, +55 or +75 mV | fails, at 0, 10 and 25 C | no, probe |
+| 8 | whole macro, `dc temp` from 40 C down in 2 C and 0.25 C steps, each point starting from the last | good point down to 32 C, lost at 30 C | no, probe |
+| 9 | whole macro, .nodeset of all 299 nodes from the solution with 100 GOhm from each bulk to its slot 1 input | fails | no, probe |
+| 10 | whole macro, that resistor raised 100 GOhm, 300 GOhm, 1 TOhm, 3 TOhm, each step starting from the last solution on every node | holds to 1 TOhm (bulks 1.5, 4 and 12 mV above their slots), lost at 3 TOhm | no, probe |
+| 11 | gmin 1e-12, 1e-13 or 1e-14 in place of 1e-15 at 25 C | fails, no change | no, probe |
 
 At 0 C a pseudo-resistor pair is about 58 TOhm (34 TOhm at L 0.45u) and the junction
 currents are femtoamps, so the bulk's DC conductance is near 1e-17 S beside the
 microsiemens of the rest of the OTA. Newton iteration then cannot settle the bulk to the
-default vntol, from any starting point. The startup transient at slow_cold stops at
-0.135 ms with the timestep too small on vref.
+default vntol, from any starting point. The startup transient at slow_cold stopped at
+0.2 ms with the timestep too small on vref while bp and lp slewed up from ground. With a
+5 us step limit it runs through, and the THD and testmode transients start from a zero
+supply, so the transient rows no longer need a cold operating point.
+
+Runs 7 to 11 were made on copies of the ac testbench's deck from `signoff sim` at
+slow_cold (and at slow_cold with the temperature changed), outside the project. They
+show where Newton iteration gives up. At ss and 0.55 V the operating point is found
+directly down to 30 C and lost at 25 C, whatever the starting point. With a resistor
+from each bulk to its slot 1 input the good point holds down to 1e-12 S on each bulk and
+is lost below it, where every method falls into a second solution with bp and lp near
+ground. The bulks' own conductance at 0 C is near 1e-14 S at the settled offset, so no
+starting point reaches it. The leakage that sets the bulks at 0 C is 16 fA on bulkp of
+OTA1, 7.9 fA from MINP and 8.4 fA from MKJP (source-bulk forward bias 125 mV), read
+through zero-volt probes in the 100 GOhm run. The resistor runs put the settled offset
+above 12 mV, so the drift after the pulse at 0 C is likely larger than at typical.
+
+A resistor of 1e-12 S or more on each bulk is no part of the design (it would be a
+1 TOhm element with no device of the kit to make it), and gmin does not reach the
+kit's OSDI junctions. The ac, noise and test-mode rows stay open at slow_cold and
+slow_cold_high.
