@@ -36,8 +36,9 @@ test: test-fit test-rules kit-rules signoff
 test-fit:
 	tclsh tests/measure.test
 
-# The rule scripts use KLayout's geometry through its Python module.
-test-rules:
+# The rule scripts use KLayout's geometry through its Python module. The planted
+# cases draw patched copies of the layout script, which reads the netlist.
+test-rules: build/netlist/mimo_ota.spice
 	tclsh tests/kit_rules.test
 
 kit-rules: layout

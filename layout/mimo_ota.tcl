@@ -61,24 +61,43 @@ set cap_rows {
     {dummy C1 dummy C4 dummy}
 }
 
-# PLACEMENT
-# Rows from the bottom up. A group is a well net (vss for bare substrate), a finger
-# count per row and its devices, whose fingers are interleaved symmetrically.
-# A pattern row lists well segments, each with whole devices in order.
-# The input devices are drawn whole: split fingers would not share their drains, and
-# the larger drain junction on the teraohm bulk left the biquad with no operating
-# point that ngspice could find.
-set groups {
-    {pattern {bulkp MR1_A MR2_A} {inp1 MR1_B} {inp2 MR2_B}
-        {bulkn MR3_A MR4_A} {inn1 MR3_B} {inn2 MR4_B} {vss MSETTLEP MSETTLEN}}
-    {pattern {bulkn dummy MINN MKJN dummy}}
-    {pattern {bulkp dummy MINP MKJP dummy}}
-    {vss   5 MDIODEp_A MFULLp_A MQUARTp_A}
-    {vss   5 MDIODEp_B MFULLp_B MQUARTp_B}
-    {vss   5 MDIODEn_A MFULLn_A MQUARTn_A}
-    {vss   5 MDIODEn_B MFULLn_B MQUARTn_B}
-    {vdd   10 MPMIRN_A MPMIRN_B MPOUTP_A MPOUTP_B MPMIRP_A MPMIRP_B MPOUTN_A MPOUTN_B}
-    {vdd   16 MSET_A MSET_B MTAILp_A MTAILp_B MTAILn_A MTAILn_B}
+# INPUT STAGE
+# Each bulk's devices are split over two wells of three fingers, which sit in the
+# order A B B A about the centre with a dummy in a vdd well at each end. A half is
+# one generated device whose columns carry the nets below, and the finger between
+# two columns belongs to the table's device on those nets. The drain of each half
+# is a middle column, so each bulk has the 1.9 um2 of drain junction of the whole
+# two-finger device. With the drain in an end column it had 3.4 um2, and the
+# biquad found no operating point.
+set input_width 2.5
+set input_stage {
+    {vdd   dummy}
+    {bulkp sourcen sourcep drainp sourcep}
+    {bulkn sourcep sourcen drainn sourcen}
+    {bulkn sourcen drainn sourcen sourcep}
+    {bulkp sourcep drainp sourcep sourcen}
+    {vdd   dummy}
+}
+
+# MIRROR ARRAYS
+# Well net (vss for bare substrate), a letter for each device and the rows from the
+# bottom up. Each letter is one finger, every row gets a dummy at both ends, and
+# every device of an array has its centroid at the array's centre.
+set arrays {
+    {vss {D MDIODEp_A F MFULLp_A Q MQUARTp_A} {DFD FQF DFD}}
+    {vss {D MDIODEp_B F MFULLp_B Q MQUARTp_B} {DFD FQF DFD}}
+    {vss {D MDIODEn_A F MFULLn_A Q MQUARTn_A} {DFD FQF DFD}}
+    {vss {D MDIODEn_B F MFULLn_B Q MQUARTn_B} {DFD FQF DFD}}
+    {vdd {A MPMIRN_A B MPOUTP_A a MPMIRN_B b MPOUTP_B} {ABabbaBA baBAABab}}
+    {vdd {A MPMIRP_A B MPOUTN_A a MPMIRP_B b MPOUTN_B} {AabB BbaA}}
+    {vdd {S MSET_A P MTAILp_A N MTAILn_A} {PNSSNPPNSSNP PNPNPNSNPNPNP PNSSNPPNSSNP}}
+    {vdd {S MSET_B P MTAILp_B N MTAILn_B} {PNSSNPPNSSNP PNPNPNSNPNPNP PNSSNPPNSSNP}}
+}
+
+# Pseudo-resistors and settle switches: well segments, each with whole devices in order
+set resistor_row {
+    {bulkp MR1_A MR2_A} {inp1 MR1_B} {inp2 MR2_B}
+    {bulkn MR3_A MR4_A} {inn1 MR3_B} {inn2 MR4_B} {vss MSETTLEP MSETTLEN}
 }
 set ports {vdd vss inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn}
 
@@ -168,29 +187,6 @@ proc paint_box {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Symmetric interleave: half of each device's fingers go left in turn, the odd
-# remainders sit in the middle, and the right half mirrors the left.
-proc interleave {names} {
-    global device
-    set left {}
-    set middle {}
-    set remaining {}
-    foreach name $names {
-        set count [lindex $device($name) 3]
-        lappend remaining [expr {$count / 2}]
-        if {$count % 2} {lappend middle $name}
-    }
-    while {[tcl::mathop::+ {*}$remaining] > 0} {
-        foreach name $names index [lsearch -all $names *] {
-            if {[lindex $remaining $index] > 0} {
-                lappend left $name
-                lset remaining $index [expr {[lindex $remaining $index] - 1}]
-            }
-        }
-    }
-    concat $left $middle [lreverse $left]
-}
-
 # ROUTING RECORD
 # Every terminal becomes a Metal2 stub from its via up to the track of its net in
 # the channel above its row; global nets join their tracks on a Metal4 trunk.
@@ -201,21 +197,52 @@ proc stub {row net x y} {
 }
 
 # UNITS
-# A device, or one finger of it, drawn by the kit's generator with its gate contacts
-# on top. Columns alternate source and drain from the left, so a whole device has the
-# shared diffusions that the schematic's junction areas assume. The gate contacts are
-# strapped and carried right over the last column to a via beside the device.
-set gate_shift -0.095
-proc device_pitch {name count} {
+# A unit is one generated device: model, finger width, length, the net of each
+# diffusion column from the left, the gate net and the table device of each finger.
+proc unit {name count} {
     global device
-    set length [lindex $device($name) 2]
-    expr {$count * ($length + 0.38) + 1.16}
+    lassign $device($name) model width length fingers drain gate source bulk
+    set columns {}
+    for {set column 0} {$column <= $count} {incr column} {
+        lappend columns [expr {$column % 2 ? $drain : $source}]
+    }
+    list $model [expr {double($width) / $fingers}] $length $columns $gate [lrepeat $count $name]
 }
 
-proc draw_device {row name count x y} {
-    global device gate_shift
-    lassign $device($name) model width length fingers drain gate source bulk
-    set w [expr {double($width) / $fingers}]
+# A dummy finger copies its neighbour's size, with every terminal on the well.
+proc dummy_of {neighbour bulk} {
+    lassign $neighbour model width length
+    list $model $width $length [list $bulk $bulk] $bulk dummy
+}
+
+# The finger between two input-stage columns is the table's device on those nets.
+proc input_device {bulk first second} {
+    global device device_names
+    set matches {}
+    foreach name $device_names {
+        lassign $device($name) model width length fingers drain gate source device_bulk
+        if {$model eq "lv_pmos" && $gate eq "vb" && $device_bulk eq $bulk &&
+                [lsort [list $drain $source]] eq [lsort [list $first $second]]} {
+            lappend matches $name
+        }
+    }
+    if {[llength $matches] != 1} {error "input stage: $first to $second on $bulk matches {$matches}"}
+    lindex $matches 0
+}
+
+# Gate contacts are on top. Columns are strapped up to vias, and the gate contacts
+# are strapped and carried right over the last column to a via beside the device.
+set gate_shift -0.095
+proc unit_pitch {unit} {
+    lassign $unit model width length columns
+    expr {([llength $columns] - 1) * ($length + 0.38) + 1.16}
+}
+
+set fingers {}
+proc draw_unit {row unit x y} {
+    global gate_shift fingers group
+    lassign $unit model w length columns gate names
+    set count [llength $names]
     set parameters [list w $w l $length nf $count m 1 guard 0 topc 1 botc 0 full_metal 1 \
         viasrc 0 viadrn 0 viagate 0 doports 0]
     set span [expr {$count * ($length + 0.38)}]
@@ -225,14 +252,16 @@ proc draw_device {row name count x y} {
 
     set column_top [expr {$y + $w - 0.07}]
     set via_y [expr {$column_top - 0.145}]
-    for {set column 0} {$column <= $count} {incr column} {
+    foreach net $columns column [lsearch -all $columns *] {
         set column_x [expr {$x + 0.15 + $column * ($length + 0.38)}]
-        set net [expr {$column % 2 ? $drain : $source}]
         paint_box metal1 [expr {$column_x - 0.13}] [expr {$column_top - 0.4}] \
             [expr {$column_x + 0.13}] $column_top
         paint_box via1 [expr {$column_x - 0.1}] [expr {$via_y - 0.1}] \
             [expr {$column_x + 0.1}] [expr {$via_y + 0.1}]
         stub $row $net $column_x [expr {$via_y - 0.145}]
+    }
+    foreach name $names index [lsearch -all $names *] {
+        lappend fingers [list $group $name $w [expr {$x + 0.15 + ($index + 0.5) * ($length + 0.38)}] $y]
     }
 
     set gate_y [expr {$y + $w + 0.22}]
@@ -247,41 +276,28 @@ proc draw_device {row name count x y} {
     return [expr {$y + $w + 0.45}]
 }
 
-# A dummy finger copies its neighbour's size, with every terminal on the well.
-proc dummy_of {name bulk} {
-    global device
-    lassign $device($name) model width length fingers
-    set dummy dummy_$name
-    set device($dummy) [list $model [expr {double($width) / $fingers}] $length 1 $bulk $bulk $bulk $bulk]
-    return $dummy
+# SEGMENTS
+# A run of units on one well (or on the substrate), with its tie strip below them.
+proc segment_style {bulk units} {
+    if {$bulk eq "vss"} {return {psd psc 0}}
+    if {[string match hv* [lindex $units 0 0]]} {return {hvnsd hvnsc 0.9}}
+    return {nsd nsc 0.5}
 }
 
-# SEGMENTS
-# A run of fingers on one well (or on the substrate), with its tie strip below them.
-proc draw_segment {row bulk names x y} {
-    global device
-    set hv [string match hv* [lindex $device([lindex $names 0 0]) 0]]
-    if {$bulk eq "vss"} {
-        set diffusion psd
-        set contact psc
-        set margin 0
-    } elseif {$hv} {
-        set diffusion hvnsd
-        set contact hvnsc
-        set margin 0.9
-    } else {
-        set diffusion nsd
-        set contact nsc
-        set margin 0.5
-    }
+proc segment_width {bulk units} {
+    set margin [lindex [segment_style $bulk $units] 2]
+    expr {2 * $margin + 0.4 + [tcl::mathop::+ {*}[lmap unit $units {unit_pitch $unit}]]}
+}
+
+proc draw_segment {row bulk units x y} {
+    lassign [segment_style $bulk $units] diffusion contact margin
     set start [expr {$x + $margin}]
     set cursor [expr {$start + 0.8}]
     set finger_y [expr {$y + 1.2}]
     set top $finger_y
-    foreach unit $names {
-        lassign $unit name count
-        set top [expr {max($top, [draw_device $row $name $count $cursor $finger_y])}]
-        set cursor [expr {$cursor + [device_pitch $name $count]}]
+    foreach unit $units {
+        set top [expr {max($top, [draw_unit $row $unit $cursor $finger_y])}]
+        set cursor [expr {$cursor + [unit_pitch $unit]}]
     }
     set end [expr {$cursor - 0.4}]
 
@@ -302,55 +318,100 @@ proc draw_segment {row bulk names x y} {
     return [list [expr {$end + $margin}] $top]
 }
 
-# ROWS
-set rows {}
-proc add_row {segments} {
-    global rows
-    lappend rows $segments
+proc segment_gap {previous bulk} {
+    global well_gap
+    expr {$previous eq "vss" && $bulk eq "vss" ? 0.6 : $well_gap}
 }
 
-foreach group $groups {
-    if {[lindex $group 0] eq "pattern"} {
-        set segments {}
-        foreach segment [lrange $group 1 end] {
-            set bulk [lindex $segment 0]
-            set names {}
-            set members [lrange $segment 1 end]
-            foreach name $members index [lsearch -all $members *] {
-                if {$name eq "dummy"} {
-                    set neighbour [lindex $members [expr {$index ? $index - 1 : 1}]]
-                    lappend names [list [dummy_of $neighbour $bulk] 1]
-                } else {
-                    lappend names [list $name [lindex $device($name) 3]]
-                }
-            }
-            lappend segments [list $bulk $names]
-        }
-        add_row $segments
+proc row_width {segments} {
+    set width 0
+    set previous ""
+    foreach segment $segments {
+        lassign $segment bulk units
+        if {$previous ne ""} {set width [expr {$width + [segment_gap $previous $bulk]}]}
+        set width [expr {$width + [segment_width $bulk $units]}]
+        set previous $bulk
+    }
+    return $width
+}
+
+# ROWS
+# A row is its group and its well segments. Rows of one group are centred on a
+# common axis, so that the group's centroids can meet.
+set rows {}
+
+set segments {}
+foreach segment $resistor_row {
+    lassign $segment bulk
+    lappend segments [list $bulk [lmap name [lrange $segment 1 end] {unit $name [lindex $device($name) 3]}]]
+}
+lappend rows [list resistors $segments]
+
+set input_length [lindex $device(MINP) 2]
+set halves {}
+foreach half $input_stage {
+    set bulk [lindex $half 0]
+    set columns [lrange $half 1 end]
+    if {$columns eq "dummy"} {
+        lappend halves [list $bulk dummy]
         continue
     }
+    set names {}
+    foreach first [lrange $columns 0 end-1] second [lrange $columns 1 end] {
+        lappend names [input_device $bulk $first $second]
+    }
+    lappend halves [list $bulk [list [list lv_pmos $input_width $input_length $columns vb $names]]]
+}
+set segments {}
+foreach half $halves index [lsearch -all $halves *] {
+    lassign $half bulk units
+    if {$units eq "dummy"} {
+        set neighbour [lindex $halves [expr {$index ? $index - 1 : 1}] 1 0]
+        set units [list [dummy_of $neighbour $bulk]]
+    }
+    lappend segments [list $bulk $units]
+}
+lappend rows [list input $segments]
 
-    lassign $group bulk per_row
-    set order [lmap name [interleave [lrange $group 2 end]] {list $name 1}]
-    for {set first 0} {$first < [llength $order]} {incr first $per_row} {
-        add_row [list [list $bulk [lrange $order $first [expr {$first + $per_row - 1}]]]]
+foreach array $arrays index [lsearch -all $arrays *] {
+    lassign $array bulk legend patterns
+    foreach pattern $patterns {
+        set units [lmap letter [split $pattern {}] {unit [dict get $legend $letter] 1}]
+        set units [list [dummy_of [lindex $units 0] $bulk] {*}$units [dummy_of [lindex $units end] $bulk]]
+        lappend rows [list array$index [list [list $bulk $units]]]
     }
 }
 
-# Every finger of the table is drawn once.
-foreach name $device_names {set placed($name) 0}
+# Every device of the table is drawn once, at its full width.
+foreach name $device_names {set drawn($name) 0}
 foreach row $rows {
-    foreach segment $row {
+    foreach segment [lindex $row 1] {
         foreach unit [lindex $segment 1] {
-            lassign $unit name count
-            if {[info exists placed($name)]} {incr placed($name) $count}
+            foreach name [lindex $unit 5] {
+                if {$name ne "dummy"} {set drawn($name) [expr {$drawn($name) + [lindex $unit 1]}]}
+            }
         }
     }
 }
 foreach name $device_names {
-    if {$placed($name) != [lindex $device($name) 3]} {
-        error "$name: $placed($name) fingers placed, [lindex $device($name) 3] in the table"
+    if {abs($drawn($name) - [lindex $device($name) 1]) > 1e-6} {
+        error "$name: [format %g $drawn($name)] um drawn, [lindex $device($name) 1] um in the table"
     }
+}
+
+# Group widths for centring, and the channel height of each group's widest net list
+foreach row $rows {
+    lassign $row group segments
+    set width [row_width $segments]
+    set nets {}
+    foreach segment $segments {
+        lassign $segment bulk units
+        lappend nets $bulk
+        foreach unit $units {lappend nets {*}[lindex $unit 3] [lindex $unit 4]}
+    }
+    set count [llength [lsort -unique $nets]]
+    if {![info exists group_width($group)] || $width > $group_width($group)} {set group_width($group) $width}
+    if {![info exists group_tracks($group)] || $count > $group_tracks($group)} {set group_tracks($group) $count}
 }
 
 # ----------------------------------------------------------------------------
@@ -361,9 +422,10 @@ load mimo_ota
 snap internal
 set wells {}
 
-# Channel above each row: one Metal3 track per net of the row.
+# Channel above each row: one Metal3 track per net of the row, and at least the
+# number of tracks given, so that the rows of one group keep one pitch.
 set channels {}
-proc channel {row_index base nets} {
+proc channel {row_index base nets {least 0}} {
     global track_pitch channels quiet
     set tracks {}
     set y [expr {$base + 0.5}]
@@ -377,6 +439,7 @@ proc channel {row_index base nets} {
         dict set tracks $net $y
         set y [expr {$y + ($net in $quiet ? 3 : 1) * $track_pitch}]
     }
+    set y [expr {max($y, $base + 0.5 + $least * $track_pitch)}]
     lappend channels [list $row_index $tracks]
     return [expr {$y + 0.3}]
 }
@@ -433,15 +496,14 @@ foreach cap_row $cap_rows cap_index [lsearch -all $cap_rows *] {
 # TRANSISTOR ROWS
 set right 0
 foreach row $rows index [lsearch -all $rows *] {
-    set x 0
+    lassign $row group segments
+    set x [expr {($group_width($group) - [row_width $segments]) / 2.0}]
     set top $y
     set previous ""
-    foreach segment $row {
-        lassign $segment bulk names
-        if {$previous ne ""} {
-            set x [expr {$x + ($previous eq "vss" && $bulk eq "vss" ? 0.6 : $well_gap)}]
-        }
-        lassign [draw_segment $index $bulk $names $x $y] x segment_top
+    foreach segment $segments {
+        lassign $segment bulk units
+        if {$previous ne ""} {set x [expr {$x + [segment_gap $previous $bulk]}]}
+        lassign [draw_segment $index $bulk $units $x $y] x segment_top
         set top [expr {max($top, $segment_top)}]
         set previous $bulk
     }
@@ -450,9 +512,37 @@ foreach row $rows index [lsearch -all $rows *] {
     foreach entry $stubs {
         if {[lindex $entry 0] == $index} {lappend nets [lindex $entry 1]}
     }
-    set y [channel $index [expr {$top + 0.6}] $nets]
+    set y [channel $index [expr {$top + 0.6}] $nets $group_tracks($group)]
 }
 set height $y
+
+# CENTROIDS
+# Every device of the input stage and of each array has its width-weighted centroid
+# within 10 nm of the first device's.
+set groups {}
+foreach finger $fingers {
+    lassign $finger group name width x y
+    if {$group eq "resistors" || $name eq "dummy"} continue
+    if {![info exists sum($group,$name)]} {
+        set sum($group,$name) {0 0 0}
+        dict lappend groups $group $name
+    }
+    lassign $sum($group,$name) total moment_x moment_y
+    set sum($group,$name) [list [expr {$total + $width}] [expr {$moment_x + $width * $x}] \
+        [expr {$moment_y + $width * $y}]]
+}
+dict for {group names} $groups {
+    foreach name $names {
+        lassign $sum($group,$name) total moment_x moment_y
+        set centroid [list [expr {$moment_x / $total}] [expr {$moment_y / $total}]]
+        if {$name eq [lindex $names 0]} {
+            set reference $centroid
+        } elseif {abs([lindex $centroid 0] - [lindex $reference 0]) > 0.01 ||
+                  abs([lindex $centroid 1] - [lindex $reference 1]) > 0.01} {
+            error "$group: $name has its centroid at $centroid, [lindex $names 0] at $reference"
+        }
+    }
+}
 
 # TRUNKS
 # Nets in more than one channel, and every port, get a Metal4 trunk right of the rows.

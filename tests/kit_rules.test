@@ -60,6 +60,10 @@ test metal2-wide {0.23 um breaks the 0.24 of Metal2} -body {
     rules [case metal2_wide]
 } -result {0 {M2.e 1}}
 
+test metal2-both-wide {two wide lines at 0.22 um} -body {
+    rules [case metal2_both_wide]
+} -result {0 {M2.e 1}}
+
 test metal1-very-wide {12 um lines at 0.5 um break the 0.6 um rule only} -body {
     rules [case metal1_very_wide]
 } -result {0 {M1.f 1}}
@@ -67,6 +71,49 @@ test metal1-very-wide {12 um lines at 0.5 um break the 0.6 um rule only} -body {
 test topmetal2-wide {6 um lines over 60 um at 4 um} -body {
     rules [case topmetal2_wide]
 } -result {0 {TM2.bR 1}}
+
+# PLANTED CASES ON THE DRAWN OTA
+# Each draws a copy of the layout script with one patch from tests/faults/ applied,
+# in a folder of its own, and the clean copy must give nothing.
+set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set netlist [file join $root build netlist mimo_ota.spice]
+if {![file readable $netlist]} {
+    error "kit_rules.test: no $netlist; the layout script checks its table against it (make netlist)"
+}
+
+proc drawn {name {patch ""}} {
+    set folder [file join [temporaryDirectory] drawn_$name]
+    file mkdir [file join $folder layout] [file join $folder build netlist]
+    file copy -force [file join $::root layout mimo_ota.tcl] [file join $folder layout]
+    file copy -force $::netlist [file join $folder build netlist]
+    if {$patch ne ""} {
+        exec patch -p1 -s -d $folder -i [file join $::root tests faults $patch]
+    }
+    set here [pwd]
+    cd $folder
+    set failed [catch {
+        exec magic -dnull -noconsole -rcfile $::magicrc layout/mimo_ota.tcl < /dev/null > magic.log 2>@1
+    } output]
+    cd $here
+    set layout [file join $folder build layout mimo_ota.gds]
+    if {$failed || ![file exists $layout]} { error "$name: no layout drawn ($output), see $folder/magic.log" }
+    return $layout
+}
+
+test drawn-clean {the drawn OTA as committed} -body {
+    rules [drawn clean] mimo_ota
+} -result {0 {}}
+
+test drawn-short-ties {tie strips cut to a tap at the start of each segment} -body {
+    lassign [rules [drawn short_ties latchup_short_ties.patch] mimo_ota] status found
+    list $status [dict keys $found] [expr {[dict get $found LU.b] > 0}]
+} -result {0 LU.b 1}
+
+# Every gap between neighbouring divider units is one violation, 4 in each of the two
+# rows. The kit deck gives none here, because it misses two wide lines facing each other.
+test drawn-plates-close {Metal5 plates of the divider 0.3 um apart} -body {
+    rules [drawn plates_close divider_plates_close.patch] mimo_ota
+} -result {0 {M5.f 8}}
 
 # INPUTS THAT MUST FAIL
 test missing-layout {a layout that is not there} -body {
@@ -83,6 +130,11 @@ test missing-cell {a top cell that the layout does not hold} -body {
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
+
+# A failed case keeps its drawn copy and Magic's log for a look.
+if {!$failed} {
+    file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] drawn_*]
+}
 cleanupTests
 puts "kit_rules: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -50,6 +50,9 @@ CASES = {
     # Metal2 at 0.23 beside a wide line breaks the 0.24 of Metal2 to Metal5
     "metal2_wide": [("Metal2", (0, 0, 0.5, 5)), ("Metal2", (0.73, 0, 0.93, 5))],
 
+    # two wide Metal2 lines at 0.22
+    "metal2_both_wide": [("Metal2", (0, 0, 0.5, 5)), ("Metal2", (0.72, 0, 1.22, 5))],
+
     # lines of 12 um over a run of 12 um at 0.5 break the 0.6 rule
     "metal1_very_wide": [("Metal1", (0, 0, 12, 12)), ("Metal1", (12.5, 0, 24.5, 12))],
 

@@ -91,7 +91,7 @@ char/ at the five corners and rewrites the Characterisation page in doc/.
 | spice/ | the biquad and the top macro |
 | benches/ | one ngspice deck per bench, and the shared fixture |
 | tcl/ | the band-pass fit, the loop-margin reader and the post step of the benches |
-| tests/ | the fit's tcltest suite and its synthetic cases |
+| tests/ | the tcltest suites of the fit and the rule scripts, their synthetic cases, and the planted faults as patches (tests/faults/) |
 | char/ | characterisation decks and their runner |
 | layout/ | the Magic script that draws mimo_ota, and the plot of its layout |
 | rules/ | our own counts of the LU.b and wide-metal spacing rules, and their comparison with the kit deck |

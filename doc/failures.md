@@ -131,4 +131,13 @@ stage of the script.
   stage now sits next to the divider, with bulk trunks on the left and a wider space
   around the bulk tracks.
 - **Split input fingers.** Splitting MINP and MINN grew the drain junction on the bulk
-  from 1.9 to 3.4 um2 and the biquad lost its operating point. They are drawn whole.
+  from 1.9 to 3.4 um2 and the biquad lost its operating point, because each finger's
+  drain was an end column. For the common-centroid input stage each bulk's devices
+  are now two halves of three 2.5 um fingers, with the drain in a middle column of
+  each half. That gives 1.9 um2 of drain junction on each bulk again, and the source
+  junction on the bulk falls from 5.1 to 3.6 um2.
+- **Wide-metal spacing in the kit deck.** A planted gap of 0.3 um between the divider's
+  Metal5 plates (17.2 um wide) gave 8 violations of M5.f in our own count and none in
+  the kit's KLayout deck. The deck also passes two 0.5 um Metal2 lines 0.22 um apart
+  (M2.e). It finds a wide line beside a narrow one, but not two wide lines facing
+  each other. `make kit-rules` fails on either count, so our own count covers it.

@@ -15,8 +15,9 @@ On the schematic, with the same bench and sizes, the figure is 335.5 uV at typic
 | 2 | input devices whole, shared drains; divider as in 1 | 51 fF, 42 fF | 346.6 uV | 398.7 uV | |
 | 3 | divider in two common-centroid rows with a dummy between neighbours | 57 fF, 50 fF | no operating point | 401.4 uV | |
 | 4 | as 3, bulk trunks left of the rows, so the bulk tracks are short | 42 fF, 38 fF | no operating point | 397.5 uV | 379.0 uV |
+| 5 | as 4, input stage in two halves for each bulk (A B B A, drains in middle columns), mirrors in common-centroid arrays | 45 fF, 40 fF | no operating point | 394.4 uV | 373.0 uV |
 
-Variant 4 is the committed layout. "No operating point" means that dynamic gmin, true
+Variant 5 is the committed layout. "No operating point" means that dynamic gmin, true
 gmin and source stepping all failed and the post step refused the transient fallback.
 
 ## Operating point
