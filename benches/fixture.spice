@@ -27,7 +27,9 @@ vinj_en inj_en_drive 0 {vlogic * inj_on}
 rlp_en lp_en_drive lp_en 1k
 rbuf_en buf_en_drive buf_en 1k
 rinj_en inj_en_drive inj_en 1k
-vsettle settle_drive 0 dc 0 pwl(0 {vlogic * settle_on} {settle_end} {vlogic * settle_on} {settle_end + 10u} 0)
+* ngspice takes a transient's operating point from the dc values, so settle is high
+* there as at t = 0, which also ties each bulk and keeps the cold point solvable.
+vsettle settle_drive 0 dc {vlogic * settle_on} pwl(0 {vlogic * settle_on} {settle_end} {vlogic * settle_on} {settle_end + 10u} 0)
 rsettle settle_drive settle 1k
 
 * TESTER CURRENT, NORTON

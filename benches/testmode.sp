@@ -23,8 +23,10 @@ set wr_singlescale
 set wr_vecnames
 
 * NORMAL MODE, SETTLED
-* The operating point is the state after the bulks have settled, as in the ac testbench.
+* The operating point is the state after the bulks have settled, as in the ac testbench,
+* so settle is low here and high again for the transient's own operating point.
 option itl1=5000
+alter @vsettle[dc] = 0
 ac dec 40 50 5k
 let hre = real(v(vo) / v(src))
 let him = imag(v(vo) / v(src))
@@ -32,6 +34,7 @@ wrdata normal.dat hre him
 
 * TEST PATH ON
 let logic = @vlogic_high[dc]
+alter @vsettle[dc] = $&logic
 alter vbuf_en dc = $&logic
 alter vinj_en dc = $&logic
 alter iinjection dc = 32n

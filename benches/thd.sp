@@ -9,6 +9,9 @@ vsource src 0 dc {vdd/2} ac 1 sin({vdd/2} 0.1 430)
 set num_threads=1
 save v(vo) v(src)
 
+* The teraohm bulks take thousands of Newton steps even with settle high.
+option itl1=5000
+
 * FIRST GUESS
 * The design's f0, Q and unity peak gain. The settled operating point is not used,
 * because at 0 C Newton iteration finds none on the teraohm bulks, and the transients
@@ -22,8 +25,8 @@ set quality = 2
 * FOUR TRANSIENTS
 * Each is a power-up with the settle pulse, then twelve periods of the tone from 3 ms,
 * the last four measured. The tone waits for the end of settle, because the divider
-* would store its instantaneous value. The transient starts from a zero supply, so its
-* operating point is trivial. The bulks sit in their pulse state here, not in the
+* would store its instantaneous value. The transient's operating point is taken with
+* settle high, from the fixture's dc values. The bulks sit in their pulse state here, not in the
 * settled one, so each run corrects the tone to the transient's own f0 from the phase
 * of vo, and the drive to 200 mVpp at vo from its swing. The fourth run is measured.
 foreach pass 1 2 3 4

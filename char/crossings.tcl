@@ -40,13 +40,38 @@ foreach line [lrange $lines 1 end] {
     dict set units $row $unit
 }
 
+# ROWS WITH A FAILED RUN
+# signoff leaves a row out of values.csv when any of its runs gave no value, so those
+# rows are read from each run's post log, and a failed run shows the post's message.
+set figures {f0 {ac f0_hz Hz} q {ac q {}} test_f0 {testmode f0_error_pct %} testmode_halves {testmode halves_pct %}}
+dict for {row source} $figures {
+    if {[dict exists $rows $row]} { continue }
+    lassign $source bench figure unit
+    lappend order $row
+    dict set units $row $unit
+    foreach corner $corners {
+        set log [file join $out spec $bench $corner post.log]
+        if {![file readable $log]} { error "crossings: no $log" }
+        set file [open $log]
+        set text [string trim [read $file]]
+        close $file
+        if {[regexp -line "^$figure = (\\S+)$" $text -> value]} {
+            dict set rows $row $corner $value
+        } elseif {[string match "*fell back to a transient*" $text]} {
+            dict set rows $row $corner "no operating point"
+        } else {
+            error "crossings: $log holds neither $figure nor a known failure"
+        }
+    }
+}
+
 # PAGE
 set text "# Crossings\n\n"
 append text "The shortest bench of each block (ac for the biquad, codes for the bias bank,\n"
 append text "testmode for the test path, buffer for the test-bus buffer) at the crossings of the\n"
 append text "specification's ranges, on the schematic, from `tclsh char/crossings.tcl` ([clock format [clock seconds] -format %Y-%m-%d -gmt 1]).\n"
 append text "The corners beyond the locked five are in char/crossings.toml. A cell left empty\n"
-append text "had no value (a failed run).\n\n"
+append text "had no value (a failed run), and \"no operating point\" marks a run whose operating\npoint fell back to a transient one.\n\n"
 append text "| row | unit | [join $corners { | }] |\n"
 append text "|---|---|[string repeat ---| [llength $corners]]\n"
 foreach row $order {

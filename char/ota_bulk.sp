@@ -32,8 +32,8 @@ vinn2 inn2 ref dc 0 ac 0 180
 vop outp ref 0
 von outn ref 0
 xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn mimo_ota
-cwellp bulkp 0 68f
-cwelln bulkn 0 68f
+cwellp bulkp 0 55f
+cwelln bulkn 0 55f
 
 * Start the teraohm bulks at their slot level, the balance that the settle pulse stores.
 .nodeset v(bulkp)={vdd/2} v(bulkn)={vdd/2}

@@ -187,9 +187,9 @@ signoff sim at the corner named).
      - The well capacitance was an ideal element inside mimo_ota, which LVS refuses
        and extraction drops.
      - blocks LVS
-     - bulkp and bulkn are ports, and the 68 fF of each well sits on them in the
-       biquad in both the schematic and the extracted runs. The drawn wells are to
-       be counted again (signoff/pending).
+     - bulkp and bulkn are ports, and the well capacitance sits on them in the
+       biquad in both the schematic and the extracted runs. It is 55 fF a bulk,
+       from the drawn wells (three rectangles, 125 um2 and 80 um of edge) at 0.3 V.
      - signoff run on signoff/mimo_ota.toml (drc, lvs, pex) and its noise row.
    * - RV-9
      - The THD drive came from the settled AC peak, so vo swung 181 to 191 mVpp.
