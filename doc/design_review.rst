@@ -146,11 +146,16 @@ signoff sim at the corner named).
    * - RV-2
      - No operating point at slow_cold and slow_cold_high.
      - blocks rows at 0 C
-     - Open. The bank switch's middle node has a pull-up of 0.3/0.13 um and the
-       bulks a starting point, so the singular bank node is gone, but at 0 C each
-       bulk's DC conductance is about 1e-17 S and Newton does not settle it. The
-       transient fallback stays refused.
-     - ac, noise and startup at slow_cold; listed in signoff/pending.
+     - Partly closed. The bank switch's middle node has a pull-up of 0.3/0.13 um,
+       so the singular bank node is gone. Every transient now takes its operating
+       point with settle high (the state at t = 0), which converges at 0 C, and the
+       startup, THD and test-mode transients run at both cold corners. The settled
+       operating point of the ac, noise and test-mode comparison stays out of
+       reach: each bulk's DC conductance is near 1e-14 S, and Newton holds the good
+       point only down to 1e-12 S a bulk (doc/attempts/cold_op.md). The transient
+       fallback stays refused.
+     - startup and thd at every corner; ac, noise and testmode at slow_cold,
+       listed in signoff/pending.
    * - RV-3
      - 388 uV at fast_hot on the schematic, before extraction.
      - risks noise
