@@ -152,7 +152,7 @@ signoff sim at the corner named).
        startup, THD and test-mode transients run at both cold corners. The settled
        operating point of the ac, noise and test-mode comparison stays out of
        reach: each bulk's DC conductance is near 1e-14 S, and Newton holds the good
-       point only down to 1e-12 S a bulk (doc/attempts/cold_op.md). The transient
+       point only down to 1e-12 S a bulk (attempts record, operating point at 0 C). The transient
        fallback stays refused.
      - startup and thd at every corner; ac, noise and testmode at slow_cold,
        listed in signoff/pending.

@@ -19,31 +19,33 @@ band-pass node and read the response through a buffer on the analog test bus.
 
 ## Results
 
-The figures below come from `signoff sim signoff/monotone_sieve.toml BENCH --corner C`
-on the schematic netlists (the buffer margin from the whole `make test` run), except the
-extracted row, which comes from
-`signoff sim signoff/mimo_ota.toml noise` with the drawn mimo_ota extracted in all four
-OTAs. Each gives the worst of the corners where it has a value. The verdict of record
-is the last line of `make test` in CI.
+The figures below come from the whole `make test` run of .ci/run on the schematic
+netlists, except the extracted row, which comes from the same run's
+`signoff run signoff/mimo_ota.toml` with the drawn mimo_ota extracted in all four OTAs.
+Each gives the worst of the corners where it has a value. The verdict of record is the
+last line of `make test` in CI.
 
 | Figure | Bench | Typical | Worst corner with a value | Limit |
 |---|---|---|---|---|
-| f0 at code 4 | ac | 433 Hz | 351 Hz, fast_hot_low | 300 to 600 Hz |
+| f0 at code 4 | ac | 439 Hz | 356 Hz, fast_hot_low | 300 to 600 Hz |
 | Q | ac | 2.08 | 1.84, fast_hot_low | 1.6 to 2.4 |
-| Noise at vo, 10 Hz to 2 kHz, schematic (.noise estimate) | noise | 330 uV | 384 uV, fast_hot | 400 uV |
-| Noise at vo, extracted mimo_ota (.noise estimate) | noise | no value | 394 uV, fast_hot | 400 uV |
-| THD, 200 mVpp at vo at f0 | thd | 0.78% | 1.49%, fast_hot_low | 2% |
+| Noise at vo, 10 Hz to 2 kHz, schematic (.noise estimate) | noise | 326 uV | 380 uV, fast_hot | 400 uV |
+| Noise at vo, extracted mimo_ota (.noise estimate) | noise | no value | 391 uV, fast_hot | 400 uV |
+| THD, 200 mVpp at vo at f0 | thd | 0.79% | 1.48%, fast_hot_low | 2% |
 | Supply power, code 4, test mode off | power | 415 nW | typical only | 800 nW |
-| f0 from a multitone transient of the whole macro | job | 439 Hz | typical only | 300 to 600 Hz |
-| vo error 10 ms after power-up | startup | 0.11 mV | | 10 mV |
-| Test-mode f0 against settled normal f0 | testmode | no value | 0.93%, fast_hot_low | 3% |
+| f0 from a multitone transient of the whole macro | job | 446 Hz | typical only | 300 to 600 Hz |
+| vo error 10 ms after power-up | startup | 0.07 mV | 1.46 mV, fast_hot_low | 10 mV |
+| Test-mode f0 against settled normal f0 | testmode | 1.63% | 1.63%, typical | 3% |
 | Buffer phase margin into 20 pF | buffer | 62.8 deg | 61.8 deg, fast_hot | 55 deg |
 | Worst Iset error over the eight codes | codes | 0.78% | 3.06%, fast_hot_low | 5% (own row) |
 
-No operating point is found at slow_cold and slow_cold_high, so every row that needs
-one has no value there. signoff/pending lists every row that is not met, with its
-reason and best figure, and every part that is not built yet (the real-number model,
-the control logic and its flow, the planted faults and the datasheet).
+The startup, THD, buffer and code rows hold at all five corners. The settled operating
+point is not found at slow_cold and slow_cold_high, so f0, Q, noise and the test-mode
+comparison have no value there, and 12 of the 30 mismatch samples at typical lose it
+too. signoff/pending lists every row that is not met, with its reason and best figure,
+and every part that is not built yet (the real-number model, the control logic and its
+flow, the model and logic faults and the datasheet). The crossing corners are on the
+Crossings page, written by `make crossings`.
 
 ## Ports
 
