@@ -72,3 +72,20 @@ match to far better than the transistors (1% over the square root of the area in
 
 The row is met at 0.0208 with attempt 4
 (`signoff sim signoff/monotone_sieve.toml mismatch --corner typical --samples 30`).
+
+## Operating point of the mismatch samples
+
+Once the bank and the bulk network were merged, 12 of the 30 samples of the whole CI run
+lost their operating point, so the row has no value. The samples that fail are not the
+extreme ones. Newton iteration sits at the edge of what it can settle at 27 C, where
+each bulk's DC conductance is about 1e-12 S, and the outcome of one sample turns on
+the starting point.
+
+| # | Starting point on the copies of the CI decks (outside the project) | Samples without an operating point |
+|---|---|---|
+| 5 | bulks at their slot level + 24 mV (the fixture) | 12 of 30 |
+| 6 | as 5, with bp, lp and vo at vdd/2 as well | 10 of 30 |
+| 7 | sample 5 alone, bulks at + 12 mV or + 36 mV | converges, while + 24 mV does not |
+
+None of these makes every sample converge, so the fixture keeps its starting point and
+the row stays open with 0.0208 from attempt 4 as its best figure.
