@@ -7,7 +7,7 @@ CORNERS := typical slow_cold fast_hot fast_hot_low slow_cold_high
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout response test test-fit test-rules kit-rules signoff char crossings
+.PHONY: all netlist layout response test test-fit test-rules kit-rules signoff char crossings logic flow
 all: response
 
 netlist: $(NETLISTS)
@@ -29,6 +29,13 @@ build/layout/mimo_ota.gds: layout/mimo_ota.tcl build/netlist/mimo_ota.spice
 # MAIN JOB
 response: netlist
 	signoff sim signoff/monotone_sieve.toml ac --corner typical
+
+# CONTROL LOGIC
+logic:
+	tclsh tb/logic.tcl
+
+flow:
+	tclsh flow/run.tcl
 
 # TESTS
 test: test-fit test-rules kit-rules signoff

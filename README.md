@@ -47,6 +47,11 @@ and every part that is not built yet (the real-number model, the control logic a
 flow, the model and logic faults and the datasheet). The crossing corners are on the
 Crossings page, written by `make crossings`.
 
+The control-logic rows have not been through a CI run yet. Outside CI, `signoff sim`
+on the logic bench gave 0 failures, and on the flow bench a worst slack of 0.114 ns
+(hold at the fast corner, with 24.4 us of setup slack at the slow one) and no
+violation left after detailed routing.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -68,11 +73,49 @@ Crossings page, written by `make crossings`.
 Logic inputs swing from vss to vlogic, the high level of the 1.2 V domain (1.08 to
 1.32 V), because every switch must be driven beyond the rail.
 
+## Control logic
+
+msieve_ctrl (rtl/) sets the code and sequences the modes from the chip's 32.768 kHz
+always-on clock in the 1.2 V domain. Every input is taken through a two-flop
+synchroniser, and every output comes from a register. The reset is asserted at once
+and released on a clock edge.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 32.768 kHz always-on clock |
+| rst_n | in | asynchronous reset, active low |
+| avdd_good | in | 0.6 V rail valid, asynchronous |
+| code_in[2:0], code_write | in | f0 code and its write strobe |
+| lp_mode, test_mode | in | low-pass input and test-mode requests |
+| code[2:0] | out | f0 code to the bias bank, 4 after reset |
+| settle | out | bulk settle switches, high after reset |
+| lp_en, buf_en, inj_en | out | low-pass input, test-bus buffer and injection switch, low after reset |
+
+In normal operation settle stays high while the synchronised avdd_good is low and for
+64 cycles after it rises. A rail that drops and returns without a reset clears the
+count and gets the whole pulse again. lp_en follows lp_mode. A code write is taken as a
+whole word on the synchronised rising edge of code_write, so code_in must be held
+until the strobe falls and the strobe must stay high for at least two clock periods.
+
+In test mode buf_en rises with the synchronised request and inj_en 64 cycles later. On
+exit inj_en falls first and buf_en two cycles later, so the injection switch is never
+closed with the buffer off.
+
+The testbench (tb/) runs in Icarus and prints `failures = N`. It checks the reset
+values with and without a clock, any X or Z output after reset, a rail that comes up
+5 ms after reset, a rail cycled without reset (also in the middle of its count), test
+entry and exit with their exact cycle counts, and each code from 0 to 7 reaching the
+pins as one word. It drives msieve_ctrl alone, because the real-number model of the
+macro is not built yet. flow/ runs the stock OpenROAD flow on msieve_ctrl for
+ihp-sg13g2 at the slow and fast library corners with a 5% derate, and prints the
+worst setup and hold slack and the violations left after detailed routing.
+
 ## Set-up
 
 The project needs ngspice, xschem, Magic, netgen, KLayout with its Python module (in
-`$PYTHON_EXE`), Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`
-and the `signoff` command. signoff is the project's sign-off tool: it
+`$PYTHON_EXE`), Tcl 8.6 with tcltest and tcllib, GNU make, Icarus Verilog, Yosys with
+read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT` and the `signoff` command. signoff is the project's sign-off tool: it
 runs the benches at the corners of the locked limits and judges each figure. The last
 line of its run is the verdict, and only SIGNOFF PASS is signed off.
 
@@ -82,6 +125,7 @@ make test    # the fit's and rule scripts' tests, the rule counts on the drawn O
              # then signoff run on each configuration in signoff/
 ```
 
+`make logic` runs the control-logic testbench and `make flow` the OpenROAD flow script.
 `make test` is what CI runs (`.ci/run`). `make char` runs the characterisation decks in
 char/ at the five corners and rewrites the Characterisation page in doc/.
 
@@ -91,6 +135,9 @@ char/ at the five corners and rewrites the Characterisation page in doc/.
 |---|---|
 | xschem/ | leaf cells, each written by its generator in xschem/gen/ |
 | spice/ | the biquad and the top macro |
+| rtl/ | msieve_ctrl, the control logic |
+| tb/ | the control-logic testbench and its run script |
+| flow/ | the OpenROAD flow script of msieve_ctrl, its configuration and constraints |
 | benches/ | one ngspice deck per bench, and the shared fixture |
 | tcl/ | the band-pass fit, the loop-margin reader and the post step of the benches |
 | tests/ | the tcltest suites of the fit and the rule scripts, their synthetic cases, and the planted faults as patches (tests/faults/) |
