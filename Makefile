@@ -7,7 +7,7 @@ CORNERS := typical slow_cold fast_hot fast_hot_low slow_cold_high
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout response test test-fit test-rules kit-rules signoff char crossings
+.PHONY: all netlist layout response test test-fit test-model test-rules kit-rules signoff char crossings
 all: response
 
 netlist: $(NETLISTS)
@@ -31,10 +31,15 @@ response: netlist
 	signoff sim signoff/monotone_sieve.toml ac --corner typical
 
 # TESTS
-test: test-fit test-rules kit-rules signoff
+test: test-fit test-model test-rules kit-rules signoff
 
 test-fit:
 	tclsh tests/measure.test
+
+test-model:
+	tclsh tests/model.test
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/monotone_sieve_tb.vvp model/monotone_sieve_tb.sv model/monotone_sieve.sv
 
 # The rule scripts use KLayout's geometry through its Python module. The planted
 # cases draw patched copies of the layout script, which reads the netlist.

@@ -1,0 +1,92 @@
+mimo_ota slot, output and large-signal figures for the model, biased from bias_bank at code 4
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* BANK AT CODE 4
+vbank vdd_bank 0 {vdd}
+iref iref 0 4n
+rref iref 0 10g
+rcode0 code0 0 1k
+rcode1 code1 0 1k
+vcode2 code2_drive 0 {vlogic}
+rcode2 code2_drive code2 1k
+rbuf buf_en 0 1k
+rinj inj_en 0 1k
+viset2 iset2 0 {vdd-0.3}
+viset3 iset3 0 {vdd-0.3}
+viset4 iset4 0 {vdd-0.3}
+vibuf ibuf 0 {vdd-0.3}
+vitest itest 0 {vdd-0.3}
+xbank vdd_bank 0 iref code0 code1 code2 buf_en inj_en iset_bank iset2 iset3 iset4 vb ibuf itest bias_bank
+viset iset iset_bank 0
+
+* OTA
+vdd vdd 0 {vdd}
+vref ref 0 {vdd/2}
+vlogic_high logic_high 0 {vlogic}
+vsettle settle_drive 0 0
+rsettle settle_drive settle 1k
+vinp1 inp1 ref dc 0 ac 0.5
+vinn1 inn1 ref dc 0 ac 0.5 180
+vinp2 inp2 ref 0
+vinn2 inn2 ref 0
+vop outp 0 dc {vdd/2} ac 0
+von outn ref dc 0 ac 0
+xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn mimo_ota
+cwellp bulkp 0 55f
+cwelln bulkn 0 55f
+
+* ONE CAPACITOR UNIT
+vunit unit 0 dc 0 ac 0
+xunit unit 0 cap_cmim w=40.77u l=40.77u m=1
+
+.control
+set num_threads=1
+* Newton iteration takes thousands of steps to settle the teraohm bulks.
+option itl1=5000
+
+* CODE-4 POINT, SETTLE LOW
+op
+let iset_na = 1e9*i(viset)
+echo "iset_na = $&iset_na"
+
+* SLOT GAIN AND INPUT LOAD
+ac lin 1 430 430
+let g_ns = 1e9*real(i(vop))
+let beta = 2*mag(v(bulkp))
+let cslot_ff = 1e15*abs(imag(i(vinp1)))/(2*pi*430*0.5)
+echo "g_ns = $&g_ns"
+echo "beta = $&beta"
+echo "cslot_ff = $&cslot_ff"
+
+* OUTPUT CONDUCTANCES
+alter @vinp1[acmag] = 0
+alter @vinn1[acmag] = 0
+alter @vop[acmag] = 1
+ac lin 1 430 430
+let gout_p_ns = -1e9*real(i(vop))
+echo "gout_p_ns = $&gout_p_ns"
+alter @vop[acmag] = 0
+alter @von[acmag] = 1
+ac lin 1 430 430
+let gout_n_ns = -1e9*real(i(von))
+echo "gout_n_ns = $&gout_n_ns"
+alter @von[acmag] = 0
+alter @vunit[acmag] = 1
+ac lin 1 430 430
+let cunit_pf = 1e12*abs(imag(i(vunit)))/(2*pi*430)
+echo "cunit_pf = $&cunit_pf"
+
+* LARGE-SIGNAL CURVE
+* Settle is held high, so each bulk sits at its slot-1 input and the sweep is the
+* bulk difference itself. outp is held at vref.
+let high = @vlogic_high[dc]
+alter vsettle dc = $&high
+dc vinp1 -0.25 0.25 0.01
+let bulk_v = v(inp1) - v(ref)
+let outp_a = i(vop)
+set wr_singlescale
+set wr_vecnames
+wrdata curve.dat bulk_v outp_a
+.endc
+.end
