@@ -38,13 +38,17 @@ last line of `make test` in CI.
 | Test-mode f0 against settled normal f0 | testmode | 1.63% | 1.63%, typical | 3% |
 | Buffer phase margin into 20 pF | buffer | 62.8 deg | 61.8 deg, fast_hot | 55 deg |
 | Worst Iset error over the eight codes | codes | 0.78% | 3.06%, fast_hot_low | 5% (own row) |
+| Model f0 against transistor f0 (model against schematic) | model | 1.60% | 2.71%, fast_hot | 5% |
+| Failed checks of the control-logic testbench | logic | 0 | corner-free | 0 |
+| Worst slack of the routed control logic | flow | 0.114 ns | slow and fast library corners | 0 ns or more |
+| Violations after detailed routing | flow | 0 | | 0 |
 
 The startup, THD, buffer and code rows hold at all five corners. The settled operating
 point is not found at slow_cold and slow_cold_high, so f0, Q, noise and the test-mode
 comparison have no value there, and 12 of the 30 mismatch samples at typical lose it
 too. signoff/pending lists every row that is not met, with its reason and best figure,
-and every part that is not built yet (the real-number model, the control logic and its
-flow, the model and logic faults and the datasheet). The crossing corners are on the
+and every part that is not built yet (the model's dynamic-range record and noise
+source, the logic in the job and startup benches, the model fault and the datasheet). The crossing corners are on the
 Crossings page, written by `make crossings`.
 
 The control-logic rows have not been through a CI run yet. Outside CI, `signoff sim`
@@ -105,8 +109,7 @@ The testbench (tb/) runs in Icarus and prints `failures = N`. It checks the rese
 values with and without a clock, any X or Z output after reset, a rail that comes up
 5 ms after reset, a rail cycled without reset (also in the middle of its count), test
 entry and exit with their exact cycle counts, and each code from 0 to 7 reaching the
-pins as one word. It drives msieve_ctrl alone, because the real-number model of the
-macro is not built yet. flow/ runs the stock OpenROAD flow on msieve_ctrl for
+pins as one word. It drives msieve_ctrl alone, without the real-number model. flow/ runs the stock OpenROAD flow on msieve_ctrl for
 ihp-sg13g2 at the slow and fast library corners with a 5% derate, and prints the
 worst setup and hold slack and the violations left after detailed routing.
 
@@ -139,7 +142,8 @@ char/ at the five corners and rewrites the Characterisation page in doc/.
 | tb/ | the control-logic testbench and its run script |
 | flow/ | the OpenROAD flow script of msieve_ctrl, its configuration and constraints |
 | benches/ | one ngspice deck per bench, and the shared fixture |
-| tcl/ | the band-pass fit, the loop-margin reader and the post step of the benches |
+| model/ | the real-number model of the macro, its testbench and its command bench |
+| tcl/ | the band-pass fit, the loop-margin reader, the post step of the benches and the model bench's readers |
 | tests/ | the tcltest suites of the fit and the rule scripts, their synthetic cases, and the planted faults as patches (tests/faults/) |
 | char/ | characterisation decks and their runner |
 | layout/ | the Magic script that draws mimo_ota, and the plot of its layout |
