@@ -4,9 +4,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl bandpass.tcl]
 source [file join $root tcl model.tcl]
-
-# Fits above this share of the peak gain are no band-pass and fail, as in the post step.
-set residual_limit 0.05
+source [file join $root tcl runs.tcl]
+set runs::who model
 set tones {3 5 7 9 12 16}
 set base_hz 50.0
 
@@ -47,10 +46,7 @@ proc ngspice {folder deck log} {
         error "model: ngspice failed on $deck (see $log)"
     }
     set text [read_text [file join $folder $log]]
-    # a failed operating point turns into a transient one without an error
-    if {[string match "*Transient op started*" $text]} {
-        error "model: the operating point of $deck fell back to a transient one (see $log)"
-    }
+    runs::refuse_fallback $text $log
     if {[regexp -line {^.*(Error|error:).*$} $text match]} { error "model: $deck: $match" }
 }
 
@@ -77,13 +73,7 @@ if {[catch {
     set body [string map [list {$ROOT} $root] $body]
     write_file ac.sp "$title\n.include $header\n.include $netlist\n$body"
     ngspice $folder ac.sp ac.log
-    set table [bandpass::read_table ac.dat]
-    set points {}
-    foreach f [dict get $table frequency] re [dict get $table hre] im [dict get $table him] {
-        lappend points [list $f $re $im]
-    }
-    set transistor [bandpass::fit $points]
-    if {[dict get $transistor residual] > $residual_limit} { error "model: the transistor response is no clean band-pass" }
+    set transistor [runs::checked_fit [runs::ac_points ac.dat] "the transistor response"]
 
     # MODEL PARAMETERS
     set parameters [dict create \
@@ -117,8 +107,7 @@ if {[catch {
     set frequencies {}
     foreach harmonic $tones { lappend frequencies [expr {$base_hz * $harmonic}] }
     set response [bandpass::response $time [dict get $table vin] [dict get $table vo] $frequencies $start $stop]
-    set model [bandpass::fit $response]
-    if {[dict get $model residual] > $residual_limit} { error "model: the model response is no clean band-pass" }
+    set model [runs::checked_fit $response "the model response"]
 
     # FIGURES
     set f0_transistor [dict get $transistor f0]

@@ -5,23 +5,13 @@
 
 source [file join [file dirname [info script]] bandpass.tcl]
 source [file join [file dirname [info script]] loop.tcl]
+source [file join [file dirname [info script]] runs.tcl]
+set runs::who post
 
 proc run_file {name} {
     set folder .
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne {}} { set folder $::env(SIGNOFF_DIR) }
     return [file join $folder $name]
-}
-
-proc complex_points {path} {
-    set table [bandpass::read_table $path]
-    foreach column {frequency hre him} {
-        if {![dict exists $table $column]} { error "post: $path has no column $column" }
-    }
-    set points {}
-    foreach frequency [dict get $table frequency] real [dict get $table hre] imaginary [dict get $table him] {
-        lappend points [list $frequency $real $imaginary]
-    }
-    return $points
 }
 
 proc read_numbers {path count} {
@@ -34,17 +24,6 @@ proc read_numbers {path count} {
         if {![string is double -strict $value]} { error "post: '$value' in $path is no number" }
     }
     return $values
-}
-
-# Fits above this share of the peak gain are no band-pass and fail.
-set residual_limit 0.05
-
-proc checked_fit {points what} {
-    set result [bandpass::fit $points]
-    if {[dict get $result residual] > $::residual_limit} {
-        error [format "post: %s is no clean band-pass (fit residual %.3f of the peak)" $what [dict get $result residual]]
-    }
-    return $result
 }
 
 # A base frequency and its harmonics from the command line; returns {base tones}.
@@ -62,18 +41,13 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# A failed operating point becomes a transient one without an error, and leaves the
-# teraohm bulks wherever the short transient stopped, so any run that fell back to it
-# fails. ngspice's log is run.log in the run folder.
 proc check_log {} {
     set path [run_file run.log]
     if {![file readable $path]} { error "post: no simulator log $path" }
     set file [open $path]
     set text [read $file]
     close $file
-    if {[string match "*Transient op started*" $text]} {
-        error "post: the operating point fell back to a transient one (see run.log)"
-    }
+    runs::refuse_fallback $text run.log
 }
 
 set usage "usage: tclsh tcl/post.tcl ac|buffer|codes|job BASE_HZ HARMONIC...|log|testmode BASE_HZ HARMONIC...|thd"
@@ -86,7 +60,7 @@ if {[catch {
     switch -- $mode {
         log {}
         ac {
-            set result [checked_fit [complex_points [run_file ac.dat]] "vo/vin"]
+            set result [runs::checked_fit [runs::ac_points [run_file ac.dat]] "vo/vin"]
             figure f0_hz [dict get $result f0]
             figure q [dict get $result q]
             figure gain_db [expr {20.0 * log10(abs([dict get $result gain]))}]
@@ -95,7 +69,7 @@ if {[catch {
         }
         testmode {
             lassign [tones testmode $arguments 4] base tones
-            set normal [checked_fit [complex_points [run_file normal.dat]] "vo/vin"]
+            set normal [runs::checked_fit [runs::ac_points [run_file normal.dat]] "vo/vin"]
             set table [bandpass::read_table [run_file test.dat]]
             foreach column {time v(tones) v(tbus)} {
                 if {![dict exists $table $column]} { error "post: test.dat has no column $column" }
@@ -109,9 +83,9 @@ if {[catch {
             set middle [expr {$stop - 1.0 / $base}]
             set start [expr {$stop - 2.0 / $base}]
             if {$start < [lindex $time 0]} { error "post: test.dat is shorter than two periods of $base Hz" }
-            set whole [checked_fit [bandpass::response $time $input $output $tones $start $stop] "tbus/iinj"]
-            set first [checked_fit [bandpass::response $time $input $output $tones $start $middle] "the first half of tbus/iinj"]
-            set second [checked_fit [bandpass::response $time $input $output $tones $middle $stop] "the second half of tbus/iinj"]
+            set whole [runs::checked_fit [bandpass::response $time $input $output $tones $start $stop] "tbus/iinj"]
+            set first [runs::checked_fit [bandpass::response $time $input $output $tones $start $middle] "the first half of tbus/iinj"]
+            set second [runs::checked_fit [bandpass::response $time $input $output $tones $middle $stop] "the second half of tbus/iinj"]
 
             set f0normal [dict get $normal f0]
             set f0test [dict get $whole f0]
@@ -135,7 +109,7 @@ if {[catch {
             set stop [lindex $time end]
             set start [expr {$stop - 1.0 / $base}]
             set points [bandpass::response $time [dict get $table v(src)] [dict get $table v(vo)] $tones $start $stop]
-            set result [checked_fit $points "the multitone response"]
+            set result [runs::checked_fit $points "the multitone response"]
             figure f0_hz [dict get $result f0]
             figure q [dict get $result q]
             figure zero_ratio [dict get $result zero]
