@@ -154,3 +154,9 @@ stage of the script.
   the kit's KLayout deck. The deck also passes two 0.5 um Metal2 lines 0.22 um apart
   (M2.e). It finds a wide line beside a narrow one, but not two wide lines facing
   each other. `make kit-rules` fails on either count, so our own count covers it.
+
+## msieve_ctrl flow
+
+- **Clock-tree buffers.** The first flow run stopped at clock-tree synthesis on the
+  maximum buffer count (RSZ-0060), because set_clock_uncertainty applied to hold as
+  well as setup. It now applies to setup only.
