@@ -136,7 +136,7 @@ char/ at the five corners and rewrites the Characterisation page in doc/.
 
 | Folder | Holds |
 |---|---|
-| xschem/ | leaf cells, each written by its generator in xschem/gen/ |
+| xschem/ | the leaf cells, wired schematics edited by hand in xschem |
 | spice/ | the biquad and the top macro |
 | rtl/ | msieve_ctrl, the control logic |
 | tb/ | the control-logic testbench and its run script |
