@@ -8,6 +8,15 @@ source [file join $root tcl runs.tcl]
 set runs::who model
 set tones {3 5 7 9 12 16}
 set base_hz 50.0
+set step 1e-6
+set band_low 10.0
+set band_high 2000.0
+set seed 1
+# 20 kHz samples in eight segments of 2048
+set noise_decimate 50
+set segment 2048
+set noise_segments 8
+set thd_runs 0
 
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq {}} { error "model: $name is not set" }
@@ -39,6 +48,25 @@ proc spice_init {folder} {
     write_file [file join $folder spice .spiceinit] [join $lines \n]\n
 }
 
+# A bench deck runs as the signoff tool would run it: its own text after the title,
+# with the corner's header and the cells of this run included.
+proc transistor_deck {name header netlist} {
+    set deck [read_text [file join $::root benches $name.sp]]
+    set title [lindex [split $deck \n] 0]
+    set body [join [lrange [split $deck \n] 1 end] \n]
+    set body [string map [list {$ROOT} $::root] $body]
+    write_file $name.sp "$title\n.include $header\n.include $netlist\n$body"
+    ngspice [pwd] $name.sp $name.log
+}
+
+proc model_run {name settings} {
+    return [sievemodel::icarus $name [concat $::options [sievemodel::options $settings]]]
+}
+
+proc thd_run {frequency amplitude} {
+    return [sievemodel::tone_thd [format "thd_%02d" [incr ::thd_runs]] $::options $frequency $amplitude]
+}
+
 proc ngspice {folder deck log} {
     set ::env(SPICE_USERINIT_DIR) [file join $folder spice]
     set ::env(PDK) ihp-sg13g2
@@ -67,13 +95,10 @@ if {[catch {
     set bulk_range [sievemodel::linear_range [dict get $curve bulk_v] [dict get $curve outp_a]]
 
     # BIQUAD ON TRANSISTORS
-    set deck [read_text [file join $root benches ac.sp]]
-    set title [lindex [split $deck \n] 0]
-    set body [join [lrange [split $deck \n] 1 end] \n]
-    set body [string map [list {$ROOT} $root] $body]
-    write_file ac.sp "$title\n.include $header\n.include $netlist\n$body"
-    ngspice $folder ac.sp ac.log
+    transistor_deck ac $header $netlist
     set transistor [runs::checked_fit [runs::ac_points ac.dat] "the transistor response"]
+    transistor_deck noise $header $netlist
+    set vn_transistor [expr {1e-6 * [dict get [sievemodel::figures noise.log vn_uv] vn_uv]}]
 
     # MODEL PARAMETERS
     set parameters [dict create \
@@ -86,21 +111,12 @@ if {[catch {
         C_UNIT [expr {1e-12 * [dict get $ota cunit_pf]}] \
         VREF [expr {$vdd / 2.0}] \
         BASE_HZ $base_hz]
-    set options {}
     set lines {}
-    dict for {name value} $parameters {
-        lappend options -Pmonotone_sieve_tb.$name=[format %.9g $value]
-        lappend lines [format "%s = %.9g" $name $value]
-    }
-    write_file parameters.txt [join $lines \n]\n
+    dict for {name value} $parameters { lappend lines [format "%s = %.9g" $name $value] }
+    set options [sievemodel::options $parameters]
 
-    # MODEL IN ICARUS
-    if {[catch {exec iverilog -g2012 -o model.vvp {*}$options \
-            [file join $root model monotone_sieve_tb.sv] [file join $root model monotone_sieve.sv] > iverilog.log 2>@1}]} {
-        error "model: iverilog failed (see iverilog.log)"
-    }
-    if {[catch {exec vvp -n model.vvp > vvp.log 2>@1}]} { error "model: vvp failed (see vvp.log)" }
-    set table [bandpass::read_table model.dat]
+    # MODEL RESPONSE
+    set table [model_run model {}]
     set time [dict get $table time]
     set stop [lindex $time end]
     set start [expr {$stop - 2.0 / $base_hz}]
@@ -109,14 +125,48 @@ if {[catch {
     set response [bandpass::response $time [dict get $table vin] [dict get $table vo] $frequencies $start $stop]
     set model [runs::checked_fit $response "the model response"]
 
+    # MODEL NOISE
+    # vin enters bp as a current -g vin, so a current at bp sees g times less than
+    # the fitted vin-to-vo response. The density makes the model's vo noise over the
+    # noise row's band equal to the transistor figure.
+    set f0_model [dict get $model f0]
+    set gain_power [sievemodel::bandpass_power $f0_model [dict get $model q] [dict get $model gain] \
+        [dict get $model zero] $band_low $band_high]
+    set density [expr {[dict get $parameters G4] * $vn_transistor / sqrt($gain_power)}]
+    lappend lines [format "NOISE_DENSITY = %.9g" $density]
+    write_file parameters.txt [join $lines \n]\n
+    set interval [expr {$noise_decimate * $step}]
+    set table [model_run noise [dict create AMPLITUDE 0 NOISE_DENSITY $density SEED $seed \
+        DECIMATE $noise_decimate RECORD_TIME [expr {$noise_segments * $segment * $interval}]]]
+    set count [expr {$noise_segments * $segment}]
+    set time [dict get $table time]
+    if {[llength $time] < $count} { error "model: the noise run wrote [llength $time] samples, not $count" }
+    set spacing [expr {([lindex $time $count-1] - [lindex $time 0]) / ($count - 1)}]
+    if {abs($spacing / $interval - 1.0) > 1e-6} { error "model: the noise run's samples are $spacing s apart, not $interval s" }
+    set samples [lrange [dict get $table vo] 0 $count-1]
+    set vn_model [sievemodel::band_noise $samples $interval $band_low $band_high $segment]
+    # Eight segments leave a spread of a few percent, so a miss of 20% is a broken source.
+    if {abs($vn_model / $vn_transistor - 1.0) > 0.2} {
+        error [format "model: the model's vo noise %.4g V is no match for the transistors' %.4g V" $vn_model $vn_transistor]
+    }
+
+    # LEVEL AT 2% THD
+    # Noise is off, so only the KJ stage's curve bends the tone.
+    set largest [sievemodel::bisect [list thd_run $f0_model] thd 0.01 4.0 2.0 12]
+
     # FIGURES
     set f0_transistor [dict get $transistor f0]
-    set f0_model [dict get $model f0]
     puts [format "f0_transistor_hz = %.6g" $f0_transistor]
     puts [format "f0_model_hz = %.6g" $f0_model]
     puts [format "q_transistor = %.6g" [dict get $transistor q]]
     puts [format "q_model = %.6g" [dict get $model q]]
     puts [format "f0_error_pct = %.6g" [expr {100.0 * abs($f0_model - $f0_transistor) / $f0_transistor}]]
+    puts [format "vn_transistor_uv = %.6g" [expr {1e6 * $vn_transistor}]]
+    puts [format "vn_model_uv = %.6g" [expr {1e6 * $vn_model}]]
+    puts [format "noise_density_fa = %.6g" [expr {1e15 * $density}]]
+    puts [format "dr_level_mv = %.6g" [expr {1e3 * [dict get $largest level]}]]
+    puts [format "dr_thd_pct = %.6g" [dict get $largest thd]]
+    puts [format "dr_db = %.6g" [expr {20.0 * log10([dict get $largest level] / $vn_model)}]]
 } message]} {
     puts stderr $message
     exit 1

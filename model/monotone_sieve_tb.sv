@@ -1,4 +1,4 @@
-// Multitone drive of the band-pass model at vin, with vin and vo written to a table.
+// Multitone, single-tone or no drive of the band-pass model at vin, with vin and vo written to a table.
 `timescale 1ns / 1ps
 
 module monotone_sieve_tb #(
@@ -13,9 +13,13 @@ module monotone_sieve_tb #(
     parameter real VREF = 0.3,
     parameter real STEP = 1e-6,
     parameter integer TRAPEZOIDAL = 1,
+    parameter real NOISE_DENSITY = 0.0,
+    parameter integer SEED = 1,
     parameter real BASE_HZ = 50.0,        // tones are harmonics 3 5 7 9 12 16 of this
+    parameter real TONE_HZ = 0.0,         // one tone at this frequency in place of the six
     parameter real AMPLITUDE = 0.005,     // each tone (V)
     parameter real SETTLE_TIME = 0.02,
+    parameter real RECORD_TIME = 2.0 / BASE_HZ,
     parameter integer DECIMATE = 10
 ) ();
 
@@ -28,7 +32,7 @@ module monotone_sieve_tb #(
     monotone_sieve #(
         .G4(G4), .LINEAR_RANGE(LINEAR_RANGE), .GOUT_P(GOUT_P), .GOUT_N(GOUT_N),
         .GOUT_OFF(GOUT_OFF), .C_SLOT(C_SLOT), .ISET4(ISET4), .C_UNIT(C_UNIT),
-        .STEP(STEP), .TRAPEZOIDAL(TRAPEZOIDAL)
+        .NOISE_DENSITY(NOISE_DENSITY), .SEED(SEED), .STEP(STEP), .TRAPEZOIDAL(TRAPEZOIDAL)
     ) dut (
         .vin(vin), .vin_lp(vin_lp), .vref(vref), .iinj(iinj), .code(code), .lp_en(lp_en),
         .buf_en(buf_en), .inj_en(inj_en), .settle(settle), .vo(vo), .tbus(tbus)
@@ -50,10 +54,13 @@ module monotone_sieve_tb #(
         // The input is set half a step ahead of the model's own update, so both see
         // the same sample.
         #(STEP * 0.5e9);
-        for (step = 0; t < SETTLE_TIME + 2.0 / BASE_HZ; step = step + 1) begin
+        for (step = 0; t < SETTLE_TIME + RECORD_TIME; step = step + 1) begin
             t = step * STEP;
             drive = 0.0;
-            for (k = 0; k < 6; k = k + 1) drive = drive + AMPLITUDE * $sin(2 * PI * BASE_HZ * harmonics[k] * t);
+            if (TONE_HZ > 0.0)
+                drive = AMPLITUDE * $sin(2 * PI * TONE_HZ * t);
+            else
+                for (k = 0; k < 6; k = k + 1) drive = drive + AMPLITUDE * $sin(2 * PI * BASE_HZ * harmonics[k] * t);
             vin = VREF + drive;
             if (t >= SETTLE_TIME && step % DECIMATE == 0) $fdisplay(file, "%.9e %.9e %.9e", t, vin, vo);
             #(STEP * 1e9);
