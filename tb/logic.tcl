@@ -14,7 +14,7 @@ file delete -force $image
 
 # COMPILE
 if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $image \
-        tb/msieve_ctrl_tb.sv rtl/msieve_ctrl.sv 2>@1} output]} {
+        tb/msieve_ctrl_tb.sv rtl/msieve_ctrl.sv model/monotone_sieve.sv 2>@1} output]} {
     puts stderr $output
     fail "the testbench does not compile"
 }

@@ -1,5 +1,4 @@
-// The real-number model of the macro is not in this testbench yet: it drives
-// msieve_ctrl alone, and its pins are checked against the sequencing rules.
+// msieve_ctrl driving the real-number model of the macro, checked against the sequencing rules.
 `timescale 1ns / 1ps
 
 module msieve_ctrl_tb;
@@ -24,6 +23,38 @@ module msieve_ctrl_tb;
 
     msieve_ctrl dut (.*);
 
+    // MACRO MODEL
+    // Typical characterisation values, typed from the model bench's typical run in
+    // build/work/mdl_model (24 Dec 2026). The model's noise is left off here, so the
+    // response checks see the tone alone.
+    localparam real G4 = 55.9322e-9;
+    localparam real VREF = 0.3;
+    localparam real TONE_HZ = 2000.0;     // above f0 at every code, so the swing rises with code
+    localparam real TONE_AMPLITUDE = 0.02;
+
+    real vin, vin_lp, vref, iinj, vo, tbus;
+
+    monotone_sieve #(
+        .G4(G4), .LINEAR_RANGE(2.93542176), .GOUT_P(1.28008e-9), .GOUT_N(0.295692e-9),
+        .C_SLOT(0.22121e-12), .ISET4(19.9068e-9), .C_UNIT(2.49981e-12)
+    ) macro (
+        .vin(vin), .vin_lp(vin_lp), .vref(vref), .iinj(iinj), .code(code), .lp_en(lp_en),
+        .buf_en(buf_en), .inj_en(inj_en), .settle(settle), .vo(vo), .tbus(tbus)
+    );
+
+    // The tone moves half a model step away from the model's own updates.
+    initial begin
+        vref = VREF;
+        vin_lp = VREF;
+        iinj = macro.INJ_DC;
+        vin = VREF;
+        #500;
+        forever begin
+            vin = VREF + TONE_AMPLITUDE * $sin(2.0 * 3.141592653589793 * TONE_HZ * $realtime * 1e-9);
+            #1000;
+        end
+    end
+
     always #(HALF_PERIOD) if (clock_on) clk = ~clk;
 
     // HELPERS
@@ -42,6 +73,10 @@ module msieve_ctrl_tb;
         @(negedge clk);
         #(HALF_PERIOD / 2);
     endtask
+
+    function automatic real absolute(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
 
     typedef enum int {SETTLE, LP_EN, BUF_EN, INJ_EN} pin_t;
 
@@ -97,6 +132,17 @@ module msieve_ctrl_tb;
         if (inj_en === 1'b1 && buf_en !== 1'b1) fail("inj_en high while buf_en is low");
     end
 
+    // tbus is a NaN while the buffer is off, and follows vo once it is on.
+    int buffer_on_edges = 0;
+
+    always @(posedge clk) begin
+        #1;
+        buffer_on_edges = (buf_en === 1'b1) ? buffer_on_edges + 1 : 0;
+        if (reset_seen && buf_en === 1'b0 && tbus == tbus) fail("tbus driven while buf_en is low");
+        if (buffer_on_edges > 2 && !(absolute(tbus - vo) < 1e-3))
+            fail($sformatf("tbus %.4f V while vo is %.4f V with the buffer on", tbus, vo));
+    end
+
     // Every change of the code pins must land on the word being written.
     logic [2:0] expected_code = 3'd4;
     int         code_changes = 0;
@@ -141,6 +187,24 @@ module msieve_ctrl_tb;
         if (code !== value) fail($sformatf("code %b after writing %b", code, value));
         if (code_changes != 1)
             fail($sformatf("writing %b changed the code pins %0d times", value, code_changes));
+        if (!(absolute(macro.g / (G4 * (value + 1) / 5.0) - 1.0) < 1e-9))
+            fail($sformatf("the model's slot g is %.4g nS after writing %0d", 1e9 * macro.g, value));
+    endtask
+
+    // Swing of vo at the tone over a whole number of its periods, after the model has
+    // settled on the new code (30 ms, four time constants at code 0).
+    task automatic tone_swing(output real amplitude);
+        real in_phase, quadrature, t;
+        in_phase = 0.0;
+        quadrature = 0.0;
+        #30.0e6;
+        repeat (10000) begin
+            #1000;
+            t = $realtime * 1e-9;
+            in_phase += (vo - VREF) * $sin(2.0 * 3.141592653589793 * TONE_HZ * t);
+            quadrature += (vo - VREF) * $cos(2.0 * 3.141592653589793 * TONE_HZ * t);
+        end
+        amplitude = 2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / 10000.0;
     endtask
 
     task automatic test_entry_and_exit;
@@ -186,6 +250,8 @@ module msieve_ctrl_tb;
     // them flip all three bits.
     localparam logic [23:0] WRITE_ORDER = {3'd5, 3'd2, 3'd6, 3'd1, 3'd7, 3'd0, 3'd4, 3'd3};
     int count;
+    real swing, previous_swing;
+    logic [2:0] previous_code;
 
     initial begin
         // ASYNCHRONOUS RESET, NO CLOCK
@@ -236,8 +302,22 @@ module msieve_ctrl_tb;
         settle_after_rise("rail restored during the count");
 
         // CODE WRITES
+        // Above f0 the band-pass passes more of the tone as f0 rises with the code,
+        // and neighbouring codes differ by 12% or more.
+        tone_swing(swing);
+        previous_code = code;
         code_watch = 1'b1;
-        for (int index = 0; index < 8; index++) write_code(WRITE_ORDER[3 * index +: 3]);
+        for (int index = 0; index < 8; index++) begin
+            logic [2:0] value;
+            value = WRITE_ORDER[3 * index +: 3];
+            write_code(value);
+            previous_swing = swing;
+            tone_swing(swing);
+            if (value > previous_code ? swing < 1.05 * previous_swing : swing > previous_swing / 1.05)
+                fail($sformatf("vo swing %.3f mV at code %0d after %.3f mV at code %0d",
+                               1e3 * swing, value, 1e3 * previous_swing, previous_code));
+            previous_code = value;
+        end
         code_watch = 1'b0;
 
         // LOW-PASS INPUT
