@@ -160,3 +160,14 @@ stage of the script.
 - **Clock-tree buffers.** The first flow run stopped at clock-tree synthesis on the
   maximum buffer count (RSZ-0060), because set_clock_uncertainty applied to hold as
   well as setup. It now applies to setup only.
+
+## Model
+
+- **Dynamic range beyond the rails.** The KJ stage's curve is nearly straight over
+  the swept ±0.25 V of bulk difference, so its fitted linear range is 2.94 V at the
+  slot inputs at typical. The model's THD at f0 then reaches 2% only at 886 mV rms at
+  vo, and dr_db reads 68.7 dB against 324 uV of model noise (model bench, typical,
+  build/work/mdl_model, from the model). A 0.6 V rail holds at most 212 mV rms, and
+  the tanh is extrapolated past the swept range there. The model has no output-swing
+  limit, so this figure overstates the macro's range until the output stage's curve
+  is characterised and added. The row is a stretch row and gates nothing.
