@@ -146,16 +146,18 @@ signoff sim at the corner named).
    * - RV-2
      - No operating point at slow_cold and slow_cold_high.
      - blocks rows at 0 C
-     - Partly closed. The bank switch's middle node has a pull-up of 0.3/0.13 um,
-       so the singular bank node is gone. Every transient now takes its operating
-       point with settle high (the state at t = 0), which converges at 0 C, and the
-       startup, THD and test-mode transients run at both cold corners. The settled
-       operating point of the ac, noise and test-mode comparison stays out of
-       reach: each bulk's DC conductance is near 1e-14 S, and Newton holds the good
-       point only down to 1e-12 S a bulk (attempts record, operating point at 0 C). The transient
-       fallback stays refused.
-     - startup and thd at every corner; ac, noise and testmode at slow_cold,
-       listed in signoff/pending.
+     - The bank switch's middle node has a pull-up of 0.3/0.13 um, so the singular
+       bank node is gone. Every transient takes its operating point with settle high
+       (the state at t = 0), which converges at 0 C. A 600 s transient showed that
+       the settled state exists and holds at slow_cold, with the bulks 47 mV above
+       their slots, while Newton iteration finds no DC solution there from any
+       starting point (attempts record, operating point at 0 C). The ac, mismatch and
+       testmode benches therefore settle the bulks for 15 s in time and record the
+       multitone response from that state, passed on as .ic of every node. The
+       transient fallback stays refused. The noise row and the model bench need a DC
+       solution and stay open at 0 C.
+     - ac, testmode, startup and thd at every corner; noise and model at slow_cold
+       and slow_cold_high, listed in signoff/pending.
    * - RV-3
      - 388 uV at fast_hot on the schematic, before extraction.
      - risks noise

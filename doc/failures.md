@@ -106,7 +106,12 @@ schematic, run through char/run.tcl or `signoff sim` at the corner named.
   no starting point, gmin, source stepping or pivot setting gave an operating point.
   With a resistor from each bulk to its slot 1 input the good point holds down to
   1e-12 S a bulk, stepped from one solution to the next, and below that every method
-  falls into a second solution with bp and lp near ground. Open.
+  falls into a second solution with bp and lp near ground. A 600 s transient after
+  the settle pulse showed that the settled state exists and holds at slow_cold
+  (bulks 47 mV above their slots), so the failure is Newton iteration's. The ac,
+  mismatch and testmode benches now settle the bulks for 15 s in time and record the
+  multitone response from that state, given to the record deck as .ic on every node.
+  The noise row and the model bench still need a DC point and stay open at 0 C.
 - **Cold power-up.** The startup transient at slow_cold stopped on a step too small at
   0.2 ms, while bp and lp slewed up from ground on tens of nanoamps. It was not a
   latch: with a 5 us step limit the run goes through and vo is 0.64 mV from its

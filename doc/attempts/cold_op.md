@@ -17,6 +17,10 @@ slow_cold_high without the transient fallback, which the post step refuses.
 | 9 | whole macro, .nodeset of all 299 nodes from the solution with 100 GOhm from each bulk to its slot 1 input | fails | no, probe |
 | 10 | whole macro, that resistor raised 100 GOhm, 300 GOhm, 1 TOhm, 3 TOhm, each step starting from the last solution on every node | holds to 1 TOhm (bulks 1.5, 4 and 12 mV above their slots), lost at 3 TOhm | no, probe |
 | 11 | gmin 1e-12, 1e-13 or 1e-14 in place of 1e-15 at 25 C | fails, no change | no, probe |
+| 12 | whole macro, transient from the settle-high point, settle falling at 1 ms, 600 s with steps up to 1 s | bulks rise about 47 mV above their slots with a time constant near 3 s and hold there, bp, lp and vo stay within 5 mV of vdd/2 for the whole 600 s | the basis of 15 |
+| 13 | .nodeset of all 310 nodes from the end of a 20 s run of 12, then op | fails, the first Newton iterations give NaN on every node without gmin stepping, and gmin and source stepping fail | no, probe |
+| 14 | as 13 with Sparse pivtol 1e-22 or 1e-25, KLU, noopiter, or rshunt 1e13, 1e15 or 1e16 | fails | no, probe |
+| 15 | the ac, mismatch and testmode benches take the settled state from time: 15 s of 12 in benches/settle.sp, every node written with wrnodev and given to the record deck as .ic, whose transient then starts from that state without a DC solution of its own | f0 429.4 Hz and Q 2.09 at slow_cold, 529.8 Hz and 2.13 at slow_cold_high (20 s runs, build/work/s_ac and s_ac3) | yes |
 
 At 0 C a pseudo-resistor pair is about 58 TOhm (34 TOhm at L 0.45u) and the junction
 currents are femtoamps, so the bulk's DC conductance is near 1e-17 S beside the
@@ -40,5 +44,20 @@ above 12 mV, so the drift after the pulse at 0 C is likely larger than at typica
 
 A resistor of 1e-12 S or more on each bulk is no part of the design (it would be a
 1 TOhm element with no device of the kit to make it), and gmin does not reach the
-kit's OSDI junctions. The ac, noise and test-mode rows stay open at slow_cold and
-slow_cold_high.
+kit's OSDI junctions.
+
+Run 12 shows that the settled state exists at 0 C and is stable, so the failure is
+one of Newton iteration, not of the circuit. Runs 13 and 14 show that no starting
+point, pivot threshold, solver or shunt brings Newton iteration to it. Run 15 is how
+the benches reach it now. A transient's .ic (without uic) holds each node at its
+value while the transient's own operating point is found, which always converges,
+and then lets go. The record that follows is a plain transient of the settled
+circuit. At typical the multitone fit from that state gives 441.05 Hz and Q 2.082,
+and the ac analysis at the settled DC point gave 439.48 Hz and 2.079 (0.36% apart,
+both `signoff sim` runs at typical, the second of the ac deck before this change).
+Runs 12 to 14 were made on copies of the slow_cold ac deck from `signoff sim`, outside
+the project, as runs 7 to 11 were.
+
+A .noise analysis has no such route, because it needs a DC solution. The noise row
+stays open at slow_cold and slow_cold_high, and so does the model bench, whose OTA
+deck (model/ota.sp) and noise run both need a settled DC point.
