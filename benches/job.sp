@@ -1,13 +1,14 @@
-monotone-sieve multitone response of the whole macro, normal mode
-.param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=1 settle_end=2.1m iref_bench=4n iinj_bench=0 supply_start=0
+monotone-sieve multitone response of the whole macro, normal mode, pins from the control logic
+.param iref_bench=4n iinj_bench=0 supply_start=0
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/monotone_sieve.spice
-.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/fixture_macro.spice
+.include $ROOT/benches/fixture_ctrl.spice
 
 * TONES
 * Harmonics 3 to 24 of 50 Hz at 10 mV each, with spread phases to keep the crest
-* factor low. They start at 3 ms, after the settle pulse, and the post step takes the
-* last 20 ms, one period of 50 Hz.
+* factor low. They start at 3 ms, after settle falls at about 2.1 ms, and the post
+* step takes the last 20 ms, one period of 50 Hz.
 vtone3 src tone3 dc 0 sin(0 10m 150 3m 0 30)
 vtone5 tone3 tone5 dc 0 sin(0 10m 250 3m 0 130)
 vtone7 tone5 tone7 dc 0 sin(0 10m 350 3m 0 250)
@@ -19,8 +20,32 @@ vsource tone24 0 dc {vdd/2}
 
 .control
 set num_threads=1
-save v(vo) v(src)
+save v(vo) v(src) v(vdd) v(rail_valid) v(settle)
+
+* LOGIC IMAGE
+* A failed build removes the empty check file, and sourcing a missing file stops
+* ngspice with an error.
+shell touch msieve_ctrl.check
+shell iverilog -g2012 -s msieve_ctrl_cosim -o msieve_ctrl.vvp $ROOT/tb/msieve_ctrl_cosim.sv $ROOT/rtl/msieve_ctrl.sv || rm -f msieve_ctrl.check
+source msieve_ctrl.check
+
 tran 10u 40m 0 10u
+
+* SETTLE FROM THE LOGIC
+* settle must fall 66 to 68 clock periods after the rail becomes valid (two
+* synchroniser stages, the 64-cycle count and the output register). A logic that
+* never ran leaves settle high and stops the run here.
+let settle_half = 0.5 * @vctrl_high[dc]
+let rail_time = 0
+let settle_time = 0
+meas tran rail_time when v(vdd)=v(rail_valid) rise=1
+meas tran settle_time when v(settle)=$&settle_half fall=1
+let settle_cycles = (settle_time - rail_time) * 32768
+if settle_time <= 0 | settle_cycles < 66 | settle_cycles > 68
+  echo "Error: settle fell $&settle_cycles clock periods after the rail became valid, not 66 to 68"
+  quit 1
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata job.dat v(src) v(vo)
