@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who had no part in it. Each
 finding below gives the case that fails, how serious it is, what we did, and the
 bench or run that shows it. The first ten come from the review of the plan (DR-1 to
 DR-10), four from a second reading of the plan and the specification
-(SR-1 to SR-4), and RV-1 to RV-9 come from the review of the first cut. Nothing in the first two reviews was simulated. Where a run below is named,
+(SR-1 to SR-4), and RV-1 to RV-13 come from the review of the first cut. Nothing in the first two reviews was simulated. Where a run below is named,
 its figures are on the Characterisation page or in the sign-off report of that run.
 Figures in the fix column come from ngspice runs of the schematic (make char, or
 signoff sim at the corner named).
@@ -204,3 +204,37 @@ signoff sim at the corner named).
      - The drive is rescaled from the transient's own swing at the transient's own
        f0, three times. vo swings 199 to 200 mVpp (own row thd_swing).
      - thd.thd_pct and thd.vo_pp_mv at every corner.
+   * - RV-10
+     - The leaf schematics were grids of devices with net labels and no wires, so
+       the topology could not be read from them.
+     - review
+     - mimo_ota, bias_bank, test_switch and test_buffer are wired xschem schematics,
+       edited by hand, and the generators are gone. Each netlist is equal device for
+       device to the one before.
+     - make netlist; mimo_ota LVS (signoff run on signoff/mimo_ota.toml); ac.f0_hz
+       and codes.iset_error_pct at typical, unchanged.
+   * - RV-11
+     - The characterisation runner read the locked corners itself and wrote model
+       headers that signoff sim provides.
+     - review
+     - The characterisation decks run through signoff sim on a configuration kept
+       in char/, outside signoff/, and the own corner reader is gone.
+     - make char (Characterisation page).
+   * - RV-12
+     - The control logic would act only in the typical job bench.
+     - misses the specification
+     - The job, startup and testmode benches drive the macro's logic pins through
+       msieve_ctrl in d_cosim (Icarus), with avdd_good from a comparator on the
+       supply ramp, 10 us edges at vlogic and the 1 kOhm of the other benches.
+       Each run checks that settle falls 66 to 68 clock periods after the rail is
+       valid, and the testmode run that buf_en rises before inj_en.
+     - job at typical; startup and testmode at every corner.
+   * - RV-13
+     - model_f0 can't see a slip that the same run characterises, and the drawn
+       OTA's schematic is no longer simulated.
+     - faults can't be caught
+     - Two planted circuit faults outside mimo_ota: the code-4 leg of each output
+       bank one unit short (fails code_steps) and the bank's reference diode drawn
+       twice as wide (about 40% less current at every code, fails f0, while the
+       model follows it and model_f0 stays met).
+     - signoff run faults: code4_leg_short and reference_diode_wide.

@@ -88,4 +88,11 @@ the starting point.
 | 7 | sample 5 alone, bulks at + 12 mV or + 36 mV | converges, while + 24 mV does not |
 
 None of these makes every sample converge, so the fixture keeps its starting point and
-the row stays open with 0.0208 from attempt 4 as its best figure.
+the row stayed open with 0.0208 from attempt 4 as its best figure.
+
+The mismatch bench now takes the settled state from time, as the ac bench does (15 s
+of settling in benches/settle.sp, then the multitone record from that state), so no
+sample needs a DC solution with settle low. All 30 samples give a value, and the row
+is met at 0.0203 (f0 from 423.7 to 461.9 Hz, sigma 8.94 Hz; schematic,
+`signoff sim signoff/monotone_sieve.toml mismatch --corner typical --samples 30
+--out build/work/s_mm`).
