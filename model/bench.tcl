@@ -39,8 +39,21 @@ if {[catch {
         [runs::read_text [file join $root model ota.sp]]]
     runs::ngspice $folder ota.sp ota.log
     set ota [sievemodel::figures ota.log {iset_na g_ns beta cslot_ff gout_p_ns gout_n_ns cunit_pf}]
-    set curve [bandpass::read_table curve.dat]
-    set bulk_range [sievemodel::linear_range [dict get $curve bulk_v] [dict get $curve outp_a]]
+    set plus [bandpass::read_table curve_p.dat]
+    set minus [bandpass::read_table curve_n.dat]
+    foreach a [dict get $plus bulk_v] b [dict get $minus bulk_v] {
+        if {$a eq {} || $b eq {} || abs($a - $b) > 1e-6} { error "model: the two bulk sweeps differ in their grids" }
+    }
+    set bulk_range [sievemodel::linear_range [dict get $plus bulk_v] [dict get $plus outp_a]]
+    set bulk_slope [sievemodel::common_mode_slope [dict get $plus bulk_v] [dict get $plus outp_a] [dict get $minus outp_a]]
+    foreach output {outp outn} {
+        set sweeps {}
+        foreach drive {zero plus minus} {
+            set table [bandpass::read_table ${output}_$drive.dat]
+            lappend sweeps [list [dict get $table out_v] [dict get $table out_a]]
+        }
+        set stage($output) [sievemodel::output_stage $sweeps $vdd]
+    }
 
     # BIQUAD ON TRANSISTORS
     # as the ac bench: the bulks settle in time, then the multitone record
@@ -57,11 +70,19 @@ if {[catch {
     set parameters [dict create \
         G4 [expr {1e-9 * [dict get $ota g_ns]}] \
         LINEAR_RANGE [expr {$bulk_range / [dict get $ota beta]}] \
+        CM_SLOPE [expr {$bulk_slope * [dict get $ota beta]}] \
         GOUT_P [expr {1e-9 * [dict get $ota gout_p_ns]}] \
         GOUT_N [expr {1e-9 * [dict get $ota gout_n_ns]}] \
         C_SLOT [expr {1e-15 * [dict get $ota cslot_ff]}] \
         ISET4 [expr {1e-9 * [dict get $ota iset_na]}] \
         C_UNIT [expr {1e-12 * [dict get $ota cunit_pf]}] \
+        VDD $vdd \
+        IQ_P [dict get $stage(outp) iq] \
+        IQ_N [dict get $stage(outn) iq] \
+        KNEE_HIGH_P [dict get $stage(outp) knee_high] \
+        KNEE_LOW_P [dict get $stage(outp) knee_low] \
+        KNEE_HIGH_N [dict get $stage(outn) knee_high] \
+        KNEE_LOW_N [dict get $stage(outn) knee_low] \
         VREF [expr {$vdd / 2.0}] \
         BASE_HZ $base_hz]
     set lines {}
@@ -104,8 +125,10 @@ if {[catch {
     }
 
     # LEVEL AT 2% THD
-    # Noise is off, so only the KJ stage's curve bends the tone.
-    set largest [sievemodel::bisect [list thd_run $f0_model] thd 0.01 4.0 2.0 12]
+    # Noise is off, so the tone is bent by the KJ stage and the output stages alone.
+    # The drive stops at vdd, because the common-mode term is fitted over no more
+    # than 0.25 V of bulk.
+    set largest [sievemodel::bisect [list thd_run $f0_model] thd 0.01 $vdd 2.0 12]
 
     # FIGURES
     set f0_transistor [dict get $transistor f0]

@@ -5,11 +5,21 @@ module monotone_sieve #(
     // OTA SLOTS
     parameter real G4 = 54e-9,            // slot transconductance at code 4 (S)
     parameter real LINEAR_RANGE = 0.3,    // slot-input linear range of the KJ stage (V)
+    parameter real CM_SLOPE = -0.21,      // relative change of slot gain per volt of slot common mode (1/V)
     parameter real GOUT_P = 0.3e-9,       // outp output conductance (S)
     parameter real GOUT_N = 0.2e-9,       // outn output conductance (S)
     parameter real GOUT_OFF = 0.3e-9,     // OTA3 seen through the open T-switch (S)
     parameter real C_SLOT = 0.5e-12,      // input capacitance of one slot (F)
     parameter real ISET4 = 20e-9,         // bank output at code 4 (A)
+
+    // OUTPUT STAGES
+    parameter real VDD = 0.6,
+    parameter real IQ_P = 30.8e-9,        // quiescent current of each outp branch (A)
+    parameter real IQ_N = 7.7e-9,         // quiescent current of each outn branch (A)
+    parameter real KNEE_HIGH_P = 25e-3,   // outp source headroom scale below vdd (V)
+    parameter real KNEE_LOW_P = 29e-3,    // outp sink headroom scale above vss (V)
+    parameter real KNEE_HIGH_N = 26e-3,
+    parameter real KNEE_LOW_N = 29e-3,
 
     // CAPACITORS AND LOADS
     parameter real C_UNIT = 2.5e-12,      // one cap_cmim unit (F)
@@ -57,7 +67,7 @@ module monotone_sieve #(
 
     // A real net has no z, so tbus reads as a NaN while the buffer is off.
     real high_z;
-    real bp, lp, vo_state, pin, tbus_state;
+    real bp, lp, vo_state, vo_target, pin, tbus_state;
     real g;
     integer seed_state;
 
@@ -66,33 +76,69 @@ module monotone_sieve #(
         bp = 0.0;
         lp = 0.0;
         vo_state = 0.0;
+        vo_target = 0.0;
         pin = 0.0;
         tbus_state = 0.0;
         seed_state = SEED;
     end
 
     // SLOT CURRENT
-    // u is the slot sum of the + side less that of the - side, in volts at the slots.
-    function automatic real kj(input real u);
-        kj = g * LINEAR_RANGE * $tanh(u / LINEAR_RANGE);
+    // u is the slot sum of the + side less that of the - side, and w the mean of the
+    // two sums, in volts at the slots. The bulk-driven gain moves with the common mode
+    // of the bulks, which gives the stage its second-order term.
+    function automatic real kj(input real u, input real w);
+        kj = g * LINEAR_RANGE * $tanh(u / LINEAR_RANGE) * (1.0 + CM_SLOPE * w);
+    endfunction
+
+    // OUTPUT STAGE
+    // The pMOS source carries iq + k/2 and the nMOS sink iq - k/2, neither beyond the
+    // two tails (2 iq), and each loses the share exp(-headroom / knee) of its current
+    // as its drain nears its own rail. The sum is written as k less the two losses so
+    // that a large iq cancels exactly. Past the rail the loss goes on as a straight
+    // line, because the exponential there would make the fixed step unstable.
+    function automatic real loss(input real headroom, input real knee);
+        loss = headroom > 0.0 ? $exp(-headroom / knee) : 1.0 - headroom / knee;
+    endfunction
+
+    function automatic real stage(input real k, input real v, input real iq, input real knee_high, input real knee_low);
+        real source_loss, sink_loss;
+        if (k > 2 * iq) k = 2 * iq;
+        if (k < -2 * iq) k = -2 * iq;
+        source_loss = loss(VDD - vref - v, knee_high);
+        sink_loss = loss(vref + v, knee_low);
+        stage = k * (1.0 - (source_loss + sink_loss) / 2) + iq * (sink_loss - source_loss);
+    endfunction
+
+    function automatic real outp(input real k, input real v);
+        outp = stage(k, v, IQ_P, KNEE_HIGH_P, KNEE_LOW_P) - GOUT_P * v;
+    endfunction
+
+    function automatic real outn(input real k, input real v);
+        outn = stage(k, v, IQ_N, KNEE_HIGH_N, KNEE_LOW_N) - GOUT_N * v;
     endfunction
 
     // NODE CURRENTS
-    // The states are offsets from vref. OTA4 ties vo to bp within 1/(2g), so vo is
-    // stepped exactly towards its quasi-static level, because its pole near 200 kHz
-    // would need a step of well under a microsecond with Euler.
+    // The states are offsets from vref.
     function automatic real bp_current(input real bp_now, input real lp_now, input real vin_now, input real noise);
-        bp_current = kj(2 * lp_now - bp_now - vin_now) - GOUT_P * bp_now + noise;
+        bp_current = outp(kj(2 * lp_now - bp_now - vin_now, lp_now + (bp_now + vin_now) / 2), bp_now) + noise;
     endfunction
 
     function automatic real lp_current(input real bp_now, input real lp_now, input real vin_lp_now, input logic enable);
         real ota3;
-        ota3 = enable ? kj(vin_lp_now) - GOUT_P * lp_now : -GOUT_OFF * lp_now;
-        lp_current = -kj(2 * bp_now) / 4 - GOUT_N * lp_now + ota3;
+        ota3 = enable ? outp(kj(vin_lp_now, vin_lp_now / 2), lp_now) : -GOUT_OFF * lp_now;
+        lp_current = outn(-kj(2 * bp_now, bp_now) / 4, lp_now) + ota3;
+    endfunction
+
+    // OTA1 against OTA4, which ties vo to bp within 1/(2g)
+    function automatic real vo_current(input real bp_now, input real vo_now);
+        vo_current = outp(kj(2 * bp_now, bp_now), vo_now) + outp(kj(-2 * vo_now, vo_now), vo_now);
     endfunction
 
     // TIME STEP
-    real vin_now, vin_lp_now, injected, noise, ibp, ilp, ibp_end, ilp_end, bp_guess, lp_guess, vo_target, conductance;
+    real vin_now, vin_lp_now, injected, noise, ibp, ilp, ibp_end, ilp_end, bp_guess, lp_guess;
+    real low, high, current, conductance, trial, last_target, last_current;
+    integer iteration;
+    logic converged;
 
     always #(STEP * 1e9) begin
         g = G4 * (code + 1) / 5.0;
@@ -122,10 +168,27 @@ module monotone_sieve #(
             lp = lp_guess;
         end
 
-        // vo from OTA1 against OTA4
-        conductance = 2 * g + 2 * GOUT_P;
-        vo_target = bp;
-        repeat (4) vo_target = vo_target + (kj(2 * bp) + kj(-2 * vo_target) - 2 * GOUT_P * vo_target) / conductance;
+        // VO
+        // The pole of vo is near 200 kHz and would need a step of well under a
+        // microsecond with Euler, so vo is stepped exactly towards its quasi-static
+        // level. The secant method finds it from the last step's slope, inside a
+        // bracket, because the current bends sharply near the rails.
+        low = -vref - 0.2;
+        high = VDD - vref + 0.2;
+        if (!(conductance > 0.0)) conductance = 2 * g + 2 * GOUT_P;
+        converged = 1'b0;
+        for (iteration = 0; iteration < 60 && !converged; iteration = iteration + 1) begin
+            current = vo_current(bp, vo_target);
+            if (iteration > 0 && (last_current - current) / (vo_target - last_target) > 0.0)
+                conductance = (last_current - current) / (vo_target - last_target);
+            if (current > 0.0) low = vo_target; else high = vo_target;
+            trial = vo_target + current / conductance;
+            if (!(trial > low && trial < high)) trial = (low + high) / 2;
+            converged = trial - vo_target < 1e-9 && vo_target - trial < 1e-9;
+            last_target = vo_target;
+            last_current = current;
+            vo_target = trial;
+        end
         vo_state = vo_target + (vo_state - vo_target) * $exp(-conductance * STEP / C_VO);
 
         // buffer pole

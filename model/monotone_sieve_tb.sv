@@ -4,11 +4,19 @@
 module monotone_sieve_tb #(
     parameter real G4 = 54e-9,
     parameter real LINEAR_RANGE = 0.3,
+    parameter real CM_SLOPE = -0.21,
     parameter real GOUT_P = 0.3e-9,
     parameter real GOUT_N = 0.2e-9,
     parameter real GOUT_OFF = 0.3e-9,
     parameter real C_SLOT = 0.5e-12,
     parameter real ISET4 = 20e-9,
+    parameter real VDD = 0.6,
+    parameter real IQ_P = 30.8e-9,
+    parameter real IQ_N = 7.7e-9,
+    parameter real KNEE_HIGH_P = 25e-3,
+    parameter real KNEE_LOW_P = 29e-3,
+    parameter real KNEE_HIGH_N = 26e-3,
+    parameter real KNEE_LOW_N = 29e-3,
     parameter real C_UNIT = 2.5e-12,
     parameter real VREF = 0.3,
     parameter real STEP = 1e-6,
@@ -30,8 +38,10 @@ module monotone_sieve_tb #(
     logic lp_en = 1'b0, buf_en = 1'b0, inj_en = 1'b0, settle = 1'b0;
 
     monotone_sieve #(
-        .G4(G4), .LINEAR_RANGE(LINEAR_RANGE), .GOUT_P(GOUT_P), .GOUT_N(GOUT_N),
+        .G4(G4), .LINEAR_RANGE(LINEAR_RANGE), .CM_SLOPE(CM_SLOPE), .GOUT_P(GOUT_P), .GOUT_N(GOUT_N),
         .GOUT_OFF(GOUT_OFF), .C_SLOT(C_SLOT), .ISET4(ISET4), .C_UNIT(C_UNIT),
+        .VDD(VDD), .IQ_P(IQ_P), .IQ_N(IQ_N), .KNEE_HIGH_P(KNEE_HIGH_P), .KNEE_LOW_P(KNEE_LOW_P),
+        .KNEE_HIGH_N(KNEE_HIGH_N), .KNEE_LOW_N(KNEE_LOW_N),
         .NOISE_DENSITY(NOISE_DENSITY), .SEED(SEED), .STEP(STEP), .TRAPEZOIDAL(TRAPEZOIDAL)
     ) dut (
         .vin(vin), .vin_lp(vin_lp), .vref(vref), .iinj(iinj), .code(code), .lp_en(lp_en),

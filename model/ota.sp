@@ -77,16 +77,61 @@ ac lin 1 430 430
 let cunit_pf = 1e12*abs(imag(i(vunit)))/(2*pi*430)
 echo "cunit_pf = $&cunit_pf"
 
-* LARGE-SIGNAL CURVE
+* LARGE-SIGNAL CURVES
 * Settle is held high, so each bulk sits at its slot-1 input and the sweep is the
-* bulk difference itself. outp is held at vref.
+* bulk itself, first on the + side and then on the - side. outp is held at vref.
 let high = @vlogic_high[dc]
 alter vsettle dc = $&high
+set wr_singlescale
+set wr_vecnames
 dc vinp1 -0.25 0.25 0.01
 let bulk_v = v(inp1) - v(ref)
 let outp_a = i(vop)
-set wr_singlescale
-set wr_vecnames
-wrdata curve.dat bulk_v outp_a
+wrdata curve_p.dat bulk_v outp_a
+alter vinp1 dc = 0
+dc vinn1 -0.25 0.25 0.01
+let bulk_v = v(inn1) - v(ref)
+let outp_a = i(vop)
+wrdata curve_n.dat bulk_v outp_a
+alter vinn1 dc = 0
+
+* OUTPUT STAGES
+* Each output is swept from vss to vdd with no drive and with the + bulk at either
+* end of the curves above.
+let supply = @vdd[dc]
+let bottom = -supply / 2
+let top = supply / 2
+set supply = "$&supply"
+set bottom = "$&bottom"
+set top = "$&top"
+alter vinp1 dc = 0
+dc vop 0 $supply 0.005
+let out_v = v(outp)
+let out_a = i(vop)
+wrdata outp_zero.dat out_v out_a
+dc von $bottom $top 0.005
+let out_v = v(outn)
+let out_a = i(von)
+wrdata outn_zero.dat out_v out_a
+
+alter vinp1 dc = 0.25
+dc vop 0 $supply 0.005
+let out_v = v(outp)
+let out_a = i(vop)
+wrdata outp_plus.dat out_v out_a
+dc von $bottom $top 0.005
+let out_v = v(outn)
+let out_a = i(von)
+wrdata outn_plus.dat out_v out_a
+
+alter vinp1 dc = -0.25
+dc vop 0 $supply 0.005
+let out_v = v(outp)
+let out_a = i(vop)
+wrdata outp_minus.dat out_v out_a
+dc von $bottom $top 0.005
+let out_v = v(outn)
+let out_a = i(von)
+wrdata outn_minus.dat out_v out_a
 .endc
 .end

@@ -81,6 +81,121 @@ proc sievemodel::linear_range {drive current} {
     return [lindex $ranges [expr {[llength $ranges] / 2}]]
 }
 
+# COMMON-MODE SLOPE OF THE KJ STAGE
+# drive is one grid symmetric about zero, plus the current against the + bulk and
+# minus against the - bulk. The stage is taken as odd(d) (1 + slope cm) in the bulk
+# difference d and common mode cm, so the even parts of the two sweeps are equal and
+# opposite. Returns the median slope (per volt of bulk common mode) over the drives
+# beside zero.
+proc sievemodel::common_mode_slope {drive plus minus} {
+    if {[llength $drive] < 7 || [llength $drive] != [llength $plus] || [llength $drive] != [llength $minus]} {
+        error "model: the sweeps have too few points or unequal columns"
+    }
+    foreach v $drive p $plus m $minus {
+        foreach value [list $v $p $m] {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "model: sample '$value' is no number"
+            }
+        }
+        set key [expr {round($v * 1e6)}]
+        set up($key) $p
+        set down($key) $m
+    }
+    if {![info exists up(0)]} { error "model: the sweeps have no point at zero" }
+
+    set slopes {}
+    foreach v $drive {
+        set key [expr {round($v * 1e6)}]
+        if {$key <= 0} continue
+        set opposite [expr {-$key}]
+        if {![info exists up($opposite)]} continue
+        set odd [expr {($up($key) - $up($opposite) - $down($key) + $down($opposite)) / 4.0}]
+        set even [expr {($up($key) + $up($opposite) - $down($key) - $down($opposite)) / 2.0 - $up(0) + $down(0)}]
+        if {$odd == 0} { error "model: the curve has no slope at $v" }
+        lappend slopes [expr {$even / ($odd * $v)}]
+    }
+    if {[llength $slopes] < 3} { error "model: the sweeps have fewer than three drives each side of zero" }
+    set slopes [lsort -real $slopes]
+    return [lindex $slopes [expr {[llength $slopes] / 2}]]
+}
+
+# OUTPUT STAGE
+# sweeps is a list of {voltage current} pairs, each an output swept from vss to
+# supply at one drive. The stage is taken as source h(supply - v) - sink l(v) less a
+# straight line, with h and l of the form 1 - exp(-headroom / knee). The line is
+# fitted over the middle third, sink is the excess over it at vss and source the
+# deficit at supply. Each knee is the median over the points whose excess is 0.3% to
+# 10% of its value at the rail, the tail that a swing near 2% THD reaches. Returns
+# iq (the mean of source and sink, averaged over the sweeps) and the two knees, and
+# fails where the sweeps' tail currents differ by over 10%.
+proc sievemodel::output_stage {sweeps supply} {
+    if {![string is double -strict $supply] || $supply <= 0} { error "model: supply '$supply' is not positive" }
+    if {![llength $sweeps]} { error "model: no output sweep" }
+    set tails {}
+    set highs {}
+    set lows {}
+    foreach sweep $sweeps {
+        lassign $sweep voltage current
+        if {[llength $voltage] < 7 || [llength $voltage] != [llength $current]} {
+            error "model: an output sweep has too few points or unequal columns"
+        }
+        foreach v $voltage i $current {
+            if {![string is double -strict $v] || ![string is double -strict $i] || [regexp -nocase {nan|inf} "$v $i"]} {
+                error "model: sample '$v $i' is no number"
+            }
+        }
+        if {abs([lindex $voltage 0]) > 1e-3 || abs([lindex $voltage end] - $supply) > 1e-3} {
+            error "model: an output sweep runs from [lindex $voltage 0] to [lindex $voltage end] V, not from 0 to $supply V"
+        }
+
+        # middle line
+        set count 0
+        set sx 0.0
+        set sy 0.0
+        set sxx 0.0
+        set sxy 0.0
+        foreach v $voltage i $current {
+            if {$v < $supply / 3.0 || $v > 2.0 * $supply / 3.0} continue
+            incr count
+            set sx [expr {$sx + $v}]
+            set sy [expr {$sy + $i}]
+            set sxx [expr {$sxx + $v * $v}]
+            set sxy [expr {$sxy + $v * $i}]
+        }
+        if {$count < 3 || $count * $sxx == $sx * $sx} { error "model: an output sweep has too few points in its middle third" }
+        set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+        set offset [expr {($sy - $slope * $sx) / $count}]
+
+        # rails
+        set sink [expr {[lindex $current 0] - $offset - $slope * [lindex $voltage 0]}]
+        set source [expr {$offset + $slope * [lindex $voltage end] - [lindex $current end]}]
+        if {$sink <= 0 || $source <= 0} { error "model: an output sweep's current does not collapse at the rails" }
+        lappend tails [expr {$source + $sink}]
+        foreach v $voltage i $current {
+            set excess [expr {$i - $offset - $slope * $v}]
+            if {$v > 0 && $v < $supply / 2.0} {
+                set ratio [expr {$excess / $sink}]
+                if {$ratio >= 0.003 && $ratio <= 0.1} { lappend lows [expr {-$v / log($ratio)}] }
+            }
+            if {$v < $supply && $v > $supply / 2.0} {
+                set ratio [expr {-$excess / $source}]
+                if {$ratio >= 0.003 && $ratio <= 0.1} { lappend highs [expr {-($supply - $v) / log($ratio)}] }
+            }
+        }
+    }
+    if {![llength $lows] || ![llength $highs]} { error "model: the output sweeps have no points in the tail of a rail" }
+    set tails [lsort -real $tails]
+    if {[lindex $tails end] > 1.1 * [lindex $tails 0]} {
+        error [format "model: the output branches sum to %.4g A to %.4g A over the drives, no constant tail" \
+            [lindex $tails 0] [lindex $tails end]]
+    }
+    set lows [lsort -real $lows]
+    set highs [lsort -real $highs]
+    return [dict create iq [expr {[tcl::mathop::+ {*}$tails] / (2.0 * [llength $tails])}] \
+        knee_high [lindex $highs [expr {[llength $highs] / 2}]] \
+        knee_low [lindex $lows [expr {[llength $lows] / 2}]]]
+}
+
 # NOISE IN A BAND
 # samples are taken every interval seconds. Welch's average over segments of length
 # samples (a power of two) with a Hann window, each segment less its own mean. A bin
