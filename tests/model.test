@@ -316,6 +316,30 @@ test thd-common-mode {the common-mode term's THD doubles with the drive and with
     list [expr {$base > 0.05}] [expr {$drive > 1.9 && $drive < 2.1}] [expr {$slope > 1.9 && $slope < 2.1}]
 } -result {1 1 1}
 
+# lp holds the mean of OTA1's outn current at zero, so the mean of bp, and with it
+# of vo, is -CM_SLOPE times the mean square of bp.
+test common-mode-offset {vo sits -CM_SLOPE times its mean square above vref} -body {
+    set result {}
+    foreach slope {-0.2 0.4} {
+        set settings [dict merge $ideal [dict create LINEAR_RANGE 1000.0 CM_SLOPE $slope TONE_HZ 500 AMPLITUDE 0.1 \
+            RECORD_TIME 0.024]]
+        set table [sievemodel::icarus offset [sievemodel::options $settings]]
+        set time [dict get $table time]
+        set stop [lindex $time end]
+        set start [expr {$stop - 0.02}]
+        set sum 0.0
+        set count 0
+        foreach t $time v [dict get $table vo] {
+            if {$t <= $start} continue
+            set sum [expr {$sum + $v - 0.3}]
+            incr count
+        }
+        set level [sievemodel::tone_rms $time [dict get $table vo] 500 $start $stop]
+        lappend result [format %.1f [expr {$sum / $count / (-$slope * $level * $level)}]]
+    }
+    return $result
+} -result {1.0 1.0}
+
 # Rails, knees, branch currents and drive all scaled by two leave the same waveform
 # at twice the size.
 set rails [dict create LINEAR_RANGE 1000.0 IQ_P 30e-9 IQ_N 7.5e-9 KNEE_HIGH_P 0.025 KNEE_LOW_P 0.03 \

@@ -168,11 +168,50 @@ stage of the script.
 
 ## Model
 
-- **Dynamic range beyond the rails.** The KJ stage's curve is nearly straight over
-  the swept ±0.25 V of bulk difference, so its fitted linear range is 2.94 V at the
-  slot inputs at typical. The model's THD at f0 then reaches 2% only at 886 mV rms at
-  vo, and dr_db reads 68.7 dB against 324 uV of model noise (model bench, typical,
-  build/work/mdl_model, from the model). A 0.6 V rail holds at most 212 mV rms, and
-  the tanh is extrapolated past the swept range there. The model has no output-swing
-  limit, so this figure overstates the macro's range until the output stage's curve
-  is characterised and added. The row is a stretch row and gates nothing.
+- **Dynamic range beyond the rails.** The first model had an odd tanh for the KJ
+  stage and no limit on its outputs. Its THD at f0 reached 2% only at 886 mV rms at
+  vo, and dr_db read 68.7 dB at typical (model bench, build/work/mdl_model, from the
+  model), while a 0.6 V rail holds at most 212 mV rms.
+
+  Two things were missing. On transistors the THD at f0 grows in proportion to the
+  swing up to 300 mVpp, which is a second-order term. The KJ curves driven on the +
+  bulk and on the - bulk have equal and opposite even parts, so the bulk-driven gain
+  moves with the common mode of the two bulks, by -0.49 /V of bulk (-0.21 /V at the
+  slot inputs) at typical. The output stages set the rest. Each output's source and
+  sink sum to the same tail current at every drive (61.5 nA at outp and 15.4 nA at
+  outn, to 0.5%), and each loses the share exp(-headroom / knee) of its current
+  near its own rail, with knees of 25 mV below vdd and 29 mV above vss at typical.
+
+  The model now has both. model/ota.sp sweeps the KJ curve on each bulk and each
+  output from vss to vdd at no drive and at ±0.25 V of bulk, and the bench fits the
+  common-mode slope, the branch current and the two knees of each output into
+  parameters.txt. The bisection for 2% THD now stops at a drive of vdd, because the
+  common-mode term is fitted over no more than 0.25 V of bulk.
+
+  The model's THD follows the transistors' to 300 mVpp at typical. Above that the
+  transistors bend sooner, so the model's 2% point (376 mVpp) lies above theirs,
+  which falls between 300 and 390 mVpp. dr_db is therefore somewhat optimistic.
+
+  | vo at f0 | transistors | model |
+  |---|---|---|
+  | 100 mVpp | 0.395% | 0.380% |
+  | 200 mVpp | 0.791% | 0.766% |
+  | 300 mVpp | 1.260% | 1.232% |
+  | 390 mVpp (model 386) | 3.337% | 2.386% |
+
+  The 200 mVpp transistor figure is the thd bench (build/work/mdl2_thd). The other
+  transistor levels are the same deck with its swing target changed
+  (build/work/mdl2_levels), and the 400 mVpp target settled at 390 mVpp because the
+  swing compresses there. The model column is the typical parameters of
+  build/work/mdl2_model, with the drive set to each swing at the model's own f0.
+
+  | corner | 2% THD level at vo | model noise | dr_db |
+  |---|---|---|---|
+  | typical | 132.8 mV rms | 324 uV | 52.3 dB |
+  | fast_hot | 135.3 mV rms | 378 uV | 51.1 dB |
+  | fast_hot_low | 102.3 mV rms | 357 uV | 49.1 dB |
+
+  These are model bench runs (build/work/mdl2_model, build/work/mdl2_model_fast_hot
+  and build/work/mdl2_model_fast_hot_low), and every figure comes from the model.
+  fast_hot_low misses the 50 dB of the stretch row. slow_cold and slow_cold_high
+  were not run, because the bench's DC decks find no operating point there.
