@@ -7,7 +7,7 @@ CORNERS := typical slow_cold fast_hot fast_hot_low slow_cold_high
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout response test test-fit test-model test-rules kit-rules signoff char crossings logic flow
+.PHONY: all netlist layout response test test-fit test-model test-rules kit-rules signoff char crossings logic flow datasheet
 all: response
 
 netlist: $(NETLISTS)
@@ -65,3 +65,8 @@ char: netlist
 
 crossings: netlist
 	tclsh char/crossings.tcl doc/crossings.md
+
+# DATASHEET
+# Not part of make test: about 40 minutes of runs on two processes.
+datasheet: netlist
+	tclsh doc/datasheet.tcl

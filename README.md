@@ -129,6 +129,7 @@ make test    # the fit's and rule scripts' tests, the rule counts on the drawn O
 ```
 
 `make logic` runs the control-logic testbench and `make flow` the OpenROAD flow script.
+`make datasheet` makes the runs and plots of the macro's datasheet in doc/.
 `make test` is what CI runs (`.ci/run`). `make char` runs the characterisation decks in
 char/ at the five corners and rewrites the Characterisation page in doc/.
 

@@ -1,0 +1,371 @@
+# monotone-sieve datasheet
+
+monotone-sieve is a gm-C band-pass hard macro on IHP SG13G2 for the baseband of a
+wake-up radio. It takes the envelope detector's output, passes the subcarrier tone at
+f0 with Q = 2 and unity peak gain, and drives the wake-up comparator. It runs from a
+0.6 V rail and draws a few hundred nanowatts.
+
+The biquad has four multiple-input multiple-output OTAs (mimo_ota) and two grounded
+MIM capacitors (C1 = 10 pF, C2 = 40 pF). Each OTA has a bulk-driven Krummenacher-Joehl
+input stage in weak inversion, fed through a cap_cmim divider at the bulks. A mirror
+bank (bias_bank) sets every current from one 4 nA reference, and a 3-bit code scales
+the OTA currents and so f0. In test mode a tester injects a current into the
+band-pass node (test_switch) and reads vo through a unity-gain buffer on the analog
+test bus (test_buffer). A small control block (msieve_ctrl) sequences the modes from
+the always-on clock.
+
+```
+              +------------------------- biquad --------------------------+
+  vin ------->|  OTA2 ---> bp (C2 40 pF) ---> OTA1 ---> vo <--- OTA4 (1/2g)  |---> vo (comparator)
+  vin_lp ---->|  OTA3 -/-> lp (C1 10 pF) <--- OTA1 (x1/4)    lp ---> OTA2    |
+              +-----------------------------------------------------------+
+  iinj ---> test_switch (8:1) ---> bp              vo ---> test_buffer ---> tbus
+  iref, code[2:0] ---> bias_bank ---> Iset to each OTA, vb, buffer and test-path bias
+```
+
+Every figure on this page comes from the schematic netlists of the four leaf cells,
+unless it says it comes from the extracted mimo_ota or from the model.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 0.55 to 0.65 V |
+| vin | in | band-pass input, DC at vref, driven through 1 MOhm |
+| vin_lp | in | low-pass input of OTA3, used while lp_en is high |
+| vref | in | mid-rail reference, vdd/2 |
+| iref | in | 4 nA reference drawn out of the pin |
+| code0, code1, code2 | in | f0 code, Iset = 4 nA x (code + 1) |
+| lp_en | in | connects OTA3 to lp |
+| buf_en | in | powers the test-bus buffer |
+| inj_en | in | closes the injection switch onto bp |
+| settle | in | ties each OTA bulk to its first input while high |
+| iinj | in | test current, 32 nA DC plus signal |
+| vo | out | filter output, 100 fF comparator load |
+| tbus | out | buffered vo, 20 pF bus, high impedance while buf_en is low |
+
+Logic inputs swing from vss to vlogic, the high level of the 1.2 V domain. They must
+be driven beyond the 0.6 V rail, because every switch in the macro needs the overdrive.
+The benches drive vin through 1 MOhm, vref through 100 kOhm and the logic pins through
+1 kOhm, and load vo with 100 fF and tbus with 20 pF.
+
+## Operating conditions
+
+The macro is specified at the five corners below. f0 moves with temperature (gm
+follows 1/UT) and with the MIM capacitance, so the two cases that put both at one end
+are corners of their own.
+
+| Corner | Process | vdd | Temperature | Resistors, MIM, HBT | vlogic |
+|---|---|---|---|---|---|
+| typical | tt | 0.60 V | 27 C | typical | 1.20 V |
+| slow_cold | ss | 0.55 V | 0 C | wcs | 1.08 V |
+| fast_hot | ff | 0.65 V | 70 C | bcs | 1.32 V |
+| fast_hot_low | ff | 0.55 V | 70 C | wcs | 1.08 V |
+| slow_cold_high | ss | 0.65 V | 0 C | bcs | 1.32 V |
+
+## Modes
+
+| Mode | settle | lp_en | buf_en | inj_en | iinj |
+|---|---|---|---|---|---|
+| Bulk settle after power-up | high | low | low | low | open |
+| Band-pass (normal) | low | low | low | low | open |
+| Low-pass input | low | high | low | low | open |
+| Test | high, then low | low | high | high | 32 nA plus tones |
+
+In normal operation vin drives OTA2 and vo follows bp through OTA1 and OTA4. The
+response at vo is a band-pass that inverts at f0.
+
+While settle is high each OTA bulk is tied to its first input, so the bulks start
+from a known DC level instead of waiting for the teraohm pseudo-resistors. After
+settle falls the bulks drift towards the level that the junction leakage sets, and
+f0 follows. The ac and test-mode benches therefore let the bulks settle for 15 s
+after the pulse before they record the normal-mode response. msieve_ctrl holds settle
+high for 64 clock cycles after the rail is valid.
+
+With lp_en high OTA3 drives lp from vin_lp, which gives a low-pass response from
+vin_lp to vo with the same poles. No bench measures this path, so its gain is not
+characterised.
+
+Test mode is described under Production test. The buffer draws about 0.7 uA while
+buf_en is high (buffer_loop on the Characterisation page), so the power row holds
+with the test path off only.
+
+## Code table
+
+f0 scales with the OTA current, so it steps with code + 1. The figures are fitted from
+the settled ac response at typical, on the schematic. Code 4 is the typical run of the
+ac bench. The other codes rerun that run's settle and ac decks with the code changed,
+and with the tones and the record scaled by (code + 1)/5, so each code sees its tones
+at the same places about its own f0 (build/datasheet/codes, made by `make datasheet`).
+
+| Code | Iset | f0 | Q | Peak gain |
+|---|---|---|---|---|
+| 0 | 4 nA | 92.6 Hz | 2.01 | -0.33 dB |
+| 1 | 8 nA | 182.1 Hz | 2.04 | -0.14 dB |
+| 2 | 12 nA | 269.9 Hz | 2.06 | -0.07 dB |
+| 3 | 16 nA | 356.1 Hz | 2.07 | -0.02 dB |
+| 4 | 20 nA | 441.0 Hz | 2.08 | 0.02 dB |
+| 5 | 24 nA | 524.6 Hz | 2.09 | 0.05 dB |
+| 6 | 28 nA | 606.9 Hz | 2.10 | 0.07 dB |
+| 7 | 32 nA | 687.9 Hz | 2.11 | 0.10 dB |
+
+f0 is not trimmed in the macro. A chip that needs f0 within a band picks the code at
+test, from the production-test fit below. The corner spread at code 4 (357.6 to
+529.8 Hz) is about one code step either way.
+
+![Band-pass response at the eight codes, typical](datasheet_codes.png)
+
+## Electrical characteristics
+
+Each row is a row of the specification, or one of our own from
+signoff/monotone_sieve.toml, with its limit. "Worst" is the corner where the figure
+comes closest to its limit, among the corners where it has a value. The runs are:
+
+- DS: `make datasheet` at commit bdcab45, on this machine, in build/datasheet/
+  (run folders listed under Making the plots).
+- CI: the Results table of the README, from the whole `make test` run of .ci/run that
+  it names. These figures were not rerun here.
+- Logic: the README's figures of the logic and flow benches, from `signoff sim` outside
+  CI. These were not rerun here.
+
+| Row | Limit | Typical | Worst | Source | Run |
+|---|---|---|---|---|---|
+| f0 at code 4, before trim (f0) | 300 to 600 Hz | 441.0 Hz | 357.6 Hz, fast_hot_low | schematic | DS |
+| Q at code 4 (q) | 1.6 to 2.4 | 2.08 | 1.84, fast_hot_low | schematic | DS |
+| f0 spread under mismatch, sigma/mean, 30 samples at typical (f0_spread) | 0.0333 max | open | | schematic | |
+| Noise at vo, 10 Hz to 2 kHz, .noise estimate (noise) | 400 uV max, extracted | 326.2 uV | 380 uV, fast_hot | schematic | DS, worst CI |
+| The same with the extracted mimo_ota | 400 uV max | no value | 391 uV, fast_hot | extracted mimo_ota | CI |
+| THD, 200 mVpp at vo at f0 (thd) | 2% max | 0.79% | 1.48%, fast_hot_low | schematic | DS, worst CI |
+| Supply power, code 4, test mode off (power) | 800 nW max, typical only | 415 nW | | schematic | CI |
+| f0 from a multitone transient of the whole macro (job) | 300 to 600 Hz, typical only | 446 Hz | | schematic | CI |
+| vo error 10 ms after power-up (startup) | 10 mV max | 0.07 mV | 1.46 mV, fast_hot_low | schematic | DS, worst CI |
+| Test-mode f0 against settled normal-mode f0 (test_f0) | 3% max | 1.28% | 2.19%, slow_cold | schematic | DS |
+| Buffer phase margin into 20 pF (buffer_pm) | 55 deg min | 62.8 deg | 61.8 deg, fast_hot | schematic | CI |
+| Model f0 against transistor f0 (model_f0) | 5% max | 1.94% | 2.71%, fast_hot | model against schematic | DS, worst CI |
+| Dynamic range at 2% THD (dynamic_range, stretch) | 50 dB min | 68.7 dB | | model | DS |
+| Failed checks of the control-logic testbench (logic_bench) | 0 | 0 | corner-free | RTL and model | Logic |
+| Worst slack of the routed control logic (logic_slack) | 0 ns min | 0.114 ns | slow and fast library corners | routed netlist | Logic |
+| Violations after detailed routing (logic_route) | 0 | 0 | | routed layout | Logic |
+| Worst Iset error over the eight codes (code_steps, own) | 5% max | 0.78% | 3.06%, fast_hot_low | schematic | CI |
+| bp error 10 ms after power-up (startup_bp, own) | 10 mV max | 0.09 mV | | schematic | DS |
+| lp error 10 ms after power-up (startup_lp, own) | 10 mV max | 1.80 mV | | schematic | DS |
+| vo error 10 ms after power-up, 8 mismatch samples at typical (startup_mismatch, own) | 10 mV max | 1.13 mV, worst of 8 | | schematic | DS |
+| Test-mode f0, first half against second half of the record (testmode_halves, own) | 0.5% max | 0.015% | 0.10%, fast_hot_low | schematic | DS |
+| Swing at vo in the THD transient (thd_swing, own) | 196 to 204 mV | 200.0 mV | | schematic | DS |
+
+The response at the five corners, with each corner's fitted biquad and its seven
+measured tones (DS, ac runs):
+
+![Band-pass response at the five corners](datasheet_corners.png)
+
+The output noise density at typical, from the noise bench's own deck with the spectrum
+written out (DS, density run). The density peaks near f0 and rises again towards
+10 Hz. Flicker noise makes about 40% of the total power at typical (noise_breakdown on
+the Characterisation page, from `make char`).
+
+![Output noise density at typical](datasheet_noise.png)
+
+THD at f0 against the level at vo, from the model at typical with one tone (DS,
+model_thd run), with the transistor figure of the thd bench (DS, thd_typical run). The
+model's THD stays far below the transistors' at every level the rail allows, because
+it has no output-stage curve. Its 2% point near 0.9 V rms is beyond the rails and is
+the model's figure only.
+
+![THD against level](datasheet_thd.png)
+
+### Open rows
+
+signoff/pending lists every row that is not met yet. For this page:
+
+- f0_spread has no figure. 12 of the 30 mismatch samples at typical find no operating
+  point with the present bank and bulk networks, and the bench refuses the transient
+  fallback. With the bank change alone the spread was 0.0208 over 30 samples (Attempts
+  record, f0 spread under mismatch).
+- The noise row is judged on the extracted netlist. There the biquad with the extracted
+  OTA falls back to a transient operating point at typical, so that row has no typical
+  figure. The schematic figure is given for reference.
+- noise and model_f0 have no value at slow_cold and slow_cold_high. Both need a DC
+  operating point, and at 0 C each bulk sees about 1e-14 S, where Newton iteration finds
+  none (Attempts record, operating point at 0 C). The ac bench takes its state from a
+  15 s transient instead and has values at both.
+- test_f0 and testmode_halves have no value at slow_cold_high. There the test-mode
+  deck's own power-up operating point falls back to a transient one, which the bench
+  refuses (DS, build/datasheet/testmode_slow_cold_high). At slow_cold the bench runs.
+- The main configuration still simulates the schematic of mimo_ota (see Layout).
+- dynamic_range is a stretch row, met only in the model, which overstates it (see Model).
+
+## Production test
+
+The production test reads f0 and Q through the test path, without a signal source at
+vin. The tester puts the macro in test mode (buf_en and inj_en high), drives iinj
+with 32 nA DC plus a set of tones, records tbus and fits a biquad to the ratio of
+tbus to the injected current. The test switch mirrors one eighth of iinj onto bp and
+takes the DC part out again with a matched cancel current, so the 32 nA only biases
+the mirror. While inj_en is low the pin is parked.
+
+The testmode bench does this on the whole macro in one transient, as a tester would:
+
+- power-up from a zero supply with buf_en and inj_en high and 32 nA in iinj,
+- settle high until 2.1 ms,
+- tones of 2 nA each at 200, 300, 400, 500, 600, 800 and 1200 Hz (harmonics 2 to 12
+  of 100 Hz) from 3 ms,
+- tbus recorded from 10 to 30 ms, two periods of the 100 Hz base, and fitted whole and
+  as two 10 ms halves.
+
+The test-mode f0 must lie within 3% of the settled normal-mode f0 (test_f0), and the
+two halves of the record must agree within 0.5% (testmode_halves), which shows that the
+bulks do not drift during the test.
+
+The fit is bandpass::fit in tcl/bandpass.tcl, a plain Tcl procedure that a tester can
+run. bandpass::response takes the sampled input and output and the tone list, and
+returns the complex ratio at each tone over a window holding a whole number of periods
+of every tone. bandpass::fit then fits H(s) = (b0 + b1 s) / (1 + a1 s + a2 s^2) to those
+points. This is Levy's linearised fit, reweighted by the last denominator
+(Sanathanan-Koerner) so that it does not lean towards the high tones. It returns a
+dict:
+
+| Key | Meaning |
+|---|---|
+| f0 | pole frequency (Hz) |
+| q | pole quality factor |
+| gain | peak gain, signed (negative for an inverting response) |
+| zero | the zero's distance from the origin, as a fraction of f0 |
+| residual | the worst distance of a point from the fitted curve, over the peak gain |
+
+The fit refuses fewer than five points, a frequency given twice, a response with no
+resonance and a zero above 0.3 f0. The benches also refuse a residual above 0.05 of
+the peak gain. For example:
+
+```tcl
+source tcl/bandpass.tcl
+set tones {200 300 400 500 600 800 1200}
+set points [bandpass::response $time $iinj $tbus $tones 0.010 0.030]
+set fit [bandpass::fit $points]
+puts "f0 [dict get $fit f0] Hz, Q [dict get $fit q]"
+```
+
+The fit's tests (tests/measure.test, `make test-fit`) run it on synthetic responses
+whose answers are known, given in both orders, with unequal spacing, noise, a leaky
+zero and garbled or missing input. All 53 passed when run for this page.
+
+## Model
+
+model/monotone_sieve.sv holds monotone_sieve, a real-number SystemVerilog model of the
+macro for chip simulation. It has the macro's pins except the supplies and iref, with
+the analog pins as `real` (vin, vin_lp, vref, iinj, vo, tbus) and code, lp_en, buf_en,
+inj_en and settle as logic. It steps bp, lp, vo, the injection pin and the buffer with
+a fixed time step (Heun's method by default). Each OTA slot is a tanh of its linear
+range, scaled by g = G4 (code + 1)/5. tbus reads as NaN while buf_en is low, because
+a real net has no high-impedance state.
+
+Its parameters come from a block simulation at the corner of use. The model bench
+(`signoff sim signoff/monotone_sieve.toml model --corner CORNER`) characterises the
+OTA and the bank on transistors at code 4, runs the settled ac and the noise decks on
+the biquad, and writes parameters.txt into its run folder as `NAME = value` lines. The
+same bench runs the model with those values and compares its f0 with the transistors'
+(model_f0). The values below come from the model bench at typical on the schematic
+(run folder build/datasheet/model_typical).
+
+| Parameter | Typical value | Meaning |
+|---|---|---|
+| G4 | 55.93 nS | slot transconductance at code 4 |
+| LINEAR_RANGE | 2.935 V | linear range of the input stage, at the slot inputs |
+| GOUT_P | 1.280 nS | output conductance of outp |
+| GOUT_N | 0.296 nS | output conductance of outn |
+| C_SLOT | 221.2 fF | input capacitance of one slot |
+| ISET4 | 19.91 nA | bank output at code 4 |
+| C_UNIT | 2.500 pF | one cap_cmim unit (C1 is 4 units, C2 is 16) |
+| NOISE_DENSITY | 1.083 pA/rtHz | white current noise into bp, set so that the model's vo noise matches the transistors' over 10 Hz to 2 kHz |
+
+GOUT_OFF, the wire and load capacitances, INJ_GAIN (0.125), INJ_DC (32 nA),
+PIN_POLE_HZ, BUF_POLE_HZ, SEED, STEP (1 us) and TRAPEZOIDAL keep their defaults in the
+model bench. The parameters go in as overrides of the instance, or as iverilog
+options (`-Pmonotone_sieve_tb.G4=5.59322e-08` on the model's own testbench,
+model/monotone_sieve_tb.sv).
+
+Note the model's limits:
+
+- It has no supply pins and no output-swing limit. Its THD comes from the input
+  stage's tanh alone, so it is far below the transistors' at every level that the
+  rail allows (see the THD plot), and its level at 2% THD lies beyond the rails.
+  The dynamic-range row (stretch) is therefore overstated.
+- It has no bulk network, so it does not show the drift of f0 after the settle pulse.
+- Its Q is about 10% below the transistors' at typical (1.88 against 2.08).
+
+## Control block
+
+msieve_ctrl (rtl/msieve_ctrl.sv) sets the code and sequences the modes from the chip's
+32.768 kHz always-on clock in the 1.2 V domain. Every input passes a two-flop
+synchroniser and every output comes from a register. The reset is asserted at once and
+released on a clock edge.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 32.768 kHz always-on clock |
+| rst_n | in | asynchronous reset, active low |
+| avdd_good | in | 0.6 V rail valid, asynchronous |
+| code_in[2:0], code_write | in | f0 code and its write strobe |
+| lp_mode, test_mode | in | low-pass input and test-mode requests |
+| code[2:0] | out | f0 code to the bias bank, 4 after reset |
+| settle | out | bulk settle switches, high after reset |
+| lp_en, buf_en, inj_en | out | low-pass input, test-bus buffer and injection switch, low after reset |
+
+settle stays high while the synchronised avdd_good is low and for 64 cycles after it
+rises. A rail that drops and returns without a reset clears the count and gets the
+whole pulse again. lp_en follows lp_mode. A code write is taken as a whole word on the
+synchronised rising edge of code_write, so code_in must be held until the strobe falls,
+and the strobe must stay high for at least two clock periods.
+
+In test mode buf_en rises with the synchronised request and inj_en 64 cycles later. On
+exit inj_en falls first and buf_en two cycles later, so the injection switch is never
+closed with the buffer off.
+
+The control-logic testbench (tb/msieve_ctrl_tb.sv, `make logic`) runs in Icarus with
+msieve_ctrl driving the real-number model on typical values, and checks the reset
+values, unknown outputs after reset, late and cycled rails, test entry and exit with
+their cycle counts and every code. The flow script (`make flow`) takes msieve_ctrl
+through the stock OpenROAD flow for ihp-sg13g2 at the slow and fast library corners
+with a 5% derate.
+
+## Layout
+
+Only mimo_ota is drawn. The Magic script layout/mimo_ota.tcl draws it with the kit's
+device generators, with a common-centroid input stage next to the cap_cmim divider
+(`make layout`). bias_bank, test_switch, test_buffer, the two MIM capacitors of the
+biquad and the macro's top level are not drawn yet, so the macro has no outline, pin
+placement or abstract yet.
+
+![mimo_ota layout](mimo_ota_layout.png)
+
+The drawn OTA is judged by signoff/mimo_ota.toml (a configuration of kind analog, with
+DRC, LVS and the noise row on the extracted OTA). signoff/pending holds no DRC or LVS
+row for it. The main configuration still simulates the schematic of mimo_ota, because
+the biquad with the extracted OTA in all four places finds no operating point at
+typical. At the hot corners it does, with these figures (from the pending list, not
+rerun here):
+
+| Corner | f0, extracted | Q, extracted | Noise, extracted |
+|---|---|---|---|
+| fast_hot | 409.5 Hz | 1.93 | 391 uV |
+| fast_hot_low | 337.3 Hz | 1.87 | 369 uV |
+
+## Making the plots
+
+`make datasheet` runs doc/datasheet.tcl, which makes the runs below under
+build/datasheet/ and draws the plots of this page into doc/ (SVG written in Tcl with
+tcl/plot.tcl, converted to PNG by ImageMagick). It uses at most two processes at a
+time and takes about 40 minutes. A failed run makes it fail, after it has drawn the
+plots that do not need that run. `tclsh doc/datasheet.tcl -reuse` keeps the runs that
+finished before, and `tclsh doc/datasheet.tcl plots` only redraws. CI does not run it.
+
+| Run folder | What it is |
+|---|---|
+| ac_CORNER | `signoff sim signoff/monotone_sieve.toml ac --corner CORNER`, at the five corners |
+| noise_typical, model_typical, startup_typical, thd_typical | the same for those benches, at typical |
+| testmode_CORNER | the testmode bench at the five corners |
+| codes/codeN | the typical ac run's settle and ac decks at code N, tones and record scaled |
+| density | the typical noise run's own deck, which also writes the onoise spectrum |
+| model_thd | the model at f0 with one tone, on the typical model run's parameters |
+
+The noise density integrates to 326.5 uV over 10 Hz to 2 kHz against the noise
+bench's 326.2 uV.
