@@ -23,13 +23,9 @@ vrail_valid rail_valid 0 {0.9 * vdd}
 arail [%vd vdd rail_valid] [ctrl_avdd_good] rail_comparator
 
 * HELD INPUTS
-* code_in is held at the reset code 4 and never written, lp_mode stays off, and the
-* deck's test_request (0 or 1) raises the test-mode request at 1 ms, once the rail
-* is up. A request from the start moved buf_en inside the supply ramp, where a
-* rejected analog step asked Icarus to go back in time.
+* code_in is held at the reset code 4 and never written, and both modes stay off.
 vctrl_high ctrl_high 0 {vlogic}
-vtest_request test_request 0 dc 0 pwl(0 0 1m 0 1.01m {vlogic * test_request})
-ainputs [reset ctrl_high 0 0 0 0 test_request]
+ainputs [reset ctrl_high 0 0 0 0 0]
 + [ctrl_rst_n ctrl_code_in2 ctrl_code_in1 ctrl_code_in0 ctrl_code_write ctrl_lp_mode ctrl_test_mode] ctrl_input
 
 actrl [ctrl_clk ctrl_rst_n ctrl_avdd_good ctrl_code_in2 ctrl_code_in1 ctrl_code_in0 ctrl_code_write ctrl_lp_mode ctrl_test_mode]

@@ -1,5 +1,5 @@
 monotone-sieve multitone response of the whole macro, normal mode, pins from the control logic
-.param iref_bench=4n iinj_bench=0 supply_start=0 test_request=0
+.param iref_bench=4n iinj_bench=0 supply_start=0
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/monotone_sieve.spice
 .include $ROOT/benches/fixture_macro.spice

@@ -1,7 +1,5 @@
 monotone-sieve power-up with the settle pulse from the control logic
-.param ctrl_pins=1 iref_bench=4n iinj_bench=0 test_request=0
-* The power-up starts from a zero supply, and the reference point is at full supply.
-.param supply_start={vdd * (1 - ctrl_pins)}
+.param iref_bench=4n iinj_bench=0 supply_start=0 ctrl_pins=1
 .param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=1 settle_end=2.1m
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/monotone_sieve.spice

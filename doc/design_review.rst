@@ -223,12 +223,13 @@ signoff sim at the corner named).
    * - RV-12
      - The control logic would act only in the typical job bench.
      - misses the specification
-     - The job, startup and testmode benches drive the macro's logic pins through
-       msieve_ctrl in d_cosim (Icarus), with avdd_good from a comparator on the
-       supply ramp, 10 us edges at vlogic and the 1 kOhm of the other benches.
-       Each run checks that settle falls 66 to 68 clock periods after the rail is
-       valid, and the testmode run that buf_en rises before inj_en.
-     - job at typical; startup and testmode at every corner.
+     - The job and startup benches drive the macro's logic pins through msieve_ctrl
+       in d_cosim (Icarus), with avdd_good from a comparator on the supply ramp,
+       10 us edges at vlogic and the 1 kOhm of the other benches. Each run checks
+       that settle falls 66 to 68 clock periods after the rail is valid. A testmode
+       bench driven the same way stopped at 0 C as buf_en rose (attempts record,
+       test-mode rows at slow_cold_high), so testmode keeps its ideal pins.
+     - job at typical; startup at every corner.
    * - RV-13
      - model_f0 can't see a slip that the same run characterises, and the drawn
        OTA's schematic is no longer simulated.

@@ -43,18 +43,15 @@ last line of `make test` in CI.
 | Worst slack of the routed control logic | flow | 0.114 ns | slow and fast library corners | 0 ns or more |
 | Violations after detailed routing | flow | 0 | | 0 |
 
-The startup, THD, buffer and code rows hold at all five corners. The settled operating
-point is not found at slow_cold and slow_cold_high, so f0, Q, noise and the test-mode
-comparison have no value there, and 12 of the 30 mismatch samples at typical lose it
-too. signoff/pending lists every row that is not met, with its reason and best figure,
-and every part that is not built yet (the model's dynamic-range record and noise
-source, the logic in the job and startup benches, the model fault and the datasheet). The crossing corners are on the
-Crossings page, written by `make crossings`.
-
-The control-logic rows have not been through a CI run yet. Outside CI, `signoff sim`
-on the logic bench gave 0 failures, and on the flow bench a worst slack of 0.114 ns
-(hold at the fast corner, with 24.4 us of setup slack at the slow one) and no
-violation left after detailed routing.
+At 0 C Newton iteration finds no DC solution with settle low, although the settled
+state exists (a 600 s transient holds it). The ac, mismatch and testmode benches
+therefore let the bulks settle for 15 s in a transient and record the multitone
+response from that state, so f0, Q and the f0 spread have values at every corner and
+sample. The noise row and the model bench need a DC solution and have none at
+slow_cold and slow_cold_high, and the test-mode transient's operating point is not
+found at slow_cold_high. signoff/pending lists every row that is not met, with its
+reason and best figure. The crossing corners are on the Crossings page, written by
+`make crossings`.
 
 ## Ports
 
@@ -109,7 +106,8 @@ The testbench (tb/) runs in Icarus and prints `failures = N`. It checks the rese
 values with and without a clock, any X or Z output after reset, a rail that comes up
 5 ms after reset, a rail cycled without reset (also in the middle of its count), test
 entry and exit with their exact cycle counts, and each code from 0 to 7 reaching the
-pins as one word. It drives msieve_ctrl alone, without the real-number model. flow/ runs the stock OpenROAD flow on msieve_ctrl for
+pins as one word. msieve_ctrl drives the real-number model on typical values, and
+the model's slot transconductance, its swing to a tone and tbus must follow the pins. flow/ runs the stock OpenROAD flow on msieve_ctrl for
 ihp-sg13g2 at the slow and fast library corners with a 5% derate, and prints the
 worst setup and hold slack and the violations left after detailed routing.
 
@@ -146,7 +144,7 @@ char/ at the five corners and rewrites the Characterisation page in doc/.
 | model/ | the real-number model of the macro, its testbench and its command bench |
 | tcl/ | the band-pass fit, the loop-margin reader, the post step of the benches and the model bench's readers |
 | tests/ | the tcltest suites of the fit and the rule scripts, their synthetic cases, and the planted faults as patches (tests/faults/) |
-| char/ | characterisation decks and their runner |
+| char/ | characterisation decks, their configuration and the page writer |
 | layout/ | the Magic script that draws mimo_ota, and the plot of its layout |
 | rules/ | our own counts of the LU.b and wide-metal spacing rules, and their comparison with the kit deck |
 | signoff/ | the configurations, the locked limits and the pending list |

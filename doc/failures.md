@@ -120,6 +120,11 @@ schematic, run through char/run.tcl or `signoff sim` at the corner named.
   settled ac response, so it failed at 0 C with the operating point. It now starts
   from 430 Hz, Q 2 and unity gain, and takes a fourth pass to close in on f0 and on
   200 mVpp.
+- **Test entry at 0 C.** With its pins from msieve_ctrl, the testmode transient
+  stopped on a step too small on vref at slow_cold as buf_en rose 1 ms into the run,
+  and a request from t = 0 put buf_en inside the supply ramp, where Icarus reported a
+  time reversal. The bench keeps its ideal pins (attempts record, test-mode rows at
+  slow_cold_high).
 - **Test-mode diagnostic.** The settled test-mode ac response, printed as a
   diagnostic only, lost its operating point at typical and took the test_f0 row with
   it. It was taken out of the testbench.
