@@ -1,20 +1,33 @@
-monotone-sieve band-pass response, vin to vo
+monotone-sieve band-pass response, vin to vo, in the settled state
 .param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=0 settle_end=1m iref_bench=4n iinj_bench=0 supply_start={vdd}
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/monotone_sieve.spice
 .include $ROOT/benches/fixture.spice
-vsource src 0 dc {vdd/2} ac 1
+
+* SETTLED STATE
+* Every node starts from the end of the settling run, which holds the operating
+* point of the transient at that state.
+.include settled.ic
+
+* TONES
+* Harmonics 3 to 24 of 50 Hz at 10 mV each, with spread phases to keep the crest
+* factor low. The post step fits the last 20 ms, one period of 50 Hz, after 10 ms
+* in which the response to the tones' start has died away.
+vtone3 src tone3 dc 0 sin(0 10m 150 0 0 30)
+vtone5 tone3 tone5 dc 0 sin(0 10m 250 0 0 130)
+vtone7 tone5 tone7 dc 0 sin(0 10m 350 0 0 250)
+vtone9 tone7 tone9 dc 0 sin(0 10m 450 0 0 40)
+vtone12 tone9 tone12 dc 0 sin(0 10m 600 0 0 200)
+vtone16 tone12 tone16 dc 0 sin(0 10m 800 0 0 310)
+vtone24 tone16 tone24 dc 0 sin(0 10m 1200 0 0 95)
+vsource tone24 0 dc {vdd/2}
 
 .control
 set num_threads=1
-* The bulks sit on pseudo-resistors of about a teraohm inside high-gain DC loops, and
-* Newton iteration takes thousands of steps to settle them.
-option itl1=5000
-ac dec 40 50 5k
-let hre = real(v(vo) / v(src))
-let him = imag(v(vo) / v(src))
+save v(vo) v(src)
+tran 10u 30m 0 10u
 set wr_singlescale
 set wr_vecnames
-wrdata ac.dat hre him
+wrdata ac.dat v(src) v(vo)
 .endc
 .end

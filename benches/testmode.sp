@@ -1,9 +1,9 @@
 monotone-sieve test-mode response through the injection path and the buffer
-.param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=1 settle_end=2.1m iref_bench=4n iinj_bench=0 supply_start=0
+.param code=4 lp_on=0 buf_on=1 inj_on=1 settle_on=1 settle_end=2.1m iref_bench=4n iinj_bench=32n supply_start=0
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/monotone_sieve.spice
 .include $ROOT/benches/fixture.spice
-vsource src 0 dc {vdd/2} ac 1
+vsource src 0 dc {vdd/2}
 
 * TESTER TONES
 * Harmonics 2 to 12 of 100 Hz, 2 nA each into the pin on top of its 32 nA, from 3 ms.
@@ -21,23 +21,6 @@ gtester 0 iinj tones 0 100n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* NORMAL MODE, SETTLED
-* The operating point is the state after the bulks have settled, as in the ac testbench,
-* so settle is low here and high again for the transient's own operating point.
-option itl1=5000
-alter @vsettle[dc] = 0
-ac dec 40 50 5k
-let hre = real(v(vo) / v(src))
-let him = imag(v(vo) / v(src))
-wrdata normal.dat hre him
-
-* TEST PATH ON
-let logic = @vlogic_high[dc]
-alter @vsettle[dc] = $&logic
-alter vbuf_en dc = $&logic
-alter vinj_en dc = $&logic
-alter iinjection dc = 32n
 
 * TEST MODE AFTER THE SETTLE PULSE
 * Power-up from a zero supply with buffer and injection enabled and 32 nA in the pin.

@@ -42,7 +42,7 @@ foreach line [lrange $lines 1 end] {
 
 # ROWS WITH A FAILED RUN
 # signoff leaves a row out of values.csv when any of its runs gave no value, so those
-# rows are read from each run's post log, and a failed run shows the post's message.
+# rows are read from each run's command log, and a failed run shows the bench's message.
 set figures {f0 {ac f0_hz Hz} q {ac q {}} test_f0 {testmode f0_error_pct %} testmode_halves {testmode halves_pct %}}
 dict for {row source} $figures {
     if {[dict exists $rows $row]} { continue }
@@ -50,7 +50,7 @@ dict for {row source} $figures {
     lappend order $row
     dict set units $row $unit
     foreach corner $corners {
-        set log [file join $out spec $bench $corner post.log]
+        set log [file join $out spec $bench $corner command.log]
         if {![file readable $log]} { error "crossings: no $log" }
         set file [open $log]
         set text [string trim [read $file]]

@@ -18,47 +18,6 @@ set segment 2048
 set noise_segments 8
 set thd_runs 0
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} { error "model: $name is not set" }
-    return $::env($name)
-}
-
-proc write_file {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
-
-proc read_text {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-# The run folder gets its own init file, because ngspice must load the kit's OSDI
-# models and keep to one thread.
-proc spice_init {folder} {
-    set kit [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
-    file mkdir [file join $folder spice]
-    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
-    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
-        lappend lines "osdi [file join $kit $model.osdi]"
-    }
-    write_file [file join $folder spice .spiceinit] [join $lines \n]\n
-}
-
-# A bench deck runs as the signoff tool would run it: its own text after the title,
-# with the corner's header and the cells of this run included.
-proc transistor_deck {name header netlist} {
-    set deck [read_text [file join $::root benches $name.sp]]
-    set title [lindex [split $deck \n] 0]
-    set body [join [lrange [split $deck \n] 1 end] \n]
-    set body [string map [list {$ROOT} $::root] $body]
-    write_file $name.sp "$title\n.include $header\n.include $netlist\n$body"
-    ngspice [pwd] $name.sp $name.log
-}
-
 proc model_run {name settings} {
     return [sievemodel::icarus $name [concat $::options [sievemodel::options $settings]]]
 }
@@ -67,37 +26,31 @@ proc thd_run {frequency amplitude} {
     return [sievemodel::tone_thd [format "thd_%02d" [incr ::thd_runs]] $::options $frequency $amplitude]
 }
 
-proc ngspice {folder deck log} {
-    set ::env(SPICE_USERINIT_DIR) [file join $folder spice]
-    set ::env(PDK) ihp-sg13g2
-    if {[catch {exec ngspice -b [file join $folder $deck] > [file join $folder $log] 2>@1} message]} {
-        error "model: ngspice failed on $deck (see $log)"
-    }
-    set text [read_text [file join $folder $log]]
-    runs::refuse_fallback $text $log
-    if {[regexp -line {^.*(Error|error:).*$} $text match]} { error "model: $deck: $match" }
-}
-
 if {[catch {
-    set folder [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-    set vdd [environment SIGNOFF_VDD]
+    set folder [runs::environment SIGNOFF_DIR]
+    set header [runs::environment SIGNOFF_HEADER]
+    set netlist [runs::environment SIGNOFF_NETLIST]
+    set vdd [runs::environment SIGNOFF_VDD]
     cd $folder
-    spice_init $folder
+    runs::spice_init $folder
 
     # OTA AND BANK
-    write_file ota.sp [string map [list {$SIGNOFF_HEADER} $header {$SIGNOFF_NETLIST} $netlist] \
-        [read_text [file join $root model ota.sp]]]
-    ngspice $folder ota.sp ota.log
+    runs::write_file ota.sp [string map [list {$SIGNOFF_HEADER} $header {$SIGNOFF_NETLIST} $netlist] \
+        [runs::read_text [file join $root model ota.sp]]]
+    runs::ngspice $folder ota.sp ota.log
     set ota [sievemodel::figures ota.log {iset_na g_ns beta cslot_ff gout_p_ns gout_n_ns cunit_pf}]
     set curve [bandpass::read_table curve.dat]
     set bulk_range [sievemodel::linear_range [dict get $curve bulk_v] [dict get $curve outp_a]]
 
     # BIQUAD ON TRANSISTORS
-    transistor_deck ac $header $netlist
-    set transistor [runs::checked_fit [runs::ac_points ac.dat] "the transistor response"]
-    transistor_deck noise $header $netlist
+    # as the ac bench: the bulks settle in time, then the multitone record
+    foreach deck {settle ac noise} {
+        runs::deck $root $deck $header $netlist
+        runs::ngspice $folder $deck.sp $deck.log
+    }
+    set frequencies {}
+    foreach harmonic {3 5 7 9 12 16 24} { lappend frequencies [expr {$base_hz * $harmonic}] }
+    set transistor [runs::multitone ac.dat $base_hz $frequencies "the transistor response"]
     set vn_transistor [expr {1e-6 * [dict get [sievemodel::figures noise.log vn_uv] vn_uv]}]
 
     # MODEL PARAMETERS
@@ -134,7 +87,7 @@ if {[catch {
         [dict get $model zero] $band_low $band_high]
     set density [expr {[dict get $parameters G4] * $vn_transistor / sqrt($gain_power)}]
     lappend lines [format "NOISE_DENSITY = %.9g" $density]
-    write_file parameters.txt [join $lines \n]\n
+    runs::write_file parameters.txt [join $lines \n]\n
     set interval [expr {$noise_decimate * $step}]
     set table [model_run noise [dict create AMPLITUDE 0 NOISE_DENSITY $density SEED $seed \
         DECIMATE $noise_decimate RECORD_TIME [expr {$noise_segments * $segment * $interval}]]]

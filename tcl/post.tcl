@@ -50,7 +50,7 @@ proc check_log {} {
     runs::refuse_fallback $text run.log
 }
 
-set usage "usage: tclsh tcl/post.tcl ac|buffer|codes|job BASE_HZ HARMONIC...|log|testmode BASE_HZ HARMONIC...|thd"
+set usage "usage: tclsh tcl/post.tcl ac BASE_HZ HARMONIC...|buffer|codes|job BASE_HZ HARMONIC...|log|testmode BASE_HZ HARMONIC... normal BASE_HZ HARMONIC...|thd"
 if {![llength $argv]} { puts stderr $usage; exit 2 }
 set arguments [lassign $argv mode]
 
@@ -60,7 +60,8 @@ if {[catch {
     switch -- $mode {
         log {}
         ac {
-            set result [runs::checked_fit [runs::ac_points [run_file ac.dat]] "vo/vin"]
+            lassign [tones ac $arguments 3] base tones
+            set result [runs::multitone [run_file ac.dat] $base $tones "vo/vin"]
             figure f0_hz [dict get $result f0]
             figure q [dict get $result q]
             figure gain_db [expr {20.0 * log10(abs([dict get $result gain]))}]
@@ -68,8 +69,11 @@ if {[catch {
             figure fit_residual [dict get $result residual]
         }
         testmode {
-            lassign [tones testmode $arguments 4] base tones
-            set normal [runs::checked_fit [runs::ac_points [run_file normal.dat]] "vo/vin"]
+            set split [lsearch -exact $arguments normal]
+            if {$split < 0} { error "post: testmode needs the normal-mode tones after the word normal" }
+            lassign [tones testmode [lrange $arguments 0 [expr {$split - 1}]] 4] base tones
+            lassign [tones testmode [lrange $arguments [expr {$split + 1}] end] 3] normal_base normal_tones
+            set normal [runs::multitone [run_file ac.dat] $normal_base $normal_tones "vo/vin"]
             set table [bandpass::read_table [run_file test.dat]]
             foreach column {time v(tones) v(tbus)} {
                 if {![dict exists $table $column]} { error "post: test.dat has no column $column" }
@@ -101,15 +105,7 @@ if {[catch {
         }
         job {
             lassign [tones job $arguments 3] base tones
-            set table [bandpass::read_table [run_file job.dat]]
-            foreach column {time v(src) v(vo)} {
-                if {![dict exists $table $column]} { error "post: job.dat has no column $column" }
-            }
-            set time [dict get $table time]
-            set stop [lindex $time end]
-            set start [expr {$stop - 1.0 / $base}]
-            set points [bandpass::response $time [dict get $table v(src)] [dict get $table v(vo)] $tones $start $stop]
-            set result [runs::checked_fit $points "the multitone response"]
+            set result [runs::multitone [run_file job.dat] $base $tones "the multitone response"]
             figure f0_hz [dict get $result f0]
             figure q [dict get $result q]
             figure zero_ratio [dict get $result zero]

@@ -16,20 +16,6 @@ proc runs::refuse_fallback {text log} {
     }
 }
 
-# AC RESPONSE
-# Points {frequency real imaginary} from a table with the columns frequency, hre and him.
-proc runs::ac_points {path} {
-    set table [bandpass::read_table $path]
-    foreach column {frequency hre him} {
-        if {![dict exists $table $column]} { error "$runs::who: $path has no column $column" }
-    }
-    set points {}
-    foreach frequency [dict get $table frequency] real [dict get $table hre] imaginary [dict get $table him] {
-        lappend points [list $frequency $real $imaginary]
-    }
-    return $points
-}
-
 proc runs::checked_fit {points what} {
     set result [bandpass::fit $points]
     if {[dict get $result residual] > $runs::residual_limit} {
@@ -37,4 +23,72 @@ proc runs::checked_fit {points what} {
             $runs::who $what [dict get $result residual]]
     }
     return $result
+}
+
+# MULTITONE RESPONSE
+# The band-pass fitted to the last period of the base tone of a record with the
+# columns time, v(src) and v(vo).
+proc runs::multitone {path base tones what} {
+    set table [bandpass::read_table $path]
+    foreach column {time v(src) v(vo)} {
+        if {![dict exists $table $column]} { error "$runs::who: [file tail $path] has no column $column" }
+    }
+    set time [dict get $table time]
+    set stop [lindex $time end]
+    set start [expr {$stop - 1.0 / $base}]
+    if {$start < [lindex $time 0]} { error "$runs::who: [file tail $path] is shorter than one period of $base Hz" }
+    set points [bandpass::response $time [dict get $table v(src)] [dict get $table v(vo)] $tones $start $stop]
+    return [runs::checked_fit $points $what]
+}
+
+# COMMAND BENCHES
+proc runs::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} { error "$runs::who: $name is not set" }
+    return $::env($name)
+}
+
+proc runs::write_file {path text} {
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
+
+proc runs::read_text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# The run folder gets its own init file, because ngspice must load the kit's OSDI
+# models and keep to one thread.
+proc runs::spice_init {folder} {
+    set kit [file join [runs::environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    file mkdir [file join $folder spice]
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        lappend lines "osdi [file join $kit $model.osdi]"
+    }
+    runs::write_file [file join $folder spice .spiceinit] [join $lines \n]\n
+}
+
+# A bench deck as the signoff tool would run it: its own text after the title, with
+# the corner's header and the cells of this run included, written as NAME.sp.
+proc runs::deck {root name header netlist} {
+    set deck [runs::read_text [file join $root benches $name.sp]]
+    set title [lindex [split $deck \n] 0]
+    set body [join [lrange [split $deck \n] 1 end] \n]
+    set body [string map [list {$ROOT} $root] $body]
+    runs::write_file $name.sp "$title\n.include $header\n.include $netlist\n$body"
+}
+
+proc runs::ngspice {folder deck log} {
+    set ::env(SPICE_USERINIT_DIR) [file join $folder spice]
+    set ::env(PDK) ihp-sg13g2
+    if {[catch {exec ngspice -b [file join $folder $deck] > [file join $folder $log] 2>@1}]} {
+        error "$runs::who: ngspice failed on $deck (see $log)"
+    }
+    set text [runs::read_text [file join $folder $log]]
+    runs::refuse_fallback $text $log
+    if {[regexp -line {^.*(Error|error:).*$} $text match]} { error "$runs::who: $deck: $match" }
 }

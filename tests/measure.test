@@ -149,58 +149,62 @@ test thd-short-window {a window with too few samples is refused} -body {
 
 # THE POST COMMAND
 test post-ac {figures of the ac bench} -body {
-    lassign [post ac {bp_430_q2_inverting.dat ac.dat}] status output
+    lassign [post ac {job_430.dat ac.dat} 50 3 5 7 9 12 16 24] status output
     list $status [figure $output f0_hz] [figure $output q] [expr {abs([figure $output gain_db]) < 1e-6}]
 } -result {0 430 2 1}
 
-set tones {100 2 3 4 5 6 8 12}
+set tones {100 2 3 4 5 6 8 12 normal 50 3 5 7 9 12 16 24}
 
 test post-testmode-high {test f0 above normal f0, a steady record} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat testmode_steady_440.dat test.dat} {*}$tones] status output
+    lassign [post testmode {job_430.dat ac.dat testmode_steady_440.dat test.dat} {*}$tones] status output
     list $status [figure $output f0_test_hz] [figure $output f0_error_pct] [expr {[figure $output halves_pct] < 1e-6}]
 } -result {0 440 2.32558 1}
 
 test post-testmode-low {normal f0 above test f0: the error is taken against normal f0} -body {
-    lassign [post testmode {pair_test_440.dat normal.dat testmode_steady_430.dat test.dat} {*}$tones] status output
+    lassign [post testmode {multitone_440.dat ac.dat testmode_steady_430.dat test.dat} {*}$tones] status output
     list $status [figure $output f0_normal_hz] [figure $output f0_test_hz] [figure $output f0_error_pct]
 } -result {0 440 430 2.27273}
 
 test post-testmode-drift-up {f0 430 Hz in the first half of the record and 440 Hz in the second} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat testmode_drift_up.dat test.dat} {*}$tones] status output
+    lassign [post testmode {job_430.dat ac.dat testmode_drift_up.dat test.dat} {*}$tones] status output
     list $status [figure $output f0_first_half_hz] [figure $output f0_second_half_hz] [figure $output halves_pct]
 } -result {0 430 440 2.29885}
 
 test post-testmode-drift-down {the same drift the other way gives the same halves figure} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat testmode_drift_down.dat test.dat} {*}$tones] status output
+    lassign [post testmode {job_430.dat ac.dat testmode_drift_down.dat test.dat} {*}$tones] status output
     list $status [figure $output f0_first_half_hz] [figure $output f0_second_half_hz] [figure $output halves_pct]
 } -result {0 440 430 2.29885}
 
 test post-testmode-no-normal {a run without the normal-mode response fails} -body {
     lassign [post testmode {testmode_steady_440.dat test.dat} {*}$tones] status output
-    list $status [string match {*no data file*normal.dat*} $output]
+    list $status [string match {*no data file*ac.dat*} $output]
 } -result {1 1}
 
 test post-testmode-normal-lowpass {a normal-mode response that is no band-pass fails} -body {
-    lassign [post testmode {lowpass_430.dat normal.dat testmode_steady_440.dat test.dat} {*}$tones] status output
+    lassign [post testmode {multitone_lowpass.dat ac.dat testmode_steady_440.dat test.dat} {*}$tones] status output
     list $status [string match {bandpass:*} $output]
 } -result {1 1}
 
 test post-testmode-no-tbus {a record without tbus fails} -body {
-    post testmode {pair_normal_430.dat normal.dat testmode_no_tbus.dat test.dat} {*}$tones
+    post testmode {job_430.dat ac.dat testmode_no_tbus.dat test.dat} {*}$tones
 } -result {1 {post: test.dat has no column v(tbus)}}
 
 test post-testmode-garbled {a garbled number in the record fails} -body {
-    lassign [post testmode {pair_normal_430.dat normal.dat testmode_garbled.dat test.dat} {*}$tones] status output
+    lassign [post testmode {job_430.dat ac.dat testmode_garbled.dat test.dat} {*}$tones] status output
     list $status [string match {*'3.O0e-01' is no number*} $output]
 } -result {1 1}
 
 test post-testmode-short {a record shorter than two base periods fails} -body {
-    post testmode {pair_normal_430.dat normal.dat testmode_steady_440.dat test.dat} 50 2 3 4 5 6
+    post testmode {job_430.dat ac.dat testmode_steady_440.dat test.dat} 50 2 3 4 5 6 normal 50 3 5 7 9 12 16 24
 } -result {1 {post: test.dat is shorter than two periods of 50 Hz}}
 
 test post-testmode-no-tones {the tones must be given} -body {
-    post testmode {pair_normal_430.dat normal.dat testmode_steady_440.dat test.dat} 100 2 3
+    post testmode {job_430.dat ac.dat testmode_steady_440.dat test.dat} 100 2 3 normal 50 3 5 7 9 12 16 24
 } -result {1 {post: testmode needs a base frequency and at least 4 harmonics}}
+
+test post-testmode-no-normal-tones {the normal-mode tones must be given} -body {
+    post testmode {job_430.dat ac.dat testmode_steady_440.dat test.dat} 100 2 3 4 5 6 8 12
+} -result {1 {post: testmode needs the normal-mode tones after the word normal}}
 
 test post-job {f0 and Q fitted from a multitone record} -body {
     lassign [post job {job_430.dat job.dat} 50 3 5 7 9 12 16 24] status output
@@ -267,26 +271,26 @@ test margin-low-gain {a loop gain under 1 at the lowest frequency fails} -body {
 } -returnCodes error -result {loop: the loop gain is below 1 at the lowest frequency}
 
 test post-missing-file {a run folder without the bench's data fails} -body {
-    lassign [post ac {}] status output
+    lassign [post ac {} 50 3 5 7 9 12 16 24] status output
     list $status $output
 } -result {1 {bandpass: no data file */ac.dat}} -match glob
 
 test post-missing-column {data without the needed column fails} -body {
-    lassign [post ac {missing_column.dat ac.dat}] status output
+    lassign [post ac {testmode_no_tbus.dat ac.dat} 50 3 5 7 9 12 16 24] status output
     list $status $output
-} -match glob -result {1 {post: * has no column him}}
+} -result {1 {post: ac.dat has no column v(src)}}
 
 test post-lowpass {a response that is no band-pass fails} -body {
-    lassign [post ac {lowpass_430.dat ac.dat}] status output
-    set status
-} -result 1
+    lassign [post ac {multitone_lowpass.dat ac.dat} 50 3 5 7 9 12 16 24] status output
+    list $status [string match {bandpass:*} $output]
+} -result {1 1}
 
 test post-log-clean {a clean simulator log passes the log check} -body {
     post log {}
 } -result {0 {}}
 
 test post-transient-op {a run whose operating point fell back to a transient one fails} -body {
-    post ac {bp_430_q2_inverting.dat ac.dat run_transient_op.log run.log}
+    post ac {job_430.dat ac.dat run_transient_op.log run.log} 50 3 5 7 9 12 16 24
 } -result {1 {post: the operating point fell back to a transient one (see run.log)}}
 
 test post-no-log {a run folder without the simulator log fails} -body {

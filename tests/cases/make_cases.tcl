@@ -83,17 +83,6 @@ foreach frequency [log_grid 50 5000 41] {
 }
 write_table bp_430_noisy.dat $header $rows
 
-# test-mode pair, test f0 above and below normal f0
-set rows {}
-foreach frequency [log_grid 50 5000 41] { lappend rows [bandpass_point $frequency 430 2 -1] }
-write_table pair_normal_430.dat $header $rows
-set rows {}
-foreach frequency [log_grid 50 5000 41] { lappend rows [bandpass_point $frequency 440 2 1.8e7] }
-write_table pair_test_440.dat $header $rows
-set rows {}
-foreach frequency [log_grid 50 5000 41] { lappend rows [bandpass_point $frequency 420 2 1.8e7] }
-write_table pair_test_420.dat $header $rows
-
 # inputs that must fail
 set rows {}
 foreach frequency [log_grid 10 10000 31] {
@@ -111,12 +100,6 @@ puts $file " 2.0e+02 -2.4e-01 x.5e-01"
 puts $file " 3.0e+02 -4.0e-01 6.0e-01"
 puts $file " 4.0e+02 -9.0e-01 2.0e-01"
 puts $file " 5.0e+02 -8.0e-01 -3.0e-01"
-close $file
-
-set file [open [file join $folder missing_column.dat] w]
-puts $file " frequency hre"
-puts $file " 1.0e+02 -1.2e-01"
-puts $file " 2.0e+02 -2.4e-01"
 close $file
 
 set file [open [file join $folder duplicate_frequency.dat] w]
@@ -139,23 +122,35 @@ for {set i 0} {$i <= 4000} {incr i} {
 }
 write_table tones_50hz.dat " time v(src) v(vo)" $rows
 
-# multitone through an inverting band-pass at 430 Hz, Q 2
-set harmonics {3 5 7 9 12 16 24}
-set rows {}
-for {set i 0} {$i <= 4000} {incr i} {
-    set t [expr {$i * $dt}]
-    set input 0.0
-    set output 0.0
-    foreach harmonic $harmonics {
-        set frequency [expr {50.0 * $harmonic}]
-        set phase [expr {2.0 * acos(-1) * $frequency * $t + 0.7 * $harmonic * $harmonic}]
-        lassign [bandpass_point $frequency 430 2 -1] f real imaginary
-        set input [expr {$input + 0.01 * sin($phase)}]
-        set output [expr {$output + 0.01 * (hypot($real, $imaginary) * sin($phase + atan2($imaginary, $real)))}]
+# multitone records at harmonics of 50 Hz through a known response; point is a
+# command that gives {frequency real imaginary} for one frequency
+proc multitone_record {name point} {
+    set rows {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * $::dt}]
+        set input 0.0
+        set output 0.0
+        foreach harmonic {3 5 7 9 12 16 24} {
+            set frequency [expr {50.0 * $harmonic}]
+            set phase [expr {2.0 * acos(-1) * $frequency * $t + 0.7 * $harmonic * $harmonic}]
+            lassign [{*}$point $frequency] f real imaginary
+            set input [expr {$input + 0.01 * sin($phase)}]
+            set output [expr {$output + 0.01 * (hypot($real, $imaginary) * sin($phase + atan2($imaginary, $real)))}]
+        }
+        lappend rows [list $t $input $output]
     }
-    lappend rows [list $t $input $output]
+    write_table $name " time v(src) v(vo)" $rows
 }
-write_table job_430.dat " time v(src) v(vo)" $rows
+
+proc lowpass_point {frequency f0} {
+    set w [expr {double($frequency) / $f0}]
+    set magnitude [expr {1.0 + $w * $w}]
+    return [list $frequency [expr {1.0 / $magnitude}] [expr {-$w / $magnitude}]]
+}
+
+multitone_record job_430.dat {apply {{frequency} {bandpass_point $frequency 430 2 -1}}}
+multitone_record multitone_440.dat {apply {{frequency} {bandpass_point $frequency 440 2 1}}}
+multitone_record multitone_lowpass.dat {apply {{frequency} {lowpass_point $frequency 430}}}
 
 set rows {}
 for {set i 0} {$i <= 4000} {incr i} {
