@@ -1,7 +1,4 @@
 bias_bank code steps, off states, vb and supply current
-* cells: bias_bank
-.include corner.spi
-.include cells.spi
 
 * REFERENCE AND LOGIC
 * Logic highs at 1.08 V, the lowest vlogic of any corner, so every switch is seen

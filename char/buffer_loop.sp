@@ -1,7 +1,4 @@
 test_buffer loop gain, closed-loop bandwidth and supply currents into 20 pF
-* cells: test_buffer
-.include corner.spi
-.include cells.spi
 
 * LOOP BREAK
 * The follower's feedback from out to the inverting gate is a net inside the cell,

@@ -1,7 +1,4 @@
 mimo_ota input device (W 10 um, L 2 um, ng 2) at the pair operating point
-* cells:
-.include corner.spi
-.include cells.spi
 
 * BIAS
 vdd vdd 0 {vdd}

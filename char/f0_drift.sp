@@ -1,10 +1,8 @@
 monotone_sieve f0 in the settle-pulse bulk state and in the settled bulk state, code 4
-* cells: bias_bank mimo_ota test_switch test_buffer biquad monotone_sieve fixture
-.include corner.spi
-.include cells.spi
-* vlogic of the five locked corners, which follow the supply: 1.08, 1.2 and 1.32 V
-.param vlogic={1.2 + 2.4*(vdd - 0.6)}
 .param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=0 settle_end=1m iref_bench=4n iinj_bench=0 supply_start={vdd}
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/monotone_sieve.spice
+.include $ROOT/benches/fixture.spice
 vsource src 0 dc {vdd/2} ac 1
 
 * BULK HOLD

@@ -1,8 +1,8 @@
 monotone_sieve operating point with lp_en low: offsets, T-switch leakage and the bias of every OTA
-* cells: bias_bank mimo_ota test_switch test_buffer biquad monotone_sieve fixture
-.include corner.spi
 .param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=0 settle_end=1m iref_bench=4n iinj_bench=0 supply_start={vdd}
-.include cells.spi
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/monotone_sieve.spice
+.include $ROOT/benches/fixture.spice
 vsource src 0 {vdd/2}
 
 * SWITCH CURRENTS

@@ -1,8 +1,8 @@
 monotone_sieve output noise at vo, 10 Hz to 2 kHz, by device group
-* cells: bias_bank mimo_ota test_switch test_buffer biquad monotone_sieve fixture
-.include corner.spi
 .param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=0 settle_end=1m iref_bench=4n iinj_bench=0 supply_start={vdd}
-.include cells.spi
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/monotone_sieve.spice
+.include $ROOT/benches/fixture.spice
 vsource src 0 dc {vdd/2} ac 1
 
 * GROUPS
@@ -30,7 +30,9 @@ set ota_pseudo = ( xmr1_a.nsg13_hv_pmos xmr1_b.nsg13_hv_pmos xmr2_a.nsg13_hv_pmo
 set ota_settle = ( xmsettlep.nsg13_lv_nmos xmsettlen.nsg13_lv_nmos )
 
 * BIAS_BANK
-set bank_fixed = ( xmr1.nsg13_lv_pmos xmr2.nsg13_lv_pmos xmr3.nsg13_lv_pmos xmr4.nsg13_lv_pmos xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmn3.nsg13_lv_nmos xmm1.nsg13_lv_pmos xmm2.nsg13_lv_pmos xma1.nsg13_lv_pmos xma2.nsg13_lv_pmos xma3.nsg13_lv_pmos xma4.nsg13_lv_pmos xmb1.nsg13_lv_pmos xmbuf_u_a.nsg13_lv_nmos xmbuf_u_b.nsg13_lv_nmos xmbuf_u_c.nsg13_lv_nmos xmbuf_en_a.nsg13_lv_nmos xmbuf_en_b.nsg13_lv_nmos xmbuf_en_c.nsg13_lv_pmos xmtest_u_a.nsg13_lv_nmos xmtest_u_b.nsg13_lv_nmos xmtest_u_c.nsg13_lv_nmos xmtest_en_a.nsg13_lv_nmos xmtest_en_b.nsg13_lv_nmos xmtest_en_c.nsg13_lv_pmos )
+set bank_fixed = ( xmr1.nsg13_lv_pmos xmr2.nsg13_lv_pmos xmr3.nsg13_lv_pmos xmr4.nsg13_lv_pmos xmm1.nsg13_lv_pmos xmm2.nsg13_lv_pmos xma1.nsg13_lv_pmos xma2.nsg13_lv_pmos xmf1.nsg13_lv_pmos xmb1.nsg13_lv_pmos xmb2.nsg13_lv_pmos xmbuf_u_a.nsg13_lv_nmos xmbuf_u_b.nsg13_lv_nmos xmbuf_u_c.nsg13_lv_nmos xmbuf_en_a.nsg13_lv_nmos xmbuf_en_b.nsg13_lv_nmos xmbuf_en_c.nsg13_lv_pmos xmtest_u_a.nsg13_lv_nmos xmtest_u_b.nsg13_lv_nmos xmtest_u_c.nsg13_lv_nmos xmtest_en_a.nsg13_lv_nmos xmtest_en_b.nsg13_lv_nmos xmtest_en_c.nsg13_lv_pmos )
+set bank_stacks = ( xmn1 xmn2 xmn3 xmn4 )
+set bank_stack = ( a1 a2 a3 a4 a5 a6 a7 a8 c1 c2 c3 c4 )
 set bank_legs = ( iset1 iset2 iset3 iset4 vb )
 set bank_leg = ( u0_a.nsg13_lv_nmos u0_b.nsg13_lv_nmos u0_c.nsg13_lv_nmos u1_a.nsg13_lv_nmos u1_b.nsg13_lv_nmos u1_c.nsg13_lv_nmos s1_a.nsg13_lv_nmos s1_b.nsg13_lv_nmos s1_c.nsg13_lv_pmos u2_a.nsg13_lv_nmos u2_b.nsg13_lv_nmos u2_c.nsg13_lv_nmos s2_a.nsg13_lv_nmos s2_b.nsg13_lv_nmos s2_c.nsg13_lv_pmos u4_a.nsg13_lv_nmos u4_b.nsg13_lv_nmos u4_c.nsg13_lv_nmos s4_a.nsg13_lv_nmos s4_b.nsg13_lv_nmos s4_c.nsg13_lv_pmos )
 set psp_sources = ( flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell )
@@ -109,6 +111,11 @@ end
 
 * BANK
 set members = ( $bank_fixed )
+foreach stack $bank_stacks
+  foreach part $bank_stack
+    set members = ( $members {$stack}_{$part}.nsg13_lv_nmos )
+  end
+end
 foreach leg $bank_legs
   foreach part $bank_leg
     set members = ( $members xm{$leg}_{$part} )

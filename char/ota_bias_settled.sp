@@ -1,7 +1,4 @@
 mimo_ota bias point from bias_bank with settle high, bulks held at their slots
-* cells: bias_bank mimo_ota
-.include corner.spi
-.include cells.spi
 
 * BANK
 vbank vdd_bank 0 {vdd}
@@ -9,7 +6,9 @@ iref iref 0 4n
 rref iref 0 10g
 vcode0 code0_drive 0 0
 vcode1 code1_drive 0 0
-vcode2 code2_drive 0 1.2
+vlogic_high logic_high 0 {vlogic}
+rlogic_high logic_high 0 1meg
+vcode2 code2_drive 0 {vlogic}
 rcode0 code0_drive code0 1k
 rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
@@ -31,7 +30,7 @@ viset iset iset_bank 0
 vdd vdd 0 {vdd}
 vref ref 0 {vdd/2}
 btemp kelvin 0 v=temper+273.15
-vsettle settle_drive 0 1.2
+vsettle settle_drive 0 {vlogic}
 rsettle settle_drive settle 1k
 vinp1 inp1 ref 0
 vinn1 inn1 ref 0
@@ -46,14 +45,16 @@ cwelln bulkn 0 55f
 
 .control
 set num_threads=1
+let high = @vlogic_high[dc]
+set high = "$&high"
 
 foreach code 4 7
   let bit2 = floor($code/4)
   let bit1 = floor(($code - 4*bit2)/2)
   let bit0 = $code - 4*bit2 - 2*bit1
-  let level0 = 1.2*bit0
-  let level1 = 1.2*bit1
-  let level2 = 1.2*bit2
+  let level0 = $high*bit0
+  let level1 = $high*bit1
+  let level2 = $high*bit2
   alter vcode0 dc = $&level0
   alter vcode1 dc = $&level1
   alter vcode2 dc = $&level2

@@ -1,7 +1,4 @@
 mimo_ota slot transconductance against frequency and the DC current into bulkp by device, biased from bias_bank at code 4
-* cells: bias_bank mimo_ota
-.include corner.spi
-.include cells.spi
 
 * BANK AT CODE 4
 vbank vdd_bank 0 {vdd}
@@ -9,7 +6,7 @@ iref iref 0 4n
 rref iref 0 10g
 rcode0 code0 0 1k
 rcode1 code1 0 1k
-vcode2 code2_drive 0 1.2
+vcode2 code2_drive 0 {vlogic}
 rcode2 code2_drive code2 1k
 rbuf buf_en 0 1k
 rinj inj_en 0 1k

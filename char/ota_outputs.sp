@@ -1,7 +1,4 @@
 mimo_ota output conductances and outp current against output voltage, biased from bias_bank
-* cells: bias_bank mimo_ota
-.include corner.spi
-.include cells.spi
 
 * BANK AT CODE 4
 vbank vdd_bank 0 {vdd}
@@ -9,7 +6,9 @@ iref iref 0 4n
 rref iref 0 10g
 rcode0 code0 0 1k
 rcode1 code1 0 1k
-vcode2 code2_drive 0 1.2
+vlogic_high logic_high 0 {vlogic}
+rlogic_high logic_high 0 1meg
+vcode2 code2_drive 0 {vlogic}
 rcode2 code2_drive code2 1k
 rbuf buf_en 0 1k
 rinj inj_en 0 1k
@@ -64,7 +63,8 @@ set gout_n = $&gout_n
 * THD test. The loss is the drop of the signal current (half the difference of the two
 * drives) against its value at vref, so the quiescent slope from gout_p cancels.
 set drive = 0.04
-alter vsettle dc = 1.2
+let high = @vlogic_high[dc]
+alter vsettle dc = $&high
 alter @vinp1[dc] = $drive
 alter @vinp2[dc] = $drive
 alter @vinn1[dc] = -$drive

@@ -1,7 +1,4 @@
 test_switch DC balance, injection gain, pin pole and off state at bp
-* cells: bias_bank test_switch
-.include corner.spi
-.include cells.spi
 
 * BANK AT CODE 4
 * Logic highs at 1.08 V, the lowest vlogic of any corner.

@@ -1,7 +1,9 @@
 # Design failures
 
 Each note gives what failed, why, and what we changed. Figures are from the
-schematic, run through char/run.tcl or `signoff sim` at the corner named.
+schematic at the corner named, run through `signoff sim` or, for the decks in char/,
+through their former runner script. Those decks now run through
+`signoff sim char/char.toml DECK --schematic --corner CORNER`.
 
 ## mimo_ota
 

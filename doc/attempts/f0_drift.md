@@ -1,8 +1,9 @@
 # f0 drift between the settle-pulse and the settled bulk state
 
-Budget: 1% of f0 at every corner. Figures come from `tclsh char/run.tcl char/f0_drift.sp
-CORNER`, which holds every bulk at its settle-high level through a choke for the pulse
-state and frees it for the settled state.
+Budget: 1% of f0 at every corner. Figures come from char/f0_drift.sp, which holds every
+bulk at its settle-high level through a choke for the pulse state and frees it for the
+settled state. They were recorded through the deck's former runner script. The deck now
+runs through `signoff sim char/char.toml f0_drift --schematic --corner CORNER`.
 
 | # | Design | typical | fast_hot | fast_hot_low | Kept |
 |---|---|---|---|---|---|

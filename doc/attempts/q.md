@@ -2,7 +2,8 @@
 
 The specification's range is 1.6 to 2.4 (1.85 or more as the plan's target). Q figures
 come from `signoff sim signoff/monotone_sieve.toml ac --corner CORNER` on the schematic,
-slot figures from char/ota_bulk.sp through `tclsh char/run.tcl char/ota_bulk.sp CORNER`.
+slot figures from char/ota_bulk.sp, recorded through the deck's former runner script. The
+deck now runs through `signoff sim char/char.toml ota_bulk --schematic --corner CORNER`.
 
 At 70 C the input devices' junctions sit above the bulk and leak picoamps into it. With
 the pseudo-resistors that makes a doublet below f0 in every slot, whose phase lead at f0
