@@ -31,6 +31,15 @@ proc read_figures {log corner} {
     return {}
 }
 
+# Temperature of one run, from the deck that signoff wrote for it
+proc run_temperature {out bench corner} {
+    set deck [file join $out spec $bench $corner run.sp]
+    if {[file readable $deck] && [regexp -line {^\.temp\s+(\S+)} [read_text $deck] -> temperature]} {
+        return $temperature
+    }
+    return {}
+}
+
 proc source_state {root} {
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} { return "an unknown commit" }
     if {[catch {exec git -C $root status --porcelain -- xschem spice benches char tcl signoff} changes]} { set changes {} }
@@ -70,6 +79,7 @@ set summary [read_text build/char.log]
 
 set failures 0
 set failed {}
+set warm {}
 set sections {}
 foreach bench $benches {
     lassign [dict get $titles $bench] deck title
@@ -86,6 +96,10 @@ foreach bench $benches {
         if {$verdict ne {}} {
             dict set reasons $corner [string map [list "$root/" {}] $verdict]
             dict lappend failed $bench $corner
+            if {[string match "*fell back to a transient*" $verdict]} {
+                set temperature [run_temperature $out $bench $corner]
+                if {$temperature eq {} || $temperature > 0} { lappend warm "$bench at $corner" }
+            }
             incr failures
         }
     }
@@ -126,7 +140,7 @@ append text "in spice/, simulated with $version at [source_state $root]. "
 append text "They were made on $started by `make char`, which runs every bench of char/char.toml at the corners "
 append text "[join $corners {, }] of the locked limits and writes this page through char/report.tcl. "
 append text "The run was `[join $command]`, and each run's deck, log and netlists are in $out/spec/BENCH/CORNER. "
-append text "signoff supplies the models, temperature, supply, vlogic and leaf cells of each corner. "
+append text "The models, temperature, supply, vlogic and leaf cells of each corner come from signoff. "
 append text "A failed run keeps its column, marked failed, and the reason signoff gave is listed under the table. "
 append text "Rerun `make char` after a change to a cell or a deck.\n"
 if {[dict size $failed]} {
@@ -137,6 +151,10 @@ if {[dict size $failed]} {
         append text "sees about 1e-14 S and Newton iteration finds no settle-low DC point, so the decks that "
         append text "take that point from `op` fail at the cold corners. The benches take it from a 20 s "
         append text "transient instead (benches/settle.sp).\n"
+    }
+    if {[llength $warm]} {
+        append text "\nThe fallback also struck above 0 C ([join $warm {, }]), which the cold-corner cause "
+        append text "does not explain.\n"
     }
 }
 append text [join $sections {}]
