@@ -132,7 +132,14 @@ proc density_run {} {
 # rises, a fixed residue of the run rather than distortion.
 proc thd_run {} {
     set source [run_folder model typical]
-    set parameters [read_result [file join $source parameters.txt] {G4 LINEAR_RANGE GOUT_P GOUT_N C_SLOT ISET4 C_UNIT VREF BASE_HZ}]
+    # every parameter that the model bench wrote, noise left out
+    set parameters {}
+    foreach line [split [runs::read_text [file join $source parameters.txt]] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && $name ne "NOISE_DENSITY"} {
+            dict set parameters $name $value
+        }
+    }
+    if {![dict exists $parameters G4]} { error "datasheet: [file join $source parameters.txt] holds no model parameters" }
     set figures [read_result [file join $source command.log] {f0_model_hz dr_level_mv dr_thd_pct}]
     set folder [file join $::out model_thd]
     file delete -force $folder

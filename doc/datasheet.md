@@ -127,12 +127,14 @@ comes closest to its limit, among the corners where it has a value. The runs are
   it names. These figures were not rerun here.
 - Logic: the README's figures of the logic and flow benches, from `signoff sim` outside
   CI. These were not rerun here.
+- Mismatch: `signoff sim signoff/monotone_sieve.toml mismatch --corner typical
+  --samples 30` at commit bdcab45 (build/work/s_mm), all 30 samples with a value.
 
 | Row | Limit | Typical | Worst | Source | Run |
 |---|---|---|---|---|---|
 | f0 at code 4, before trim (f0) | 300 to 600 Hz | 441.0 Hz | 357.6 Hz, fast_hot_low | schematic | DS |
 | Q at code 4 (q) | 1.6 to 2.4 | 2.08 | 1.84, fast_hot_low | schematic | DS |
-| f0 spread under mismatch, sigma/mean, 30 samples at typical (f0_spread) | 0.0333 max | open | | schematic | |
+| f0 spread under mismatch, sigma/mean, 30 samples at typical (f0_spread) | 0.0333 max | 0.0203 | typical only | schematic | Mismatch |
 | Noise at vo, 10 Hz to 2 kHz, .noise estimate (noise) | 400 uV max, extracted | 326.2 uV | 380 uV, fast_hot | schematic | DS, worst CI |
 | The same with the extracted mimo_ota | 400 uV max | no value | 391 uV, fast_hot | extracted mimo_ota | CI |
 | THD, 200 mVpp at vo at f0 (thd) | 2% max | 0.79% | 1.48%, fast_hot_low | schematic | DS, worst CI |
@@ -141,8 +143,8 @@ comes closest to its limit, among the corners where it has a value. The runs are
 | vo error 10 ms after power-up (startup) | 10 mV max | 0.07 mV | 1.46 mV, fast_hot_low | schematic | DS, worst CI |
 | Test-mode f0 against settled normal-mode f0 (test_f0) | 3% max | 1.28% | 2.19%, slow_cold | schematic | DS |
 | Buffer phase margin into 20 pF (buffer_pm) | 55 deg min | 62.8 deg | 61.8 deg, fast_hot | schematic | CI |
-| Model f0 against transistor f0 (model_f0) | 5% max | 1.94% | 2.71%, fast_hot | model against schematic | DS, worst CI |
-| Dynamic range at 2% THD (dynamic_range, stretch) | 50 dB min | 68.7 dB | | model | DS |
+| Model f0 against transistor f0 (model_f0) | 5% max | 1.97% | 2.71%, fast_hot | model against schematic | DS, worst CI |
+| Dynamic range at 2% THD (dynamic_range, stretch) | 50 dB min | 52.3 dB | | model | DS |
 | Failed checks of the control-logic testbench (logic_bench) | 0 | 0 | corner-free | RTL and model | Logic |
 | Worst slack of the routed control logic (logic_slack) | 0 ns min | 0.114 ns | slow and fast library corners | routed netlist | Logic |
 | Violations after detailed routing (logic_route) | 0 | 0 | | routed layout | Logic |
@@ -167,9 +169,11 @@ the Characterisation page, from `make char`).
 
 THD at f0 against the level at vo, from the model at typical with one tone (DS,
 model_thd run), with the transistor figure of the thd bench (DS, thd_typical run). The
-model's THD stays far below the transistors' at every level the rail allows, because
-it has no output-stage curve. Its 2% point near 0.9 V rms is beyond the rails and is
-the model's figure only.
+model carries the input stage's common-mode term and each output's collapse near the
+rails, both fitted from transistor sweeps at the same corner, and it reaches 2% at
+133 mV rms (376 mVpp) at vo. On transistors the THD at f0 is 0.40%, 0.79% and 1.26% at
+100, 200 and 300 mVpp, against 0.38%, 0.77% and 1.23% from the model. Above 300 mVpp
+the transistors bend sooner, so the model's dynamic range is somewhat optimistic.
 
 ![THD against level](datasheet_thd.png)
 
@@ -177,10 +181,6 @@ the model's figure only.
 
 signoff/pending lists every row that is not met yet. For this page:
 
-- f0_spread has no figure. 12 of the 30 mismatch samples at typical find no operating
-  point with the present bank and bulk networks, and the bench refuses the transient
-  fallback. With the bank change alone the spread was 0.0208 over 30 samples (Attempts
-  record, f0 spread under mismatch).
 - The noise row is judged on the extracted netlist. There the biquad with the extracted
   OTA falls back to a transient operating point at typical, so that row has no typical
   figure. The schematic figure is given for reference.
@@ -192,7 +192,8 @@ signoff/pending lists every row that is not met yet. For this page:
   deck's own power-up operating point falls back to a transient one, which the bench
   refuses (DS, build/datasheet/testmode_slow_cold_high). At slow_cold the bench runs.
 - The main configuration still simulates the schematic of mimo_ota (see Layout).
-- dynamic_range is a stretch row, met only in the model, which overstates it (see Model).
+- dynamic_range is a stretch row, from the model only. It is 52.3 dB at typical and
+  49.1 dB at fast_hot_low, below its 50 dB there (model bench runs outside CI).
 
 ## Production test
 
@@ -276,6 +277,11 @@ same bench runs the model with those values and compares its f0 with the transis
 | ISET4 | 19.91 nA | bank output at code 4 |
 | C_UNIT | 2.500 pF | one cap_cmim unit (C1 is 4 units, C2 is 16) |
 | NOISE_DENSITY | 1.083 pA/rtHz | white current noise into bp, set so that the model's vo noise matches the transistors' over 10 Hz to 2 kHz |
+| CM_SLOPE | -0.208 /V | change of slot gain with the slot inputs' common mode |
+| VDD | 0.6 V | supply of the output stages |
+| IQ_P, IQ_N | 30.76 nA, 7.69 nA | quiescent current of the outp and outn branches |
+| KNEE_HIGH_P, KNEE_LOW_P | 25.4 mV, 28.6 mV | headroom at which outp loses its current, near vdd and near vss |
+| KNEE_HIGH_N, KNEE_LOW_N | 25.6 mV, 28.6 mV | the same for outn |
 
 GOUT_OFF, the wire and load capacitances, INJ_GAIN (0.125), INJ_DC (32 nA),
 PIN_POLE_HZ, BUF_POLE_HZ, SEED, STEP (1 us) and TRAPEZOIDAL keep their defaults in the
@@ -285,10 +291,10 @@ model/monotone_sieve_tb.sv).
 
 Note the model's limits:
 
-- It has no supply pins and no output-swing limit. Its THD comes from the input
-  stage's tanh alone, so it is far below the transistors' at every level that the
-  rail allows (see the THD plot), and its level at 2% THD lies beyond the rails.
-  The dynamic-range row (stretch) is therefore overstated.
+- Its output stage is a fit of each output's current against its own voltage at
+  the corner's supply (VDD, IQ_P, IQ_N and four knees), and its input stage has a
+  common-mode term (CM_SLOPE). Above 300 mVpp at vo the transistors' THD rises sooner
+  than the model's.
 - It has no bulk network, so it does not show the drift of f0 after the settle pulse.
 - Its Q is about 10% below the transistors' at typical (1.88 against 2.08).
 

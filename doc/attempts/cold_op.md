@@ -21,6 +21,7 @@ slow_cold_high without the transient fallback, which the post step refuses.
 | 13 | .nodeset of all 310 nodes from the end of a 20 s run of 12, then op | fails, the first Newton iterations give NaN on every node without gmin stepping, and gmin and source stepping fail | no, probe |
 | 14 | as 13 with Sparse pivtol 1e-22 or 1e-25, KLU, noopiter, or rshunt 1e13, 1e15 or 1e16 | fails | no, probe |
 | 15 | the ac, mismatch and testmode benches take the settled state from time: 15 s of 12 in benches/settle.sp, every node written with wrnodev and given to the record deck as .ic, whose transient then starts from that state without a DC solution of its own | f0 429.4 Hz and Q 2.09 at slow_cold, 529.8 Hz and 2.13 at slow_cold_high (20 s runs, build/work/s_ac and s_ac3) | yes |
+| 16 | noise deck with a noiseless 100 GOhm resistor (noisy=0) from each bulk to its slot 1 input, which gives Newton iteration a DC solution with the bulks about 1.5 mV above their slots and puts each slot's high-pass corner near 2 Hz | 305.0 uV at slow_cold, 317.4 uV at slow_cold_high | no, an estimate only, because the bulks sit some 45 mV below their settled level |
 
 At 0 C a pseudo-resistor pair is about 58 TOhm (34 TOhm at L 0.45u) and the junction
 currents are femtoamps, so the bulk's DC conductance is near 1e-17 S beside the
@@ -58,6 +59,7 @@ both `signoff sim` runs at typical, the second of the ac deck before this change
 Runs 12 to 14 were made on copies of the slow_cold ac deck from `signoff sim`, outside
 the project, as runs 7 to 11 were.
 
-A .noise analysis has no such route, because it needs a DC solution. The noise row
-stays open at slow_cold and slow_cold_high, and so does the model bench, whose OTA
+A .noise analysis has no such route, because it needs a DC solution. Run 16 gives an
+estimate on a DC point that is not the settled one (305 and 317 uV against the 400 uV
+limit), and the noise row stays open at slow_cold and slow_cold_high, and so does the model bench, whose OTA
 deck (model/ota.sp) and noise run both need a settled DC point.
