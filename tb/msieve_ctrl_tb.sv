@@ -25,7 +25,7 @@ module msieve_ctrl_tb;
 
     // MACRO MODEL
     // Typical characterisation values, typed from the model bench's typical run in
-    // build/work/mdl_model (24 Dec 2026). The model's noise is left off here, so the
+    // build/datasheet/model_typical (24 Dec 2026). The model's noise is left off here, so the
     // response checks see the tone alone.
     localparam real G4 = 55.9322e-9;
     localparam real VREF = 0.3;
@@ -36,7 +36,10 @@ module msieve_ctrl_tb;
 
     monotone_sieve #(
         .G4(G4), .LINEAR_RANGE(2.93542176), .GOUT_P(1.28008e-9), .GOUT_N(0.295692e-9),
-        .C_SLOT(0.22121e-12), .ISET4(19.9068e-9), .C_UNIT(2.49981e-12)
+        .C_SLOT(0.22121e-12), .ISET4(19.9068e-9), .C_UNIT(2.49981e-12),
+        .CM_SLOPE(-0.208295147), .VDD(0.6), .IQ_P(30.7577346e-9), .IQ_N(7.68975285e-9),
+        .KNEE_HIGH_P(0.0254119902), .KNEE_LOW_P(0.0285845846),
+        .KNEE_HIGH_N(0.025624758), .KNEE_LOW_N(0.0286161335)
     ) macro (
         .vin(vin), .vin_lp(vin_lp), .vref(vref), .iinj(iinj), .code(code), .lp_en(lp_en),
         .buf_en(buf_en), .inj_en(inj_en), .settle(settle), .vo(vo), .tbus(tbus)
