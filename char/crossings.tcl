@@ -40,6 +40,17 @@ foreach line [lrange $lines 1 end] {
     dict set units $row $unit
 }
 
+# A run that stopped later, after its operating point had fallen back, says so only in
+# the simulator's log.
+proc fell_back {folder} {
+    set path [file join $folder run.log]
+    if {![file readable $path]} { return 0 }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return [string match "*Transient op started*" $text]
+}
+
 # ROWS WITH A FAILED RUN
 # signoff leaves a row out of values.csv when any of its runs gave no value, so those
 # rows are read from each run's command log, and a failed run shows the bench's message.
@@ -57,7 +68,7 @@ dict for {row source} $figures {
         close $file
         if {[regexp -line "^$figure = (\\S+)$" $text -> value]} {
             dict set rows $row $corner $value
-        } elseif {[string match "*fell back to a transient*" $text]} {
+        } elseif {[string match "*fell back to a transient*" $text] || [fell_back [file dirname $log]]} {
             dict set rows $row $corner "no operating point"
         } else {
             error "crossings: $log holds neither $figure nor a known failure"

@@ -140,9 +140,9 @@ char/ at the five corners and rewrites the Characterisation page in doc/.
 | rtl/ | msieve_ctrl, the control logic |
 | tb/ | the control-logic testbench and its run script |
 | flow/ | the OpenROAD flow script of msieve_ctrl, its configuration and constraints |
-| benches/ | one ngspice deck per bench, and the shared fixture |
+| benches/ | one ngspice deck per bench, the settling deck that the ac, mismatch and testmode benches start from, and the shared fixtures |
 | model/ | the real-number model of the macro, its testbench and its command bench |
-| tcl/ | the band-pass fit, the loop-margin reader, the post step of the benches and the model bench's readers |
+| tcl/ | the band-pass fit, the loop-margin reader, the post step of the benches, the settled-state runner and the model bench's readers |
 | tests/ | the tcltest suites of the fit and the rule scripts, their synthetic cases, and the planted faults as patches (tests/faults/) |
 | char/ | characterisation decks, their configuration and the page writer |
 | layout/ | the Magic script that draws mimo_ota, and the plot of its layout |
