@@ -19,26 +19,30 @@ band-pass node and read the response through a buffer on the analog test bus.
 
 ## Results
 
-The figures below come from the whole `make test` run of .ci/run on the schematic
-netlists, except the extracted row, which comes from the same run's
-`signoff run signoff/mimo_ota.toml` with the drawn mimo_ota extracted in all four OTAs.
+The figures below come from the whole `make test` run of .ci/run at commit 3850224,
+in a fresh clone with an empty HOME, on the schematic netlists, except the extracted
+row, which comes from the same run's `signoff run signoff/mimo_ota.toml` with the drawn
+mimo_ota extracted in all four OTAs, and the dynamic range, which comes from the model.
 Each gives the worst of the corners where it has a value. The verdict of record is the
-last line of `make test` in CI.
+last line of `make test` in CI (SIGNOFF OPEN on both configurations, every open item on
+signoff/pending, faults 3 of 3 and 1 of 1 caught).
 
 | Figure | Bench | Typical | Worst corner with a value | Limit |
 |---|---|---|---|---|
-| f0 at code 4 | ac | 439 Hz | 356 Hz, fast_hot_low | 300 to 600 Hz |
+| f0 at code 4 | ac | 441 Hz | 358 Hz, fast_hot_low | 300 to 600 Hz |
 | Q | ac | 2.08 | 1.84, fast_hot_low | 1.6 to 2.4 |
-| Noise at vo, 10 Hz to 2 kHz, schematic (.noise estimate) | noise | 326 uV | 380 uV, fast_hot | 400 uV |
+| f0 spread, sigma/mean of 30 mismatch samples | mismatch | 0.0203 | typical only | 0.0333 |
+| Noise at vo, 10 Hz to 2 kHz, schematic (.noise estimate) | noise | 326 uV | 380 uV, fast_hot (none at 0 C) | 400 uV |
 | Noise at vo, extracted mimo_ota (.noise estimate) | noise | no value | 391 uV, fast_hot | 400 uV |
-| THD, 200 mVpp at vo at f0 | thd | 0.79% | 1.48%, fast_hot_low | 2% |
+| THD, 200 mVpp at vo at f0 | thd | 0.79% | 1.49%, fast_hot_low | 2% |
 | Supply power, code 4, test mode off | power | 415 nW | typical only | 800 nW |
-| f0 from a multitone transient of the whole macro | job | 446 Hz | typical only | 300 to 600 Hz |
-| vo error 10 ms after power-up | startup | 0.07 mV | 1.46 mV, fast_hot_low | 10 mV |
-| Test-mode f0 against settled normal f0 | testmode | 1.63% | 1.63%, typical | 3% |
+| f0 from a multitone transient of the whole macro, pins from msieve_ctrl | job | 446 Hz | typical only | 300 to 600 Hz |
+| vo error 10 ms after power-up, pins from msieve_ctrl | startup | 0.02 mV | 1.46 mV, fast_hot_low | 10 mV |
+| Test-mode f0 against settled normal f0 | testmode | 1.27% | 2.14%, slow_cold (none at slow_cold_high) | 3% |
 | Buffer phase margin into 20 pF | buffer | 62.8 deg | 61.8 deg, fast_hot | 55 deg |
 | Worst Iset error over the eight codes | codes | 0.78% | 3.06%, fast_hot_low | 5% (own row) |
-| Model f0 against transistor f0 (model against schematic) | model | 1.60% | 2.71%, fast_hot | 5% |
+| Model f0 against transistor f0 (model against schematic) | model | 1.97% | 3.18%, fast_hot (none at 0 C) | 5% |
+| Dynamic range at 2% THD (model, stretch) | model | 52.3 dB | 49.1 dB, fast_hot_low | 50 dB |
 | Failed checks of the control-logic testbench | logic | 0 | corner-free | 0 |
 | Worst slack of the routed control logic | flow | 0.114 ns | slow and fast library corners | 0 ns or more |
 | Violations after detailed routing | flow | 0 | | 0 |

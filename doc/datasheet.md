@@ -121,39 +121,38 @@ Each row is a row of the specification, or one of our own from
 signoff/monotone_sieve.toml, with its limit. "Worst" is the corner where the figure
 comes closest to its limit, among the corners where it has a value. The runs are:
 
-- DS: `make datasheet` at commit bdcab45, on this machine, in build/datasheet/
-  (run folders listed under Making the plots).
-- CI: the Results table of the README, from the whole `make test` run of .ci/run that
-  it names. These figures were not rerun here.
-- Logic: the README's figures of the logic and flow benches, from `signoff sim` outside
-  CI. These were not rerun here.
-- Mismatch: `signoff sim signoff/monotone_sieve.toml mismatch --corner typical
-  --samples 30` at commit bdcab45 (build/work/s_mm), all 30 samples with a value.
+- CI: the whole `make test` run of .ci/run at commit 3850224, in a fresh clone, from
+  `signoff run` on both configurations (build/signoff/ of that clone). The typical
+  and worst figures of every row below come from it.
+- DS: `make datasheet` at commit bdcab45 for the ac, code and noise-density runs and at
+  commit 3af42e5 for the typical model run and the model's THD sweep, on this machine,
+  in build/datasheet/ (run folders listed under Making the plots). The plots and the
+  code table come from these runs.
 
-| Row | Limit | Typical | Worst | Source | Run |
-|---|---|---|---|---|---|
-| f0 at code 4, before trim (f0) | 300 to 600 Hz | 441.0 Hz | 357.6 Hz, fast_hot_low | schematic | DS |
-| Q at code 4 (q) | 1.6 to 2.4 | 2.08 | 1.84, fast_hot_low | schematic | DS |
-| f0 spread under mismatch, sigma/mean, 30 samples at typical (f0_spread) | 0.0333 max | 0.0203 | typical only | schematic | Mismatch |
-| Noise at vo, 10 Hz to 2 kHz, .noise estimate (noise) | 400 uV max, extracted | 326.2 uV | 380 uV, fast_hot | schematic | DS, worst CI |
-| The same with the extracted mimo_ota | 400 uV max | no value | 391 uV, fast_hot | extracted mimo_ota | CI |
-| THD, 200 mVpp at vo at f0 (thd) | 2% max | 0.79% | 1.48%, fast_hot_low | schematic | DS, worst CI |
-| Supply power, code 4, test mode off (power) | 800 nW max, typical only | 415 nW | | schematic | CI |
-| f0 from a multitone transient of the whole macro (job) | 300 to 600 Hz, typical only | 446 Hz | | schematic | CI |
-| vo error 10 ms after power-up (startup) | 10 mV max | 0.07 mV | 1.46 mV, fast_hot_low | schematic | DS, worst CI |
-| Test-mode f0 against settled normal-mode f0 (test_f0) | 3% max | 1.28% | 2.19%, slow_cold | schematic | DS |
-| Buffer phase margin into 20 pF (buffer_pm) | 55 deg min | 62.8 deg | 61.8 deg, fast_hot | schematic | CI |
-| Model f0 against transistor f0 (model_f0) | 5% max | 1.97% | 2.71%, fast_hot | model against schematic | DS, worst CI |
-| Dynamic range at 2% THD (dynamic_range, stretch) | 50 dB min | 52.3 dB | | model | DS |
-| Failed checks of the control-logic testbench (logic_bench) | 0 | 0 | corner-free | RTL and model | Logic |
-| Worst slack of the routed control logic (logic_slack) | 0 ns min | 0.114 ns | slow and fast library corners | routed netlist | Logic |
-| Violations after detailed routing (logic_route) | 0 | 0 | | routed layout | Logic |
-| Worst Iset error over the eight codes (code_steps, own) | 5% max | 0.78% | 3.06%, fast_hot_low | schematic | CI |
-| bp error 10 ms after power-up (startup_bp, own) | 10 mV max | 0.09 mV | | schematic | DS |
-| lp error 10 ms after power-up (startup_lp, own) | 10 mV max | 1.80 mV | | schematic | DS |
-| vo error 10 ms after power-up, 8 mismatch samples at typical (startup_mismatch, own) | 10 mV max | 1.13 mV, worst of 8 | | schematic | DS |
-| Test-mode f0, first half against second half of the record (testmode_halves, own) | 0.5% max | 0.015% | 0.10%, fast_hot_low | schematic | DS |
-| Swing at vo in the THD transient (thd_swing, own) | 196 to 204 mV | 200.0 mV | | schematic | DS |
+| Row | Limit | Typical | Worst | Source |
+|---|---|---|---|---|
+| f0 at code 4, before trim (f0) | 300 to 600 Hz | 441.0 Hz | 357.6 Hz, fast_hot_low | schematic |
+| Q at code 4 (q) | 1.6 to 2.4 | 2.08 | 1.84, fast_hot_low | schematic |
+| f0 spread under mismatch, sigma/mean, 30 samples at typical (f0_spread) | 0.0333 max | 0.0203 | typical only | schematic |
+| Noise at vo, 10 Hz to 2 kHz, .noise estimate (noise) | 400 uV max, extracted | 326.2 uV | 380.2 uV, fast_hot; no value at 0 C | schematic |
+| The same with the extracted mimo_ota | 400 uV max | no value | 390.8 uV, fast_hot | extracted mimo_ota |
+| THD, 200 mVpp at vo at f0 (thd) | 2% max | 0.79% | 1.49%, fast_hot_low | schematic |
+| Supply power, code 4, test mode off (power) | 800 nW max, typical only | 414.9 nW | | schematic |
+| f0 from a multitone transient of the whole macro, pins from msieve_ctrl (job) | 300 to 600 Hz, typical only | 445.8 Hz | | schematic |
+| vo error 10 ms after power-up, pins from msieve_ctrl (startup) | 10 mV max | 0.02 mV | 1.46 mV, fast_hot_low | schematic |
+| Test-mode f0 against settled normal-mode f0 (test_f0) | 3% max | 1.27% | 2.14%, slow_cold; no value at slow_cold_high | schematic |
+| Buffer phase margin into 20 pF (buffer_pm) | 55 deg min | 62.8 deg | 61.8 deg, fast_hot | schematic |
+| Model f0 against transistor f0 (model_f0) | 5% max | 1.97% | 3.18%, fast_hot; no value at 0 C | model against schematic |
+| Dynamic range at 2% THD (dynamic_range, stretch) | 50 dB min | 52.3 dB | 49.1 dB, fast_hot_low | model |
+| Failed checks of the control-logic testbench (logic_bench) | 0 | 0 | corner-free | RTL and model |
+| Worst slack of the routed control logic (logic_slack) | 0 ns min | 0.114 ns | slow and fast library corners | routed netlist |
+| Violations after detailed routing (logic_route) | 0 | 0 | | routed layout |
+| Worst Iset error over the eight codes (code_steps, own) | 5% max | 0.78% | 3.06%, fast_hot_low | schematic |
+| bp error 10 ms after power-up (startup_bp, own) | 10 mV max | 0.10 mV | 1.30 mV, slow_cold_high | schematic |
+| lp error 10 ms after power-up (startup_lp, own) | 10 mV max | 1.16 mV | 3.53 mV, slow_cold | schematic |
+| vo error 10 ms after power-up, 8 mismatch samples at typical (startup_mismatch, own) | 10 mV max | 1.22 mV, worst of 8 | typical only | schematic |
+| Test-mode f0, first half against second half of the record (testmode_halves, own) | 0.5% max | 0.015% | 0.099%, fast_hot_low; no value at slow_cold_high | schematic |
+| Swing at vo in the THD transient (thd_swing, own) | 196 to 204 mV | 200.0 mV | 199.3 mV, fast_hot_low | schematic |
 
 The response at the five corners, with each corner's fitted biquad and its seven
 measured tones (DS, ac runs):
@@ -187,13 +186,17 @@ signoff/pending lists every row that is not met yet. For this page:
 - noise and model_f0 have no value at slow_cold and slow_cold_high. Both need a DC
   operating point, and at 0 C each bulk sees about 1e-14 S, where Newton iteration finds
   none (Attempts record, operating point at 0 C). The ac bench takes its state from a
-  15 s transient instead and has values at both.
+  15 s transient instead and has values at both. On a nearby DC point, held by
+  noiseless 100 GOhm resistors from each bulk to its slot, the noise is 305 uV at
+  slow_cold and 317 uV at slow_cold_high, an estimate only.
 - test_f0 and testmode_halves have no value at slow_cold_high. There the test-mode
   deck's own power-up operating point falls back to a transient one, which the bench
-  refuses (DS, build/datasheet/testmode_slow_cold_high). At slow_cold the bench runs.
+  refuses (CI and DS). At slow_cold the bench runs. A form of the bench that starts
+  from the unpowered state gave 2.58% and 0.052% there (Attempts record, test-mode
+  rows at slow_cold_high).
 - The main configuration still simulates the schematic of mimo_ota (see Layout).
 - dynamic_range is a stretch row, from the model only. It is 52.3 dB at typical and
-  49.1 dB at fast_hot_low, below its 50 dB there (model bench runs outside CI).
+  49.1 dB at fast_hot_low, below its 50 dB there (CI).
 
 ## Production test
 
@@ -344,16 +347,17 @@ placement or abstract yet.
 ![mimo_ota layout](mimo_ota_layout.png)
 
 The drawn OTA is judged by signoff/mimo_ota.toml (a configuration of kind analog, with
-DRC, LVS and the noise row on the extracted OTA). signoff/pending holds no DRC or LVS
-row for it. The main configuration still simulates the schematic of mimo_ota, because
-the biquad with the extracted OTA in all four places finds no operating point at
-typical. At the hot corners it does, with these figures (from the pending list, not
-rerun here):
+DRC, LVS and the noise row on the extracted OTA). DRC and LVS pass in CI. The main
+configuration still simulates the schematic of mimo_ota, because the noise bench with
+the extracted OTA in all four places finds no DC solution at typical. The settled ac
+bench does run on it (`signoff sim` with mimo_ota's layout key, build/work/lay_ac, at
+commit bdcab45), and the noise figures come from CI:
 
 | Corner | f0, extracted | Q, extracted | Noise, extracted |
 |---|---|---|---|
-| fast_hot | 409.5 Hz | 1.93 | 391 uV |
-| fast_hot_low | 337.3 Hz | 1.87 | 369 uV |
+| typical | 416.3 Hz | 2.08 | no value |
+| fast_hot | 411.9 Hz | 1.93 | 390.8 uV |
+| fast_hot_low | not run | not run | 369.3 uV |
 
 ## Making the plots
 
