@@ -20,12 +20,6 @@ proc run_folder {bench corner} {
     return [file join $::out ${bench}_$corner spec $bench $corner]
 }
 
-proc tone_list {base} {
-    set tones {}
-    foreach harmonic $::harmonics { lappend tones [expr {$base * $harmonic}] }
-    return $tones
-}
-
 proc replace_once {text pattern replacement what} {
     set count [regsub -all -- $pattern $text $replacement text]
     if {$count != 1} { error "datasheet: $what found $count times in the bench deck, not once" }
@@ -86,7 +80,7 @@ proc code_run {code} {
     if {![file readable settled.ic]} { error "datasheet: the settling run wrote no settled.ic" }
     runs::ngspice $folder ac.sp run.log
     set base [expr {$::base_hz * $scale}]
-    set fit [runs::multitone ac.dat $base [tone_list $base] "vo/vin at code $code"]
+    set fit [runs::multitone ac.dat $base [runs::harmonics $base $::harmonics] "vo/vin at code $code"]
     write_result result.txt [dict create base_hz $base f0_hz [dict get $fit f0] q [dict get $fit q] \
         gain_db [expr {20.0 * log10(abs([dict get $fit gain]))}] fit_residual [dict get $fit residual]]
 }
@@ -270,7 +264,7 @@ proc measured {path base what} {
     set time [dict get $table time]
     set stop [lindex $time end]
     set points [bandpass::response $time [dict get $table v(src)] [dict get $table v(vo)] \
-        [tone_list $base] [expr {$stop - 1.0 / $base}] $stop]
+        [runs::harmonics $base $::harmonics] [expr {$stop - 1.0 / $base}] $stop]
     return [list [runs::checked_fit $points $what] $points]
 }
 
@@ -290,6 +284,15 @@ proc response_item {chartvar fit points colour low high} {
     plot::markers chart $marks $colour
 }
 
+# One fitted response on a chart, with its legend entry and its summary line.
+proc add_response {chartvar legendvar summaryvar label prefix fit points colour low high} {
+    upvar 1 $chartvar chart $legendvar legend $summaryvar summary
+    response_item chart $fit $points $colour $low $high
+    lappend legend [list [format "%s  %.0f Hz, Q %.2f" $label [dict get $fit f0] [dict get $fit q]] $colour line]
+    lappend summary [format "%sf0 %.1f Hz  Q %.3f  gain %.2f dB" $prefix [dict get $fit f0] [dict get $fit q] \
+        [expr {20.0 * log10(abs([dict get $fit gain]))}]]
+}
+
 proc plots {} {
     set colours $plot::colours
     set summary {}
@@ -301,10 +304,7 @@ proc plots {} {
     set legend {}
     foreach corner $::corners colour [lrange $colours 0 4] {
         lassign [measured [file join [run_folder ac $corner] ac.dat] $::base_hz "vo/vin at $corner"] fit points
-        response_item chart $fit $points $colour 50 3000
-        lappend legend [list [format "%s  %.0f Hz, Q %.2f" $corner [dict get $fit f0] [dict get $fit q]] $colour line]
-        lappend summary [format "ac %-15s f0 %.1f Hz  Q %.3f  gain %.2f dB" $corner [dict get $fit f0] [dict get $fit q] \
-            [expr {20.0 * log10(abs([dict get $fit gain]))}]]
+        add_response chart legend summary $corner [format "ac %-15s " $corner] $fit $points $colour 50 3000
     }
     plot::legend chart $legend outside
     plot::save $chart [file join $::root doc datasheet_corners]
@@ -323,10 +323,7 @@ proc plots {} {
             set base [dict get [read_result [file join $folder result.txt] base_hz] base_hz]
             lassign [measured [file join $folder ac.dat] $base "vo/vin at code $code"] fit points
         }
-        response_item chart $fit $points $colour 20 6000
-        lappend legend [list [format "code %d  %.0f Hz, Q %.2f" $code [dict get $fit f0] [dict get $fit q]] $colour line]
-        lappend summary [format "code %d  f0 %.1f Hz  Q %.3f  gain %.2f dB" $code [dict get $fit f0] [dict get $fit q] \
-            [expr {20.0 * log10(abs([dict get $fit gain]))}]]
+        add_response chart legend summary "code $code" "code $code  " $fit $points $colour 20 6000
     }
     plot::legend chart $legend outside
     plot::save $chart [file join $::root doc datasheet_codes]

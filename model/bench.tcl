@@ -61,9 +61,8 @@ if {[catch {
         runs::deck $root $deck $header $netlist
         runs::ngspice $folder $deck.sp $deck.log
     }
-    set frequencies {}
-    foreach harmonic {3 5 7 9 12 16 24} { lappend frequencies [expr {$base_hz * $harmonic}] }
-    set transistor [runs::multitone ac.dat $base_hz $frequencies "the transistor response"]
+    set transistor [runs::multitone ac.dat $base_hz [runs::harmonics $base_hz {3 5 7 9 12 16 24}] \
+        "the transistor response"]
     set vn_transistor [expr {1e-6 * [dict get [sievemodel::figures noise.log vn_uv] vn_uv]}]
 
     # MODEL PARAMETERS
@@ -94,9 +93,8 @@ if {[catch {
     set time [dict get $table time]
     set stop [lindex $time end]
     set start [expr {$stop - 2.0 / $base_hz}]
-    set frequencies {}
-    foreach harmonic $tones { lappend frequencies [expr {$base_hz * $harmonic}] }
-    set response [bandpass::response $time [dict get $table vin] [dict get $table vo] $frequencies $start $stop]
+    set response [bandpass::response $time [dict get $table vin] [dict get $table vo] \
+        [runs::harmonics $base_hz $tones] $start $stop]
     set model [runs::checked_fit $response "the model response"]
 
     # MODEL NOISE

@@ -32,9 +32,7 @@ proc tones {mode arguments least} {
         error "post: $mode needs a base frequency and at least $least harmonics"
     }
     set harmonics [lassign $arguments base]
-    set tones {}
-    foreach harmonic $harmonics { lappend tones [expr {$base * $harmonic}] }
-    return [list $base $tones]
+    return [list $base [runs::harmonics $base $harmonics]]
 }
 
 proc figure {name value} {
@@ -44,10 +42,7 @@ proc figure {name value} {
 proc check_log {} {
     set path [run_file run.log]
     if {![file readable $path]} { error "post: no simulator log $path" }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    runs::refuse_fallback $text run.log
+    runs::refuse_fallback [runs::read_text $path] run.log
 }
 
 set usage "usage: tclsh tcl/post.tcl ac BASE_HZ HARMONIC...|buffer|codes|job BASE_HZ HARMONIC...|log|testmode BASE_HZ HARMONIC... normal BASE_HZ HARMONIC...|thd"

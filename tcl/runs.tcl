@@ -25,6 +25,14 @@ proc runs::checked_fit {points what} {
     return $result
 }
 
+# TONES
+# The frequencies of the given harmonics of a base tone.
+proc runs::harmonics {base harmonics} {
+    set tones {}
+    foreach harmonic $harmonics { lappend tones [expr {$base * $harmonic}] }
+    return $tones
+}
+
 # MULTITONE RESPONSE
 # The band-pass fitted to the last period of the base tone of a record with the
 # columns time, v(src) and v(vo).
