@@ -20,13 +20,3 @@ ccomparator vo 0 100f
 cbus tbus 0 20p
 
 xdut vdd 0 vin vin_lp vref iref code0 code1 code2 lp_en buf_en inj_en settle iinj vo tbus monotone_sieve
-
-* BULK STARTING POINT
-* Newton iteration starts each teraohm bulk 24 mV above its slot level, the settled
-* offset at typical (char/ota_bulk.sp). Without it the typical operating point is lost
-* at the sub-pA currents that set the bulks once the source-bulk forward bias is gone,
-* and a start at the slot level itself failed once the bank's legs changed.
-.nodeset v(xdut.xcore.bulkp1)={vdd/2 + 0.024} v(xdut.xcore.bulkn1)={vdd/2 + 0.024}
-.nodeset v(xdut.xcore.bulkp2)={vdd/2 + 0.024} v(xdut.xcore.bulkn2)={vdd/2 + 0.024}
-.nodeset v(xdut.xcore.bulkp3)={vdd/2 + 0.024} v(xdut.xcore.bulkn3)={vdd/2 + 0.024}
-.nodeset v(xdut.xcore.bulkp4)={vdd/2 + 0.024} v(xdut.xcore.bulkn4)={vdd/2 + 0.024}

@@ -389,3 +389,101 @@ C {lab_pin.sym} 3930 700 0 0 {name=l78 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 4030 700 2 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4930 700 2 0 {name=l80 sig_type=std_logic lab=bulkn}
 C {lab_pin.sym} 5380 700 2 0 {name=l81 sig_type=std_logic lab=inn2}
+
+T {BULK FLOOR} 2300 1100 0 0 0.3 0.3 {}
+T {Through the pseudo-resistors alone a bulk sees about 1e-14 S at 0 C, where Newton iteration finds no DC point.
+A floor device across each divider capacitor has its gate on a line one lv and one hv replica VSG below vdd. The hv
+thresholds cancel, so its conductance is set by the replica current and goes as exp((VSG lv - vdd/2) / (n UT)):
+strongest cold, where the pseudo-resistors are off, and weak at 70 C, where they take over. Its gate does not follow
+the signal, so a strong floor would rectify the swing across it. The pseudo-resistors, whose gates sit on their own
+sources, do not.} 2300 1140 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1400 0 0 {name=MFSRC l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {Iset/9 for the floor bias} 2670 1390 0 0 0.16 0.16 {}
+N 2620 1370 2620 1330 {}
+C {lab_pin.sym} 2620 1330 0 0 {name=l82 sig_type=std_logic lab=vdd}
+N 2620 1430 2620 1470 {}
+C {lab_pin.sym} 2620 1470 0 0 {name=l83 sig_type=std_logic lab=floor_bias}
+N 2580 1400 2540 1400 {}
+C {lab_pin.sym} 2540 1400 0 0 {name=l84 sig_type=std_logic lab=iset}
+N 2620 1400 2660 1400 {}
+C {lab_pin.sym} 2660 1400 2 0 {name=l85 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1700 0 0 {name=MFDIODE l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {L 10u, nA mirror} 2670 1690 0 0 0.16 0.16 {}
+N 2620 1670 2620 1630 {}
+C {lab_pin.sym} 2620 1630 0 0 {name=l86 sig_type=std_logic lab=floor_bias}
+N 2620 1730 2620 1770 {}
+C {lab_pin.sym} 2620 1770 0 0 {name=l87 sig_type=std_logic lab=vss}
+N 2580 1700 2540 1700 {}
+C {lab_pin.sym} 2540 1700 0 0 {name=l88 sig_type=std_logic lab=floor_bias}
+N 2620 1700 2660 1700 {}
+C {lab_pin.sym} 2660 1700 2 0 {name=l89 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1700 0 0 {name=MFSINK l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+T {0.15/1 of the diode: 0.33 nA of replica current} 3270 1690 0 0 0.16 0.16 {}
+N 3220 1670 3220 1630 {}
+C {lab_pin.sym} 3220 1630 0 0 {name=l90 sig_type=std_logic lab=floor_gate}
+N 3220 1730 3220 1770 {}
+C {lab_pin.sym} 3220 1770 0 0 {name=l91 sig_type=std_logic lab=vss}
+N 3180 1700 3140 1700 {}
+C {lab_pin.sym} 3140 1700 0 0 {name=l92 sig_type=std_logic lab=floor_bias}
+N 3220 1700 3260 1700 {}
+C {lab_pin.sym} 3260 1700 2 0 {name=l93 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1300 0 0 {name=MFREPL l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=2.85p ps=30.76u pd=21.52u}
+T {lv replica, wide: its VSG puts the lv threshold in the gate line} 3270 1290 0 0 0.16 0.16 {}
+N 3220 1270 3220 1230 {}
+C {lab_pin.sym} 3220 1230 0 0 {name=l94 sig_type=std_logic lab=vdd}
+N 3220 1330 3220 1370 {}
+C {lab_pin.sym} 3220 1370 0 0 {name=l95 sig_type=std_logic lab=floor_mid}
+N 3180 1300 3140 1300 {}
+C {lab_pin.sym} 3140 1300 0 0 {name=l96 sig_type=std_logic lab=floor_mid}
+N 3220 1300 3260 1300 {}
+C {lab_pin.sym} 3260 1300 2 0 {name=l97 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1500 0 0 {name=MFREPH l=0.5u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=11p ad=9.5p ps=64.4u pd=53.8u}
+T {hv replica, wide so the gate line keeps 40 mV over vss at slow_cold} 3270 1490 0 0 0.16 0.16 {}
+N 3220 1470 3220 1430 {}
+C {lab_pin.sym} 3220 1430 0 0 {name=l98 sig_type=std_logic lab=floor_mid}
+N 3220 1530 3220 1570 {}
+C {lab_pin.sym} 3220 1570 0 0 {name=l99 sig_type=std_logic lab=floor_gate}
+N 3180 1500 3140 1500 {}
+C {lab_pin.sym} 3140 1500 0 0 {name=l100 sig_type=std_logic lab=floor_gate}
+N 3220 1500 3260 1500 {}
+C {lab_pin.sym} 3260 1500 2 0 {name=l101 sig_type=std_logic lab=floor_mid}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1400 0 0 {name=MFP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {floor, W 2u: under 1 nS of junction edge at 70 C} 3970 1390 0 0 0.16 0.16 {}
+N 3920 1370 3920 1330 {}
+C {lab_pin.sym} 3920 1330 0 0 {name=l102 sig_type=std_logic lab=inp1}
+N 3920 1430 3920 1470 {}
+C {lab_pin.sym} 3920 1470 0 0 {name=l103 sig_type=std_logic lab=bulkp}
+N 3880 1400 3840 1400 {}
+C {lab_pin.sym} 3840 1400 0 0 {name=l104 sig_type=std_logic lab=floor_gate}
+N 3920 1400 3960 1400 {}
+C {lab_pin.sym} 3960 1400 2 0 {name=l105 sig_type=std_logic lab=inp1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1400 0 0 {name=MFP2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {floor, W 2u: under 1 nS of junction edge at 70 C} 4570 1390 0 0 0.16 0.16 {}
+N 4520 1370 4520 1330 {}
+C {lab_pin.sym} 4520 1330 0 0 {name=l106 sig_type=std_logic lab=inp2}
+N 4520 1430 4520 1470 {}
+C {lab_pin.sym} 4520 1470 0 0 {name=l107 sig_type=std_logic lab=bulkp}
+N 4480 1400 4440 1400 {}
+C {lab_pin.sym} 4440 1400 0 0 {name=l108 sig_type=std_logic lab=floor_gate}
+N 4520 1400 4560 1400 {}
+C {lab_pin.sym} 4560 1400 2 0 {name=l109 sig_type=std_logic lab=inp2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1700 0 0 {name=MFN1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {floor, W 2u: under 1 nS of junction edge at 70 C} 3970 1690 0 0 0.16 0.16 {}
+N 3920 1670 3920 1630 {}
+C {lab_pin.sym} 3920 1630 0 0 {name=l110 sig_type=std_logic lab=inn1}
+N 3920 1730 3920 1770 {}
+C {lab_pin.sym} 3920 1770 0 0 {name=l111 sig_type=std_logic lab=bulkn}
+N 3880 1700 3840 1700 {}
+C {lab_pin.sym} 3840 1700 0 0 {name=l112 sig_type=std_logic lab=floor_gate}
+N 3920 1700 3960 1700 {}
+C {lab_pin.sym} 3960 1700 2 0 {name=l113 sig_type=std_logic lab=inn1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1700 0 0 {name=MFN2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {floor, W 2u: under 1 nS of junction edge at 70 C} 4570 1690 0 0 0.16 0.16 {}
+N 4520 1670 4520 1630 {}
+C {lab_pin.sym} 4520 1630 0 0 {name=l114 sig_type=std_logic lab=inn2}
+N 4520 1730 4520 1770 {}
+C {lab_pin.sym} 4520 1770 0 0 {name=l115 sig_type=std_logic lab=bulkn}
+N 4480 1700 4440 1700 {}
+C {lab_pin.sym} 4440 1700 0 0 {name=l116 sig_type=std_logic lab=floor_gate}
+N 4520 1700 4560 1700 {}
+C {lab_pin.sym} 4560 1700 2 0 {name=l117 sig_type=std_logic lab=inn2}
