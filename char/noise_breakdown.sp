@@ -11,13 +11,13 @@ vsource src 0 dc {vdd/2} ac 1
 * a whole PSP instance does not add up to the total, so each device is summed here from
 * its sources, which add up to onoise_total exactly. PSP names two sources "flicker",
 * and the name reaches the intrinsic one (the kit's edge transistor is off).
-* OTA1's input stage feeds both its outputs, so ota1_input holds both paths and
+* pseudo holds the whole bulk network: the pseudo-resistors, the floor devices and
+* the floor's bias. OTA1's input stage feeds both its outputs, so ota1_input holds both paths and
 * ota1_outp and ota1_outn hold only their own mirrors. others is the rest of the total:
 * T-switch, test switch, buffer and bench resistors. flicker covers the listed devices.
 
 .control
 set num_threads=1
-* Newton iteration takes thousands of steps to settle the teraohm bulks.
 option itl1=5000
 noise v(vo) vsource dec 40 10 2k 1
 setplot noise2
@@ -26,7 +26,7 @@ setplot noise2
 set ota_input = ( xmset_a.nsg13_lv_pmos xmset_b.nsg13_lv_pmos xmtailp_a.nsg13_lv_pmos xmtailp_b.nsg13_lv_pmos xmtailn_a.nsg13_lv_pmos xmtailn_b.nsg13_lv_pmos xminp.nsg13_lv_pmos xmkjp.nsg13_lv_pmos xminn.nsg13_lv_pmos xmkjn.nsg13_lv_pmos xmdiodep_a.nsg13_lv_nmos xmdiodep_b.nsg13_lv_nmos xmdioden_a.nsg13_lv_nmos xmdioden_b.nsg13_lv_nmos )
 set ota_outp = ( xmfullp_a.nsg13_lv_nmos xmfullp_b.nsg13_lv_nmos xmfulln_a.nsg13_lv_nmos xmfulln_b.nsg13_lv_nmos xmpmirn_a.nsg13_lv_pmos xmpmirn_b.nsg13_lv_pmos xmpoutp_a.nsg13_lv_pmos xmpoutp_b.nsg13_lv_pmos )
 set ota_outn = ( xmquartp_a.nsg13_lv_nmos xmquartp_b.nsg13_lv_nmos xmquartn_a.nsg13_lv_nmos xmquartn_b.nsg13_lv_nmos xmpmirp_a.nsg13_lv_pmos xmpmirp_b.nsg13_lv_pmos xmpoutn_a.nsg13_lv_pmos xmpoutn_b.nsg13_lv_pmos )
-set ota_pseudo = ( xmr1_a.nsg13_hv_pmos xmr1_b.nsg13_hv_pmos xmr2_a.nsg13_hv_pmos xmr2_b.nsg13_hv_pmos xmr3_a.nsg13_hv_pmos xmr3_b.nsg13_hv_pmos xmr4_a.nsg13_hv_pmos xmr4_b.nsg13_hv_pmos )
+set ota_pseudo = ( xmr1_a.nsg13_hv_pmos xmr1_b.nsg13_hv_pmos xmr2_a.nsg13_hv_pmos xmr2_b.nsg13_hv_pmos xmr3_a.nsg13_hv_pmos xmr3_b.nsg13_hv_pmos xmr4_a.nsg13_hv_pmos xmr4_b.nsg13_hv_pmos xmfp1.nsg13_hv_pmos xmfp2.nsg13_hv_pmos xmfn1.nsg13_hv_pmos xmfn2.nsg13_hv_pmos xmfsrc.nsg13_lv_pmos xmfdiode.nsg13_lv_nmos xmfsink.nsg13_lv_nmos xmfrepl.nsg13_lv_pmos xmfreph.nsg13_hv_pmos )
 set ota_settle = ( xmsettlep.nsg13_lv_nmos xmsettlen.nsg13_lv_nmos )
 
 * BIAS_BANK

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tcl/post.tcl ac|buffer|codes|job|log|testmode|thd ARGS
+# usage: tclsh tcl/post.tcl ac|buffer|codes|dcstate|job|log|testmode|thd ARGS
 # Reads what a bench deck wrote into its run folder ($SIGNOFF_DIR, else the current
 # folder) and prints its figures as "name = value".
 
@@ -45,15 +45,19 @@ proc check_log {} {
     runs::refuse_fallback [runs::read_text $path] run.log
 }
 
-set usage "usage: tclsh tcl/post.tcl ac BASE_HZ HARMONIC...|buffer|codes|job BASE_HZ HARMONIC...|log|testmode BASE_HZ HARMONIC... normal BASE_HZ HARMONIC...|thd"
+set usage "usage: tclsh tcl/post.tcl ac BASE_HZ HARMONIC...|buffer|codes|dcstate|job BASE_HZ HARMONIC...|log|testmode BASE_HZ HARMONIC... normal BASE_HZ HARMONIC...|thd"
 if {![llength $argv]} { puts stderr $usage; exit 2 }
 set arguments [lassign $argv mode]
 
 if {[catch {
-    if {$mode ni {ac buffer codes job log testmode thd}} { error $usage }
+    if {$mode ni {ac buffer codes dcstate job log testmode thd}} { error $usage }
     check_log
     switch -- $mode {
         log {}
+        dcstate {
+            set state [runs::dc_state [runs::read_text [run_file run.log]]]
+            dict for {name value} $state { figure $name $value }
+        }
         ac {
             lassign [tones ac $arguments 3] base tones
             set result [runs::multitone [run_file ac.dat] $base $tones "vo/vin"]

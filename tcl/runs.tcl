@@ -100,3 +100,40 @@ proc runs::ngspice {folder deck log} {
     runs::refuse_fallback $text $log
     if {[regexp -line {^.*(Error|error:).*$} $text match]} { error "$runs::who: $deck: $match" }
 }
+
+# DC STATE
+# The levels that a DC bench echoes as "dc_NAME_v = VALUE": vref, bp, lp and vo, and
+# each bulk with its slot-1 input (bulkp1 and slotp1 to bulkn4 and slotn4). Returns
+# dc_offset_mv, the largest distance of bp, lp or vo from vref, and each bulk's offset
+# from its slot in mV.
+proc runs::dc_state {log} {
+    set levels {}
+    foreach line [split $log \n] {
+        if {[regexp {^dc_(\w+)_v = (.*)$} $line -> name value]} {
+            if {![string is double -strict [string trim $value]]} {
+                error "$runs::who: dc_${name}_v is no number: '$value'"
+            }
+            dict set levels $name [string trim $value]
+        }
+    }
+    set bulks {}
+    foreach side {p n} {
+        foreach ota {1 2 3 4} { lappend bulks bulk$side$ota slot$side$ota }
+    }
+    foreach name [list vref bp lp vo {*}$bulks] {
+        if {![dict exists $levels $name]} { error "$runs::who: the log has no dc_${name}_v" }
+    }
+    set worst 0.0
+    foreach node {bp lp vo} {
+        set offset [expr {1000.0 * abs([dict get $levels $node] - [dict get $levels vref])}]
+        if {$offset > $worst} { set worst $offset }
+    }
+    set state [dict create dc_offset_mv $worst]
+    foreach side {p n} {
+        foreach ota {1 2 3 4} {
+            dict set state bulk${side}${ota}_mv \
+                [expr {1000.0 * ([dict get $levels bulk$side$ota] - [dict get $levels slot$side$ota])}]
+        }
+    }
+    return $state
+}

@@ -303,6 +303,25 @@ test post-unknown-mode {an unknown mode fails} -body {
     set status
 } -result 1
 
+# DC STATE
+test dcstate-lp-worst {bp, lp and vo against vref: lp 12 mV below is the worst, and each bulk against its slot} -body {
+    lassign [post dcstate {dcstate_lp_worst.log run.log}] status output
+    list $status [figure $output dc_offset_mv] [figure $output bulkp2_mv] [figure $output bulkn3_mv]
+} -result {0 12 2 -6}
+
+test dcstate-bp-worst {the same offsets with bp and lp swapped give the same worst} -body {
+    lassign [post dcstate {dcstate_bp_worst.log run.log}] status output
+    list $status [figure $output dc_offset_mv]
+} -result {0 12}
+
+test dcstate-missing {a log without one of the levels fails} -body {
+    post dcstate {dcstate_missing_lp.log run.log}
+} -result {1 {post: the log has no dc_lp_v}}
+
+test dcstate-garbled {a level that is no number fails} -body {
+    post dcstate {dcstate_garbled.log run.log}
+} -result {1 {post: dc_bp_v is no number: '0.30x5'}}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

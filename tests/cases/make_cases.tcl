@@ -277,3 +277,24 @@ close $file
 set file [open [file join $folder run_transient_op.log] w]
 puts $file "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\nNo. of Data Rows : 161"
 close $file
+
+# DC-state logs: vref, bp, lp and vo, then each bulk 1 mV x OTA above (p) or 2 mV x OTA
+# below (n) its slot at 0.3 V; one with bp and lp swapped, one without lp, one garbled
+proc dcstate_log {name nodes} {
+    set lines {"Note: Starting dynamic gmin stepping" "Note: Dynamic gmin stepping completed"}
+    foreach {node level} $nodes { lappend lines "dc_${node}_v = $level" }
+    foreach side {p n} {
+        foreach ota {1 2 3 4} {
+            set step [expr {$side eq "p" ? 0.001 * $ota : -0.002 * $ota}]
+            lappend lines [format "dc_bulk%s%d_v = %.4f" $side $ota [expr {0.3 + $step}]]
+            lappend lines "dc_slot$side${ota}_v = 0.3"
+        }
+    }
+    set file [open [file join $::folder $name] w]
+    puts $file [join $lines \n]
+    close $file
+}
+dcstate_log dcstate_lp_worst.log {vref 0.3 bp 0.305 lp 0.288 vo 0.303}
+dcstate_log dcstate_bp_worst.log {vref 0.3 bp 0.288 lp 0.305 vo 0.303}
+dcstate_log dcstate_missing_lp.log {vref 0.3 bp 0.305 vo 0.303}
+dcstate_log dcstate_garbled.log {vref 0.3 bp 0.30x5 lp 0.288 vo 0.303}
