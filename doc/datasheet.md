@@ -347,9 +347,11 @@ placement or abstract yet.
 ![mimo_ota layout](mimo_ota_layout.png)
 
 The drawn OTA is judged by signoff/mimo_ota.toml (a configuration of kind analog, with
-DRC, LVS and the noise row on the extracted OTA). DRC and LVS pass in CI. The main
-configuration still simulates the schematic of mimo_ota, because the noise bench with
-the extracted OTA in all four places finds no DC solution at typical. The settled ac
+DRC, LVS and one row of our own on the extracted OTA alone, its slot transconductance
+from benches/ota_slot.sp). DRC and LVS pass in CI. The noise figures below come from the
+noise row that this configuration held before, with the extracted OTA in all four places.
+The main configuration still simulates the schematic of mimo_ota, because the noise
+bench with the extracted OTA in all four places finds no DC solution at typical. The settled ac
 bench does run on it (`signoff sim` with mimo_ota's layout key, build/work/lay_ac, at
 commit bdcab45), and the noise figures come from CI:
 
