@@ -1,23 +1,14 @@
 monotone-sieve power-up with the settle pulse from the control logic
-.param iref_bench=4n iinj_bench=0 supply_start=0 ctrl_pins=1
-.param code=4 lp_on=0 buf_on=0 inj_on=0 settle_on=1 settle_end=2.1m
+.param iref_bench=4n iinj_bench=0 supply_start=0
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/monotone_sieve.spice
 .include $ROOT/benches/fixture_macro.spice
-
-* LOGIC PINS
-* The transient takes them from msieve_ctrl. The ideal pins, with settle held high,
-* serve the reference operating point only.
-.if (ctrl_pins == 1)
 .include $ROOT/benches/fixture_ctrl.spice
-.else
-.include $ROOT/benches/fixture_pins.spice
-.endif
 vsource src 0 dc {vdd/2}
 
 .control
 set num_threads=1
-save v(vo) v(xdut.bp) v(xdut.lp) v(vdd) v(rail_valid) v(settle)
+save v(vdd) v(rail_valid) v(settle)
 
 * LOGIC IMAGE
 * A failed build removes the empty check file, and sourcing a missing file stops
@@ -27,11 +18,12 @@ shell iverilog -g2012 -s msieve_ctrl_cosim -o msieve_ctrl.vvp $ROOT/tb/msieve_ct
 source msieve_ctrl.check
 
 * POWER-UP
-* The supply ramps from 0 to vdd in 100 us, so it reaches 90% at 90 us. At slow_cold
-* a 20 us step limit stopped the run on a step too small while bp and lp slewed up from
-* ground (40 pF on tens of nanoamps takes about 0.3 ms), and 5 us carries it through.
+* The supply ramps from 0 to vdd in 100 us, so it reaches 90% at 90 us and the run
+* ends 10 ms later. At slow_cold a 20 us step limit stopped the run on a step too
+* small while bp and lp slewed up from ground (40 pF on tens of nanoamps takes about
+* 0.3 ms), and 5 us carries it through.
 option itl1=5000
-tran 10u 10.2m 0 5u
+tran 10u 10.09m 0 5u
 
 * SETTLE FROM THE LOGIC
 * settle must fall 66 to 68 clock periods after the rail becomes valid (two
@@ -48,27 +40,9 @@ if settle_time <= 0 | settle_cycles < 66 | settle_cycles > 68
   quit 1
 end
 
-* LATE LEVELS
-meas tran vo_late find v(vo) at=10.09m
-meas tran bp_late find v(xdut.bp) at=10.09m
-meas tran lp_late find v(xdut.lp) at=10.09m
-set vo_late = "$&vo_late"
-set bp_late = "$&bp_late"
-set lp_late = "$&lp_late"
-
-* SETTLED LEVELS
-* The operating point at full supply with settle held high is the balance that the
-* settle pulse stores on the dividers. With settle low the bulks' level would rest on
-* femtoamps of leakage, which no run of milliseconds can reach. libvvp starts only one
-* simulation per process, so the deck is read again without the logic, on the ideal
-* pins, and the run keeps its mismatch draw.
-alterparam ctrl_pins=0
-reset
-option itl1=5000
-op
-let vo_error_mv = 1000 * abs($vo_late - v(vo))
-let bp_error_mv = 1000 * abs($bp_late - v(xdut.bp))
-let lp_error_mv = 1000 * abs($lp_late - v(xdut.lp))
-print vo_error_mv bp_error_mv lp_error_mv
+* LEVELS AT 10 MS
+* Every node at the end of the run, in the form that the settling run writes, for
+* the post step to set against settled.ic.
+wrnodev powerup.ic
 .endc
 .end

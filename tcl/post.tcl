@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tcl/post.tcl ac|buffer|codes|job|log|testmode|thd ARGS
+# usage: tclsh tcl/post.tcl ac|buffer|codes|job|log|startup|testmode|thd ARGS
 # Reads what a bench deck wrote into its run folder ($SIGNOFF_DIR, else the current
 # folder) and prints its figures as "name = value".
 
@@ -45,12 +45,12 @@ proc check_log {} {
     runs::refuse_fallback [runs::read_text $path] run.log
 }
 
-set usage "usage: tclsh tcl/post.tcl ac BASE_HZ HARMONIC...|buffer|codes|job BASE_HZ HARMONIC...|log|testmode BASE_HZ HARMONIC... normal BASE_HZ HARMONIC...|thd"
+set usage "usage: tclsh tcl/post.tcl ac BASE_HZ HARMONIC...|buffer|codes|job BASE_HZ HARMONIC...|log|startup|testmode BASE_HZ HARMONIC... normal BASE_HZ HARMONIC...|thd"
 if {![llength $argv]} { puts stderr $usage; exit 2 }
 set arguments [lassign $argv mode]
 
 if {[catch {
-    if {$mode ni {ac buffer codes job log testmode thd}} { error $usage }
+    if {$mode ni {ac buffer codes job log startup testmode thd}} { error $usage }
     check_log
     switch -- $mode {
         log {}
@@ -97,6 +97,21 @@ if {[catch {
             figure f0_second_half_hz $f0second
             figure halves_pct [expr {200.0 * abs($f0second - $f0first) / ($f0first + $f0second)}]
             figure f0_error_pct [expr {100.0 * abs($f0test - $f0normal) / $f0normal}]
+        }
+        startup {
+            set settled [runs::read_ic [run_file settled.ic]]
+            set powerup [runs::read_ic [run_file powerup.ic]]
+            set nodes {vo vo bp xdut.bp lp xdut.lp}
+            foreach {name node} $nodes {
+                foreach {file levels} [list settled.ic $settled powerup.ic $powerup] {
+                    if {![dict exists $levels $node]} { error "post: $file holds no level of $node" }
+                }
+            }
+            foreach {name node} $nodes {
+                set level [dict get $settled $node]
+                figure ${name}_error_mv [expr {1000.0 * abs([dict get $powerup $node] - $level)}]
+                figure ${name}_settled_v $level
+            }
         }
         job {
             lassign [tones job $arguments 3] base tones

@@ -49,6 +49,29 @@ proc runs::multitone {path base tones what} {
     return [runs::checked_fit $points $what]
 }
 
+# NODE LEVELS
+# The node voltages of a file that wrnodev wrote, as a dict from node name to volts.
+proc runs::read_ic {path} {
+    if {![file readable $path]} { error "$runs::who: no file $path" }
+    set levels [dict create]
+    set number 0
+    foreach line [split [runs::read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "*"} { continue }
+        if {![regexp {^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$} $line -> node value]} {
+            error "$runs::who: [file tail $path] line $number is no .ic line: '$line'"
+        }
+        if {![string is double -strict $value]} {
+            error "$runs::who: [file tail $path] line $number: '$value' is no number"
+        }
+        if {[dict exists $levels $node]} { error "$runs::who: [file tail $path] gives $node twice" }
+        dict set levels $node $value
+    }
+    if {![dict size $levels]} { error "$runs::who: [file tail $path] holds no node" }
+    return $levels
+}
+
 # COMMAND BENCHES
 proc runs::environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq {}} { error "$runs::who: $name is not set" }

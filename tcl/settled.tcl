@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tcl/settled.tcl ac BASE_HZ HARMONIC...
 #        tclsh tcl/settled.tcl testmode BASE_HZ HARMONIC... normal BASE_HZ HARMONIC...
+#        tclsh tcl/settled.tcl startup
 # (a command bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -12,7 +13,8 @@ if {[catch {
     switch -- $mode {
         ac { set decks {ac} }
         testmode { set decks {ac testmode} }
-        default { error "usage: tclsh tcl/settled.tcl ac|testmode BASE_HZ HARMONIC..." }
+        startup { set decks {startup} }
+        default { error "usage: tclsh tcl/settled.tcl ac|testmode BASE_HZ HARMONIC...|startup" }
     }
     set folder [runs::environment SIGNOFF_DIR]
     set header [runs::environment SIGNOFF_HEADER]
@@ -21,6 +23,9 @@ if {[catch {
     runs::spice_init $folder
 
     # SETTLING, THEN THE RECORDS
+    # Every deck of a sample reads the same header and seed. The kit draws mismatch
+    # while the deck is parsed, so the decks see the same draw only while their kit
+    # devices are the same and come in the same order (the fixtures add none).
     runs::deck $root settle $header $netlist
     runs::ngspice $folder settle.sp settle.log
     if {![file readable settled.ic]} { error "settled: the settling run wrote no settled.ic" }

@@ -285,6 +285,44 @@ test post-lowpass {a response that is no band-pass fails} -body {
     list $status [string match {bandpass:*} $output]
 } -result {1 1}
 
+set levels {startup_settled.ic settled.ic startup_powerup.ic powerup.ic}
+
+test post-startup {vo 5 mV high, bp 2 mV low and lp 0.5 mV high against the settled state} -body {
+    lassign [post startup $levels] status output
+    list $status [figure $output vo_error_mv] [figure $output bp_error_mv] [figure $output lp_error_mv] [figure $output vo_settled_v]
+} -result {0 5 2 0.5 0.2652}
+
+test post-startup-swapped {the same states the other way round give the same errors} -body {
+    lassign [post startup {startup_powerup.ic settled.ic startup_settled.ic powerup.ic}] status output
+    list $status [figure $output vo_error_mv] [figure $output bp_error_mv] [figure $output lp_error_mv] [figure $output vo_settled_v]
+} -result {0 5 2 0.5 0.2702}
+
+test post-startup-no-settled {a run folder without the settled state fails} -body {
+    lassign [post startup {startup_powerup.ic powerup.ic}] status output
+    list $status [string match "post: no file */settled.ic" $output]
+} -result {1 1}
+
+test post-startup-no-powerup {a run folder without the power-up levels fails} -body {
+    lassign [post startup {startup_settled.ic settled.ic}] status output
+    list $status [string match "post: no file */powerup.ic" $output]
+} -result {1 1}
+
+test post-startup-no-node {a state without lp fails} -body {
+    post startup {startup_settled.ic settled.ic startup_powerup_no_lp.ic powerup.ic}
+} -result {1 {post: powerup.ic holds no level of xdut.lp}}
+
+test post-startup-garbled {a garbled level fails} -body {
+    post startup {startup_settled.ic settled.ic startup_powerup_garbled.ic powerup.ic}
+} -result {1 {post: powerup.ic line 6: '0.27O2' is no number}}
+
+test post-startup-no-equals {a line that is no .ic line fails} -body {
+    post startup {startup_settled.ic settled.ic startup_powerup_no_equals.ic powerup.ic}
+} -result {1 {post: powerup.ic line 9 is no .ic line: '.ic v(xdut.bp) 0.271'}}
+
+test post-startup-fallback {a power-up run whose operating point fell back fails} -body {
+    post startup [concat $levels run_transient_op.log run.log]
+} -result {1 {post: the operating point fell back to a transient one (see run.log)}}
+
 test post-log-clean {a clean simulator log passes the log check} -body {
     post log {}
 } -result {0 {}}
