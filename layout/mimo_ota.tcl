@@ -44,6 +44,15 @@ set devices {
     MR4_B      hv_pmos 0.3  0.7  1  bulkn     inn2     inn2      inn2
     MSETTLEP   lv_nmos 0.3  0.13 1  bulkp     settle   inp1      vss
     MSETTLEN   lv_nmos 0.3  0.13 1  bulkn     settle   inn1      vss
+    MFSRC      lv_pmos 1    10   1  floor_bias iset    vdd       vdd
+    MFDIODE    lv_nmos 1    10   1  floor_bias floor_bias vss    vss
+    MFSINK     lv_nmos 0.15 10   1  floor_gate floor_bias vss    vss
+    MFREPL     lv_pmos 20   1    4  floor_mid floor_mid vdd      vdd
+    MFREPH     hv_pmos 50   0.5  10 floor_gate floor_gate floor_mid floor_mid
+    MFP1       hv_pmos 2    0.5  1  bulkp     floor_gate inp1    inp1
+    MFP2       hv_pmos 2    0.5  1  bulkp     floor_gate inp2    inp2
+    MFN1       hv_pmos 2    0.5  1  bulkn     floor_gate inn1    inn1
+    MFN2       hv_pmos 2    0.5  1  bulkn     floor_gate inn2    inn2
 }
 
 # DIVIDER
@@ -94,10 +103,12 @@ set arrays {
     {vdd {S MSET_B P MTAILp_B N MTAILn_B} {PNSSNPPNSSNP PNPNPNSNPNPNP PNSSNPPNSSNP}}
 }
 
-# Pseudo-resistors and settle switches: well segments, each with whole devices in order
+# Pseudo-resistors, bulk floor and settle switches: well segments, each with whole
+# devices in order
 set resistor_row {
-    {bulkp MR1_A MR2_A} {inp1 MR1_B} {inp2 MR2_B}
-    {bulkn MR3_A MR4_A} {inn1 MR3_B} {inn2 MR4_B} {vss MSETTLEP MSETTLEN}
+    {bulkp MR1_A MR2_A} {inp1 MR1_B MFP1} {inp2 MR2_B MFP2}
+    {bulkn MR3_A MR4_A} {inn1 MR3_B MFN1} {inn2 MR4_B MFN2}
+    {vss MSETTLEP MSETTLEN MFDIODE MFSINK} {vdd MFSRC MFREPL} {floor_mid MFREPH}
 }
 set ports {vdd vss inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn}
 
@@ -127,13 +138,16 @@ file mkdir build/layout
 # SCHEMATIC CHECK
 # The table must equal the schematic's netlist in nets, W, L and fingers, so a size
 # that moved there stops this script before LVS does.
+# Values are rounded to 1 pm, because 50u gives 49.99999999999999 um.
 proc spice_number {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     set suffix [string index $text end]
+    set factor 1.0
     if {[dict exists $scale $suffix]} {
-        return [expr {[string range $text 0 end-1] * [dict get $scale $suffix] * 1e6}]
+        set factor [dict get $scale $suffix]
+        set text [string range $text 0 end-1]
     }
-    expr {$text * 1e6}
+    expr {round($text * $factor * 1e12) / 1e6}
 }
 
 set netlist [open build/netlist/mimo_ota.spice]
@@ -265,6 +279,9 @@ proc draw_unit {row unit x y} {
     }
 
     set gate_y [expr {$y + $w + 0.22}]
+    # A finger under 0.3 um gets its contacts in a dogbone that comes 0.14 um below
+    # the strap, so the strap is raised 50 nm to keep the Metal1 space.
+    if {$w < 0.3} {set gate_y [expr {$gate_y + 0.05}]}
     set tab_x [expr {$column_x + 0.5}]
     paint_box metal1 [expr {$x + 0.34 + $length / 2.0}] [expr {$gate_y - 0.08}] \
         [expr {$tab_x + 0.15}] [expr {$gate_y + 0.08}]
