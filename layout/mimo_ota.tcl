@@ -279,8 +279,8 @@ proc draw_unit {row unit x y} {
     }
 
     set gate_y [expr {$y + $w + 0.22}]
-    # A finger under 0.3 um gets its contacts in a dogbone that comes 0.14 um below
-    # the strap, so the strap is raised 50 nm to keep the Metal1 space.
+    # Raise the strap 50 nm over a finger under 0.3 um, because the generator's
+    # dogbone contact pads come within 0.14 um of it (Metal1 space 0.18 um).
     if {$w < 0.3} {set gate_y [expr {$gate_y + 0.05}]}
     set tab_x [expr {$column_x + 0.5}]
     paint_box metal1 [expr {$x + 0.34 + $length / 2.0}] [expr {$gate_y - 0.08}] \
