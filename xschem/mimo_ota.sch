@@ -417,7 +417,7 @@ N 2580 1700 2540 1700 {}
 C {lab_pin.sym} 2540 1700 0 0 {name=l88 sig_type=std_logic lab=floor_bias}
 N 2620 1700 2660 1700 {}
 C {lab_pin.sym} 2660 1700 2 0 {name=l89 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1700 0 0 {name=MFSINK l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1700 0 0 {name=MFSINK l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.1005p ad=0.1005p ps=1.34u pd=1.34u}
 T {0.15/1 of the diode: 0.33 nA of replica current} 3270 1690 0 0 0.16 0.16 {}
 N 3220 1670 3220 1630 {}
 C {lab_pin.sym} 3220 1630 0 0 {name=l90 sig_type=std_logic lab=floor_gate}
