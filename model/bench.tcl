@@ -38,7 +38,7 @@ if {[catch {
     runs::write_file ota.sp [string map [list {$SIGNOFF_HEADER} $header {$SIGNOFF_NETLIST} $netlist] \
         [runs::read_text [file join $root model ota.sp]]]
     runs::ngspice $folder ota.sp ota.log
-    set ota [sievemodel::figures ota.log {iset_na g_ns beta cslot_ff gout_p_ns gout_n_ns cunit_pf}]
+    set ota [sievemodel::figures ota.log {iset_na g_ns beta cslot_ff gout_p_ns gout_n_ns cunit_pf bulkp_offset_mv bulkn_offset_mv}]
     set plus [bandpass::read_table curve_p.dat]
     set minus [bandpass::read_table curve_n.dat]
     foreach a [dict get $plus bulk_v] b [dict get $minus bulk_v] {
@@ -137,6 +137,14 @@ if {[catch {
     puts [format "f0_error_pct = %.6g" [expr {100.0 * abs($f0_model - $f0_transistor) / $f0_transistor}]]
     puts [format "vn_transistor_uv = %.6g" [expr {1e6 * $vn_transistor}]]
     puts [format "vn_model_uv = %.6g" [expr {1e6 * $vn_model}]]
+
+    # DC STATES
+    # the OTA deck's bulks against their slots, and the biquad's from the noise deck
+    puts [format "ota_bulkp_offset_mv = %.6g" [dict get $ota bulkp_offset_mv]]
+    puts [format "ota_bulkn_offset_mv = %.6g" [dict get $ota bulkn_offset_mv]]
+    dict for {name value} [runs::dc_state [runs::read_text noise.log]] {
+        puts [format "%s = %.6g" $name $value]
+    }
     puts [format "noise_density_fa = %.6g" [expr {1e15 * $density}]]
     puts [format "dr_level_mv = %.6g" [expr {1e3 * [dict get $largest level]}]]
     puts [format "dr_thd_pct = %.6g" [dict get $largest thd]]

@@ -42,13 +42,18 @@ xunit unit 0 cap_cmim w=40.77u l=40.77u m=1
 
 .control
 set num_threads=1
-* Newton iteration takes thousands of steps to settle the teraohm bulks.
+* At 0 C Newton iteration needs more than the default 100 steps to settle the bulks
+* on their floor conductance.
 option itl1=5000
 
 * CODE-4 POINT, SETTLE LOW
 op
 let iset_na = 1e9*i(viset)
+let bulkp_offset_mv = 1000*(v(bulkp) - v(inp1))
+let bulkn_offset_mv = 1000*(v(bulkn) - v(inn1))
 echo "iset_na = $&iset_na"
+echo "bulkp_offset_mv = $&bulkp_offset_mv"
+echo "bulkn_offset_mv = $&bulkn_offset_mv"
 
 * SLOT GAIN AND INPUT LOAD
 ac lin 1 430 430
