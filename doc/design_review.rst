@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had no part in it. Each
 finding below gives the case that fails, how serious it is, what we did, and the
 bench or run that shows it. The first ten come from the review of the plan (DR-1 to
 DR-10), four from a second reading of the plan and the specification
-(SR-1 to SR-4), and RV-1 to RV-13 come from the review of the first cut. Nothing in the first two reviews was simulated. Where a run below is named,
+(SR-1 to SR-4), RV-1 to RV-13 come from the review of the first cut, and RV-14 to
+RV-31 from the review of the second landing (RV-16 was withdrawn there). Nothing in
+the first two reviews was simulated. Where a run below is named,
 its figures are on the Characterisation page or in the sign-off report of that run.
 Figures in the fix column come from ngspice runs of the schematic (make char, or
 signoff sim at the corner named).
@@ -197,7 +199,8 @@ signoff sim at the corner named).
      - bulkp and bulkn are ports, and the well capacitance sits on them in the
        biquad in both the schematic and the extracted runs. It is 55 fF a bulk,
        from the drawn wells (three rectangles, 125 um2 and 80 um of edge) at 0.3 V.
-     - signoff run on signoff/mimo_ota.toml (drc, lvs, pex) and its noise row.
+     - signoff run on signoff/mimo_ota.toml (drc, lvs, pex); noise row in the
+       models configuration.
    * - RV-9
      - The THD drive came from the settled AC peak, so vo swung 181 to 191 mVpp.
      - hides THD misses
@@ -239,3 +242,82 @@ signoff sim at the corner named).
        twice as wide (about 40% less current at every code, fails f0, while the
        model follows it and model_f0 stays met).
      - signoff run faults: code4_leg_short and reference_diode_wide.
+   * - RV-14
+     - Leakage, not the design, set each bulk's DC level: the hv pseudo-resistor
+       pairs span 39 TOhm at slow_cold to 11 GOhm at fast_hot, so the bulks sat 22 to
+       24 mV above their slots at typical and 41 to 47 mV at slow_cold, f0 fell 2.0%
+       after the pulse at slow_cold, and Newton iteration found no DC point at 0 C.
+     - blocks noise, model_f0 and test_f0 at 0 C
+     - A floor device across each divider capacitor, gate on a line one lv and one
+       hv replica VSG below vdd, fed from iset. It gives each bulk 11 to 35 pS from
+       0 C to typical, where the hv pairs are off, and a few pS at 70 C, where they
+       carry it. The bulk nodeset is gone from the fixtures. Newton iteration finds
+       the intended state at every corner; drift -0.46% to +0.23%.
+     - noise and model at every corner (dc_state row); ota_bulk, f0_drift and
+       noise_breakdown on the Characterisation page; bulk-network attempts record.
+   * - RV-15
+     - The pseudo-resistor's comment gave 60 GOhm a pair at 70 C; 11.2 GOhm was
+       measured at fast_hot, and their noise share was 123 uV there.
+     - risks noise
+     - The size comments state what was measured. The bulk-network share is 125 uV
+       at fast_hot and 61 uV at typical against the plan's 50 uV, because a floor
+       small enough for 50 uV loses Newton iteration at slow_cold_high. The noise
+       row holds (380.8 uV at fast_hot on the schematic).
+     - noise_breakdown (pseudo_uv) at the five corners; noise row.
+   * - RV-16
+     - A second DC state near 0.16 V at slow_cold, from a probe with wrong ties.
+     - withdrawn
+     - None.
+     - dc_state row; upset recovery at slow_cold.
+   * - RV-17
+     - The startup rows compared with an operating point taken with settle high,
+       the pulse state itself, so they passed by construction (0.02 mV at typical).
+     - hides a start-up error
+     - The startup bench runs the 15 s settling deck and the msieve_ctrl power-up
+       deck in one run folder and compares vo, bp and lp 10 ms after power-up with
+       the settled state. Both decks of a mismatch sample carry the same draw.
+     - startup, startup_bp, startup_lp at every corner; startup_mismatch, 8 samples.
+   * - RV-20
+     - The locked mimo_ota row ran the whole macro, and a deck of kind analog that
+       holds a cell with no layout is not measured.
+     - lock error
+     - The lock holds the corners only. Our own row slot_g runs a bench of the drawn
+       OTA alone, fed from its own Iset source and a replica of the bank's vb path
+       at code 4, with 55 fF on each bulk. The noise row on the extracted OTA is
+       judged in the models configuration through mimo_ota's layout key.
+     - ota_slot.g_ns on the extracted OTA at every corner (signoff/mimo_ota.toml).
+   * - RV-28
+     - A flat bulk conductance can't meet drift and noise together: 1% of drift at
+       70 C needs about 105 pS, while the noise and phase budgets at typical allow
+       28 and 38 pS.
+     - budgets can't all hold
+     - The bulk's conductance now rises with temperature: the floor serves 0 C and
+       typical, the hv pairs 70 C. The characterisation prints the window beside
+       the design's conductance. The window closes at 70 C (least 145 pS at
+       fast_hot, with the n-well junction); the trade is recorded.
+     - ota_bulk (g_bulk_ps, g_least_ps, g_most_phase_ps) at the five corners.
+   * - RV-29
+     - The n-well junction's current at 70 C was in no run.
+     - hides drift and noise at 70 C
+     - The kit's n-well to substrate diode sits on each bulk in the OTA-alone
+       characterisation: 0.96 pA out of each bulk at fast_hot. In the macro it
+       stalls the THD transient's operating point at slow_cold_high, so the biquad
+       keeps its capacitance, and the window counts its current from the OTA-alone
+       run.
+     - ota_bulk (well_pa) at the five corners.
+   * - RV-30
+     - A slot transconductance of 37.7 to 75.4 nS maps to 300 to 600 Hz only at
+       nominal MIM.
+     - row too loose
+     - slot_g holds 41.5 to 67.9 nS, the f0 row mapped through both MIM corners,
+       on the extracted OTA: 47.1 nS at fast_hot to 59.4 nS at slow_cold.
+     - ota_slot.g_ns, both slots, at every corner.
+   * - RV-31
+     - No bench compared a Newton solution with the settled state, so a row could
+       be judged on an unintended state unseen.
+     - a check that can't run
+     - The noise bench prints bp, lp and vo and each bulk against its slot-1 input,
+       and our own row dc_state holds bp, lp and vo within 25 mV of vref. The model
+       bench prints the same for its OTA deck and noise run. From bp, lp and vo
+       pulled 100 mV low at slow_cold the macro returns within 1 mV in 84 ms.
+     - dc_state row at every corner; upset on the Characterisation page.

@@ -46,13 +46,13 @@ set devices {
     MSETTLEN   lv_nmos 0.3  0.13 1  bulkn     settle   inn1      vss
     MFSRC      lv_pmos 1    10   1  floor_bias iset    vdd       vdd
     MFDIODE    lv_nmos 1    10   1  floor_bias floor_bias vss    vss
-    MFSINK     lv_nmos 0.15 10   1  floor_gate floor_bias vss    vss
+    MFSINK     lv_nmos 1    10   1  floor_gate floor_bias vss    vss
     MFREPL     lv_pmos 20   1    4  floor_mid floor_mid vdd      vdd
     MFREPH     hv_pmos 50   0.5  10 floor_gate floor_gate floor_mid floor_mid
-    MFP1       hv_pmos 2    0.5  1  bulkp     floor_gate inp1    inp1
-    MFP2       hv_pmos 2    0.5  1  bulkp     floor_gate inp2    inp2
-    MFN1       hv_pmos 2    0.5  1  bulkn     floor_gate inn1    inn1
-    MFN2       hv_pmos 2    0.5  1  bulkn     floor_gate inn2    inn2
+    MFP1       hv_pmos 0.3  1    1  bulkp     floor_gate inp1    inp1
+    MFP2       hv_pmos 0.3  1    1  bulkp     floor_gate inp2    inp2
+    MFN1       hv_pmos 0.3  1    1  bulkn     floor_gate inn1    inn1
+    MFN2       hv_pmos 0.3  1    1  bulkn     floor_gate inn2    inn2
 }
 
 # DIVIDER

@@ -417,8 +417,8 @@ N 2580 1700 2540 1700 {}
 C {lab_pin.sym} 2540 1700 0 0 {name=l88 sig_type=std_logic lab=floor_bias}
 N 2620 1700 2660 1700 {}
 C {lab_pin.sym} 2660 1700 2 0 {name=l89 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1700 0 0 {name=MFSINK l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.1005p ad=0.1005p ps=1.34u pd=1.34u}
-T {0.15/1 of the diode: 0.33 nA of replica current} 3270 1690 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1700 0 0 {name=MFSINK l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {equal to the diode: 2.2 nA, nodes stiff enough for the transient operating point at 0 C} 3270 1690 0 0 0.16 0.16 {}
 N 3220 1670 3220 1630 {}
 C {lab_pin.sym} 3220 1630 0 0 {name=l90 sig_type=std_logic lab=floor_gate}
 N 3220 1730 3220 1770 {}
@@ -438,7 +438,7 @@ C {lab_pin.sym} 3140 1300 0 0 {name=l96 sig_type=std_logic lab=floor_mid}
 N 3220 1300 3260 1300 {}
 C {lab_pin.sym} 3260 1300 2 0 {name=l97 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1500 0 0 {name=MFREPH l=0.5u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=11p ad=9.5p ps=64.4u pd=53.8u}
-T {hv replica, wide so the gate line keeps 40 mV over vss at slow_cold} 3270 1490 0 0 0.16 0.16 {}
+T {hv replica, wide: the gate line sits 0.15 V over vss at typical} 3270 1490 0 0 0.16 0.16 {}
 N 3220 1470 3220 1430 {}
 C {lab_pin.sym} 3220 1430 0 0 {name=l98 sig_type=std_logic lab=floor_mid}
 N 3220 1530 3220 1570 {}
@@ -447,8 +447,8 @@ N 3180 1500 3140 1500 {}
 C {lab_pin.sym} 3140 1500 0 0 {name=l100 sig_type=std_logic lab=floor_gate}
 N 3220 1500 3260 1500 {}
 C {lab_pin.sym} 3260 1500 2 0 {name=l101 sig_type=std_logic lab=floor_mid}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1400 0 0 {name=MFP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {floor, W 2u: under 1 nS of junction edge at 70 C} 3970 1390 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1400 0 0 {name=MFP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {floor, 0.3/1 um: 20 to 40 pS a bulk at 0 C} 3970 1390 0 0 0.16 0.16 {}
 N 3920 1370 3920 1330 {}
 C {lab_pin.sym} 3920 1330 0 0 {name=l102 sig_type=std_logic lab=inp1}
 N 3920 1430 3920 1470 {}
@@ -457,8 +457,8 @@ N 3880 1400 3840 1400 {}
 C {lab_pin.sym} 3840 1400 0 0 {name=l104 sig_type=std_logic lab=floor_gate}
 N 3920 1400 3960 1400 {}
 C {lab_pin.sym} 3960 1400 2 0 {name=l105 sig_type=std_logic lab=inp1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1400 0 0 {name=MFP2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {floor, W 2u: under 1 nS of junction edge at 70 C} 4570 1390 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1400 0 0 {name=MFP2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {floor, 0.3/1 um: 20 to 40 pS a bulk at 0 C} 4570 1390 0 0 0.16 0.16 {}
 N 4520 1370 4520 1330 {}
 C {lab_pin.sym} 4520 1330 0 0 {name=l106 sig_type=std_logic lab=inp2}
 N 4520 1430 4520 1470 {}
@@ -467,8 +467,8 @@ N 4480 1400 4440 1400 {}
 C {lab_pin.sym} 4440 1400 0 0 {name=l108 sig_type=std_logic lab=floor_gate}
 N 4520 1400 4560 1400 {}
 C {lab_pin.sym} 4560 1400 2 0 {name=l109 sig_type=std_logic lab=inp2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1700 0 0 {name=MFN1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {floor, W 2u: under 1 nS of junction edge at 70 C} 3970 1690 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1700 0 0 {name=MFN1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {floor, 0.3/1 um: 20 to 40 pS a bulk at 0 C} 3970 1690 0 0 0.16 0.16 {}
 N 3920 1670 3920 1630 {}
 C {lab_pin.sym} 3920 1630 0 0 {name=l110 sig_type=std_logic lab=inn1}
 N 3920 1730 3920 1770 {}
@@ -477,8 +477,8 @@ N 3880 1700 3840 1700 {}
 C {lab_pin.sym} 3840 1700 0 0 {name=l112 sig_type=std_logic lab=floor_gate}
 N 3920 1700 3960 1700 {}
 C {lab_pin.sym} 3960 1700 2 0 {name=l113 sig_type=std_logic lab=inn1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1700 0 0 {name=MFN2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {floor, W 2u: under 1 nS of junction edge at 70 C} 4570 1690 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1700 0 0 {name=MFN2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {floor, 0.3/1 um: 20 to 40 pS a bulk at 0 C} 4570 1690 0 0 0.16 0.16 {}
 N 4520 1670 4520 1630 {}
 C {lab_pin.sym} 4520 1630 0 0 {name=l114 sig_type=std_logic lab=inn2}
 N 4520 1730 4520 1770 {}

@@ -142,6 +142,39 @@ through their former runner script. Those decks now run through
 - **nbias diode mismatch.** A single-unit diode carried 43% of the f0 variance. It
   is now 16 units.
 
+## Bulk network
+
+Figures are from `signoff sim` runs of the noise and THD benches and of probe copies
+of char/ota_bulk.sp; the bulk-network attempts record has the table.
+
+- **Floor from vdd.** A floor device on a gate line one hv replica VSG below vdd goes
+  as exp(-(vdd - vbulk) / (n UT)), 17 times stronger at fast_hot_low than at
+  slow_cold_high. Sized for Newton iteration at slow_cold_high (12 pS), it rectified
+  the swing at fast_hot_low, where it was 200 pS, and THD went from 1.49% to 2.16%.
+  An lv replica in series now puts the lv threshold in the gate line, so the floor
+  is strong cold and weak hot.
+- **lv floor.** An lv floor device on the same line was strong at 0 C and low vdd
+  (102 pS at slow_cold) and still lost Newton iteration at slow_cold, and THD rose
+  to 1.97% there. The floor devices are hv.
+- **Floor alone.** Without the hv pairs Newton iteration failed at both cold corners,
+  and the bulks lost their odd path at 70 C (3.05% THD at fast_hot_low without the
+  pairs). The pairs stay.
+- **Floor bias at 0 C.** With the floor source a 0.3/20 um copy of the Iset diode,
+  `op` converged at slow_cold_high with settle high but the THD transient's own
+  operating point fell back to a transient one. A 1/10 um copy into a 1/10 um diode,
+  with a 0.15/10 um sink, converges in both.
+- **Bulk nodeset.** The fixture's nodeset of every bulk 24 mV above vdd/2 stopped
+  Newton iteration at slow_cold_high once the floor held the bulks within 2 mV of
+  their slots. It is gone.
+- **Well diode in the macro.** The kit's n-well to substrate diode on each bulk kept
+  the noise bench's DC point at every corner, but the THD transient's operating
+  point at slow_cold_high fell back. The biquad keeps the well capacitance, and the
+  OTA-alone characterisation carries the diode and reports its current.
+- **Drift deck at 0 C.** char/f0_drift.sp holds each bulk through a 1e12 H choke.
+  With the chokes in the netlist Newton iteration fails at slow_cold_high, although
+  the same deck without them converges in both states, so the drift there is not
+  measured.
+
 ## Layout
 
 The capacitances below come from `signoff extract` of the drawn mimo_ota at each
