@@ -34,8 +34,7 @@ actrl [ctrl_clk ctrl_rst_n ctrl_avdd_good ctrl_code_in2 ctrl_code_in1 ctrl_code_
 * LOGIC PINS
 * The wrapper sends code[2] and settle inverted and these bridges invert them back.
 * d_cosim holds every output at zero until Icarus starts at the first time step, so
-* the operating point sees the reset values (code 4, settle high, enables low). The
-* high settle there ties each bulk and keeps the cold point solvable.
+* the run starts from the reset values (code 4, settle high, enables low).
 aoutputs [ctrl_code1 ctrl_code0 ctrl_lp_en ctrl_buf_en ctrl_inj_en]
 + [code1_drive code0_drive lp_en_drive buf_en_drive inj_en_drive] ctrl_output
 aoutputs_inverted [ctrl_code2_n ctrl_settle_n] [code2_drive settle_drive] ctrl_output_inverted

@@ -1,5 +1,5 @@
 * SUPPLY AND REFERENCES
-vsupply vdd 0 dc {vdd} pwl(0 {supply_start} 100u {vdd})
+vsupply vdd 0 dc {supply_start} pwl(0 {supply_start} 100u {vdd})
 vreference vref_source 0 {vdd/2}
 rreference vref_source vref 100k
 ireference iref 0 {iref_bench}

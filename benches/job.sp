@@ -29,7 +29,9 @@ shell touch msieve_ctrl.check
 shell iverilog -g2012 -s msieve_ctrl_cosim -o msieve_ctrl.vvp $ROOT/tb/msieve_ctrl_cosim.sv $ROOT/rtl/msieve_ctrl.sv || rm -f msieve_ctrl.check
 source msieve_ctrl.check
 
-tran 10u 40m 0 10u
+* POWER-UP
+* From every node at 0 V (uic), the unpowered macro, as in the startup bench.
+tran 10u 40m 0 10u uic
 
 * SETTLE FROM THE LOGIC
 * settle must fall 66 to 68 clock periods after the rail becomes valid (two

@@ -21,9 +21,10 @@ source msieve_ctrl.check
 * The supply ramps from 0 to vdd in 100 us, so it reaches 90% at 90 us and the run
 * ends 10 ms later. At slow_cold a 20 us step limit stopped the run on a step too
 * small while bp and lp slewed up from ground (40 pF on tens of nanoamps takes about
-* 0.3 ms), and 5 us carries it through.
-option itl1=5000
-tran 10u 10.09m 0 5u
+* 0.3 ms), and 5 us carries it through. The run starts from every node at 0 V (uic),
+* the unpowered macro, because with the rail at zero its inner nodes have no DC level
+* to solve for; an operating point at full supply would not be the state at t = 0.
+tran 10u 10.09m 0 5u uic
 
 * SETTLE FROM THE LOGIC
 * settle must fall 66 to 68 clock periods after the rail becomes valid (two
