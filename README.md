@@ -47,14 +47,15 @@ signoff/pending, faults 3 of 3 and 1 of 1 caught).
 | Worst slack of the routed control logic | flow | 0.114 ns | slow and fast library corners | 0 ns or more |
 | Violations after detailed routing | flow | 0 | | 0 |
 
-At 0 C Newton iteration finds no DC solution with settle low, although the settled
-state exists (a 600 s transient holds it). The ac, mismatch and testmode benches
-therefore let the bulks settle for 15 s in a transient and record the multitone
-response from that state, so f0, Q and the f0 spread have values at every corner and
-sample. The noise row and the model bench need a DC solution and have none at
-slow_cold and slow_cold_high, and the test-mode transient's operating point is not
-found at slow_cold_high. signoff/pending lists every row that is not met, with its
-reason and best figure. The crossing corners are on the Crossings page, written by
+Each OTA bulk has a designed DC path: hv pseudo-resistor pairs, which carry it at
+70 C, and a replica-biased floor device across each divider capacitor, which carries
+it from 0 C to typical (the mimo_ota page). Newton iteration finds the intended state
+at every corner, and the noise bench prints that state (row dc_state). The ac,
+mismatch, startup and testmode benches still let the bulks settle for 15 s in a
+transient and start their records from that state, the state in which the filter
+works after a settle pulse. The power-up benches (startup, job) start from the
+unpowered macro. signoff/pending lists every row that is not met, with its reason
+and best figure. The crossing corners are on the Crossings page, written by
 `make crossings`.
 
 ## Ports
