@@ -90,7 +90,8 @@ foreach bench $benches {
         set log [file join $out spec $bench $corner run.log]
         if {![regexp -line "^$bench $corner: (.*)\$" $summary -> verdict]} {
             set verdict "signoff printed no line for this run"
-        } elseif {[regexp {^\w+=\S+(, \w+=\S+)*$} $verdict]} {
+        } elseif {[regexp {^\w+=\S+(, \w+=\S+)*( and \d+ more)?$} $verdict]} {
+            # signoff shortens a long list of figures with "and N more"; the log has them all
             set verdict [read_figures $log $corner]
         }
         if {$verdict ne {}} {

@@ -1,19 +1,12 @@
 # Characterisation
 
-These figures come from the schematic netlists (build/netlist, written by xschem) and the SPICE levels in spice/, simulated with ngspice-45 at commit c760c47. They were made on 2026-12-24 by `make char`, which runs every bench of char/char.toml at the corners typical, slow_cold, fast_hot, fast_hot_low, slow_cold_high of the locked limits and writes this page through char/report.tcl. The run was `signoff sim char/char.toml bank_codes buffer_loop device_gm f0_drift lp_off_op noise_breakdown ota_bias_settled ota_bulk ota_gsweep ota_outputs test_switch_dc --schematic --corner typical,slow_cold,fast_hot,fast_hot_low,slow_cold_high --out build/char -j 2`, and each run's deck, log and netlists are in build/char/spec/BENCH/CORNER. The models, temperature, supply, vlogic and leaf cells of each corner come from signoff. A failed run keeps its column, marked failed, and the reason signoff gave is listed under the table. Rerun `make char` after a change to a cell or a deck.
+These figures come from the schematic netlists (build/netlist, written by xschem) and the SPICE levels in spice/, simulated with ngspice-45 at commit 852a252. They were made on 2026-12-25 by `make char`, which runs every bench of char/char.toml at the corners typical, slow_cold, fast_hot, fast_hot_low, slow_cold_high of the locked limits and writes this page through char/report.tcl. The run was `signoff sim char/char.toml bank_codes buffer_loop device_gm f0_drift lp_off_op noise_breakdown ota_bias_settled ota_bulk ota_gsweep ota_outputs test_switch_dc upset --schematic --corner typical,slow_cold,fast_hot,fast_hot_low,slow_cold_high --out build/char -j 2`, and each run's deck, log and netlists are in build/char/spec/BENCH/CORNER. The models, temperature, supply, vlogic and leaf cells of each corner come from signoff. A failed run keeps its column, marked failed, and the reason signoff gave is listed under the table. Rerun `make char` after a change to a cell or a deck.
 
 Runs failed for these decks:
 
-- f0_drift at typical, slow_cold, slow_cold_high
-- lp_off_op at slow_cold, slow_cold_high
-- noise_breakdown at slow_cold, slow_cold_high
-- ota_bulk at slow_cold_high
-- ota_gsweep at slow_cold, slow_cold_high
-- ota_outputs at slow_cold, slow_cold_high
-
-A run whose operating point fell back to a transient one is refused. At 0 C each bulk sees about 1e-14 S and Newton iteration finds no settle-low DC point, so the decks that take that point from `op` fail at the cold corners. The benches take it from a 20 s transient instead (benches/settle.sp).
-
-The fallback also struck above 0 C (f0_drift at typical), which the cold-corner cause does not explain.
+- f0_drift at slow_cold_high
+- ota_bulk at typical, slow_cold, fast_hot, fast_hot_low, slow_cold_high
+- upset at slow_cold
 
 ## bank_codes
 
@@ -72,16 +65,14 @@ monotone_sieve f0 in the settle-pulse bulk state and in the settled bulk state, 
 
 | figure | typical | slow_cold | fast_hot | fast_hot_low | slow_cold_high |
 |---|---|---|---|---|---|
-| f0_pulse_hz | failed | failed | 427.941 | 349.061 | failed |
-| f0_settled_hz | failed | failed | 429.903 | 350.201 | failed |
-| drift_pct | failed | failed | -0.456405 | -0.325499 | failed |
-| ota1_bulkp_pulse_mv | failed | failed | 1.45243E-06 | -7.43664E-06 | failed |
-| ota1_bulkp_settled_mv | failed | failed | -11.9603 | -8.5422 | failed |
+| f0_pulse_hz | 441.308 | 434.647 | 427.841 | 348.98 | failed |
+| f0_settled_hz | 440.091 | 434.405 | 429.8 | 350.108 | failed |
+| drift_pct | 0.276602 | 0.0556853 | -0.455678 | -0.322243 | failed |
+| ota1_bulkp_pulse_mv | 2.67809E-06 | 5.32417E-07 | 1.4455E-06 | -7.43313E-06 | failed |
+| ota1_bulkp_settled_mv | 6.08769 | 1.02915 | -11.8048 | -8.27927 | failed |
 
 Failed runs:
 
-- typical: the post of bench f0_drift exited with 1: post: the operating point fell back to a transient one (see run.log); see build/char/spec/f0_drift/typical/post.log
-- slow_cold: the measure f0_settled found nothing, and other figures rest on it; see build/char/spec/f0_drift/slow_cold/run.log
 - slow_cold_high: the measure f0_settled found nothing, and other figures rest on it; see build/char/spec/f0_drift/slow_cold_high/run.log
 
 ## lp_off_op
@@ -90,35 +81,30 @@ monotone_sieve operating point with lp_en low: offsets, T-switch leakage and the
 
 | figure | typical | slow_cold | fast_hot | fast_hot_low | slow_cold_high |
 |---|---|---|---|---|---|
-| vo_mv | -3.81268 | failed | -2.98518 | -4.88072 | failed |
-| lp_mv | 0.845935 | failed | -1.10399 | -0.688077 | failed |
-| bp_mv | -1.51843 | failed | -2.14647 | -2.98862 | failed |
-| lp3_mv | -0.287485 | failed | 0.000577224 | -0.0208307 | failed |
-| tmid_mv | -0.000546541 | failed | -7.52257E-05 | -0.000114967 | failed |
-| ota3_out_pa | 0.0150768 | failed | 0.131341 | 0.0917103 | failed |
-| switch_lp_pa | -0.0152285 | failed | -0.129213 | -0.0885114 | failed |
-| switch_gds_ns | 0.000133888 | failed | 0.00191269 | 0.00475568 | failed |
-| ota1_tail_vds_mv | 193.479 | failed | 313.68 | 262.681 | failed |
-| ota1_pair_vds_mv | 241.427 | failed | 237.667 | 189.34 | failed |
-| ota1_vsb_mv | 83.6455 | failed | 25.3426 | 23.7388 | failed |
-| ota1_bulk_mv | 24.0396 | failed | -14.1083 | -11.5323 | failed |
-| ota2_tail_vds_mv | 193.353 | failed | 313.723 | 262.674 | failed |
-| ota2_pair_vds_mv | 241.643 | failed | 237.818 | 189.58 | failed |
-| ota2_vsb_mv | 82.6601 | failed | 24.661 | 22.7843 | failed |
-| ota2_bulk_mv | 24.5822 | failed | -13.3854 | -10.483 | failed |
-| ota3_tail_vds_mv | 193.366 | failed | 313.585 | 262.553 | failed |
-| ota3_pair_vds_mv | 241.704 | failed | 237.961 | 189.744 | failed |
-| ota3_vsb_mv | 82.3516 | failed | 23.9869 | 21.8874 | failed |
-| ota3_bulk_mv | 24.2955 | failed | -12.571 | -9.43417 | failed |
-| ota4_tail_vds_mv | 193.526 | failed | 313.716 | 262.761 | failed |
-| ota4_pair_vds_mv | 241.225 | failed | 237.584 | 189.119 | failed |
-| ota4_vsb_mv | 84.6177 | failed | 25.8636 | 24.9051 | failed |
-| ota4_bulk_mv | 24.1716 | failed | -14.6989 | -12.854 | failed |
-
-Failed runs:
-
-- slow_cold: the post of bench lp_off_op exited with 1: post: the operating point fell back to a transient one (see run.log); see build/char/spec/lp_off_op/slow_cold/post.log
-- slow_cold_high: the post of bench lp_off_op exited with 1: post: the operating point fell back to a transient one (see run.log); see build/char/spec/lp_off_op/slow_cold_high/post.log
+| vo_mv | -3.11509 | -5.10452 | -2.94618 | -4.7756 | -2.20968 |
+| lp_mv | 0.333187 | 0.669694 | -1.14152 | -0.676353 | 0.269972 |
+| bp_mv | -1.37074 | -2.01813 | -2.14372 | -2.94549 | -0.924618 |
+| lp3_mv | -0.279475 | -79.0522 | 0.00073564 | -0.0213493 | -6.40617 |
+| tmid_mv | -0.00054657 | -0.00596331 | -7.52313E-05 | -0.000114953 | -0.00210421 |
+| ota3_out_pa | 0.0150779 | 0.000894211 | 0.131341 | 0.0917077 | 0.00283927 |
+| switch_lp_pa | -0.0151599 | -0.00200033 | -0.12914 | -0.0885679 | -0.00298844 |
+| switch_gds_ns | 0.000133842 | 1.73122E-05 | 0.00191269 | 0.0047557 | 2.27384E-05 |
+| ota1_tail_vds_mv | 196.606 | 128.917 | 313.653 | 262.626 | 159.419 |
+| ota1_pair_vds_mv | 238.299 | 201.812 | 237.693 | 189.396 | 270.896 |
+| ota1_vsb_mv | 98.8087 | 147.105 | 25.2166 | 23.4751 | 165.656 |
+| ota1_bulk_mv | 5.73245 | -1.1115 | -13.9557 | -11.2131 | 0.793856 |
+| ota2_tail_vds_mv | 196.553 | 128.791 | 313.698 | 262.619 | 159.367 |
+| ota2_pair_vds_mv | 238.441 | 201.971 | 237.843 | 189.635 | 270.985 |
+| ota2_vsb_mv | 98.1925 | 146.354 | 24.5429 | 22.5239 | 165.251 |
+| ota2_bulk_mv | 5.84414 | 1.34655 | -13.2423 | -10.1678 | 1.01351 |
+| ota3_tail_vds_mv | 196.533 | 128.805 | 313.557 | 262.496 | 159.361 |
+| ota3_pair_vds_mv | 238.537 | 202.16 | 237.989 | 189.8 | 271.071 |
+| ota3_vsb_mv | 97.7362 | 145.505 | 23.8623 | 21.6072 | 164.855 |
+| ota3_bulk_mv | 5.76047 | 0.763748 | -12.4196 | -9.09646 | 0.851328 |
+| ota4_tail_vds_mv | 196.661 | 129.091 | 313.687 | 262.706 | 159.487 |
+| ota4_pair_vds_mv | 238.088 | 201.228 | 237.612 | 189.174 | 270.654 |
+| ota4_vsb_mv | 99.8172 | 149.817 | 25.7284 | 24.6443 | 166.77 |
+| ota4_bulk_mv | 5.82315 | -4.1702 | -14.5351 | -12.5381 | -1.3732 |
 
 ## noise_breakdown
 
@@ -126,35 +112,30 @@ monotone_sieve output noise at vo, 10 Hz to 2 kHz, by device group (char/noise_b
 
 | figure | typical | slow_cold | fast_hot | fast_hot_low | slow_cold_high |
 |---|---|---|---|---|---|
-| total_uv | 326.224 | failed | 380.2 | 360.177 | failed |
-| ota1_uv | 245.42 | failed | 266.639 | 253.1 | failed |
-| ota1_input_uv | 147.357 | failed | 157.24 | 152.633 | failed |
-| ota1_outp_uv | 101.199 | failed | 115.763 | 115.165 | failed |
-| ota1_outn_uv | 168.154 | failed | 181.578 | 165.831 | failed |
-| ota2_uv | 130.018 | failed | 136.856 | 125.905 | failed |
-| ota3_uv | 1.79134 | failed | 1.73487 | 1.57644 | failed |
-| ota4_uv | 169.463 | failed | 198.764 | 193.736 | failed |
-| pseudo_uv | 22.0106 | failed | 122.721 | 109.909 | failed |
-| settle_uv | 4.17044 | failed | 9.15937 | 11.6031 | failed |
-| bank_uv | 7.47241 | failed | 7.6411 | 7.45618 | failed |
-| others_uv | 2.84482 | failed | 3.70267 | 3.05535 | failed |
-| flicker_uv | 200.793 | failed | 207.388 | 204.101 | failed |
-| flicker_pct | 37.8849 | failed | 29.7539 | 32.1114 | failed |
-| top1_device | xota1.xmquartn_a.nsg13_lv_nmos | failed | xota4.xminp.nsg13_lv_pmos | xota4.xminp.nsg13_lv_pmos | failed |
-| top1_uv | 81.8795 | failed | 91.9139 | 87.5302 | failed |
-| top2_device | xota1.xmquartp_a.nsg13_lv_nmos | failed | xota4.xminn.nsg13_lv_pmos | xota4.xminn.nsg13_lv_pmos | failed |
-| top2_uv | 81.6202 | failed | 91.6845 | 87.0952 | failed |
-| top3_device | xota1.xminn.nsg13_lv_pmos | failed | xota1.xmquartn_a.nsg13_lv_nmos | xota1.xmquartn_a.nsg13_lv_nmos | failed |
-| top3_uv | 76.3165 | failed | 87.5213 | 81.1192 | failed |
-| top4_device | xota1.xminp.nsg13_lv_pmos | failed | xota1.xmquartp_a.nsg13_lv_nmos | xota1.xmquartp_a.nsg13_lv_nmos | failed |
-| top4_uv | 76.0593 | failed | 87.3552 | 80.888 | failed |
-| top5_device | xota4.xminp.nsg13_lv_pmos | failed | xota1.xminn.nsg13_lv_pmos | xota1.xminn.nsg13_lv_pmos | failed |
-| top5_uv | 75.7357 | failed | 79.9245 | 77.9876 | failed |
-
-Failed runs:
-
-- slow_cold: the post of bench noise_breakdown exited with 1: post: the operating point fell back to a transient one (see run.log); see build/char/spec/noise_breakdown/slow_cold/post.log
-- slow_cold_high: the post of bench noise_breakdown exited with 1: post: the operating point fell back to a transient one (see run.log); see build/char/spec/noise_breakdown/slow_cold_high/post.log
+| total_uv | 327.958 | 308.195 | 380.288 | 360.427 | 324.355 |
+| ota1_uv | 243.854 | 229.611 | 266.717 | 253.251 | 241.234 |
+| ota1_input_uv | 146.165 | 139.009 | 157.355 | 152.847 | 141.58 |
+| ota1_outp_uv | 100.428 | 93.7467 | 115.683 | 115.014 | 93.8768 |
+| ota1_outn_uv | 167.376 | 156.874 | 181.644 | 165.969 | 171.277 |
+| ota2_uv | 129.208 | 122.523 | 137.033 | 126.247 | 131.193 |
+| ota3_uv | 1.79729 | 0.441012 | 1.73572 | 1.5785 | 1.87912 |
+| ota4_uv | 168.402 | 159.043 | 198.403 | 193.079 | 159.346 |
+| pseudo_uv | 54.3727 | 43.2699 | 123.212 | 111.155 | 65.8768 |
+| settle_uv | 3.83277 | 1.22753 | 9.11476 | 11.4454 | 1.75486 |
+| bank_uv | 7.44415 | 8.67479 | 7.64924 | 7.46641 | 7.39867 |
+| others_uv | 2.85432 | 2.62771 | 3.7054 | 3.06126 | 2.955 |
+| flicker_uv | 199.16 | 198.128 | 207.202 | 203.772 | 199.54 |
+| flicker_pct | 36.8781 | 41.3278 | 29.6869 | 31.9633 | 37.846 |
+| top1_device | xota1.xmquartn_a.nsg13_lv_nmos | xota1.xmquartn_a.nsg13_lv_nmos | xota4.xminp.nsg13_lv_pmos | xota4.xminp.nsg13_lv_pmos | xota1.xmquartn_a.nsg13_lv_nmos |
+| top1_uv | 81.4675 | 78.2469 | 91.6344 | 87.0137 | 83.8916 |
+| top2_device | xota1.xmquartp_a.nsg13_lv_nmos | xota1.xmquartp_a.nsg13_lv_nmos | xota4.xminn.nsg13_lv_pmos | xota4.xminn.nsg13_lv_pmos | xota1.xmquartp_a.nsg13_lv_nmos |
+| top2_uv | 81.2097 | 77.642 | 91.4003 | 86.5741 | 83.6138 |
+| top3_device | xota1.xminn.nsg13_lv_pmos | xota1.xminn.nsg13_lv_pmos | xota1.xmquartn_a.nsg13_lv_nmos | xota1.xmquartn_a.nsg13_lv_nmos | xota1.xminn.nsg13_lv_pmos |
+| top3_uv | 75.6185 | 73.5083 | 87.5165 | 81.1162 | 73.741 |
+| top4_device | xota1.xminp.nsg13_lv_pmos | xota1.xminp.nsg13_lv_pmos | xota1.xmquartp_a.nsg13_lv_nmos | xota1.xmquartp_a.nsg13_lv_nmos | xota1.xminp.nsg13_lv_pmos |
+| top4_uv | 75.3655 | 73.1213 | 87.3501 | 80.8844 | 73.5379 |
+| top5_device | xota4.xminp.nsg13_lv_pmos | xota4.xminp.nsg13_lv_pmos | xota1.xminn.nsg13_lv_pmos | xota1.xminn.nsg13_lv_pmos | xota4.xminp.nsg13_lv_pmos |
+| top5_uv | 75.2505 | 72.8952 | 79.9895 | 78.113 | 72.8704 |
 
 ## ota_bias_settled
 
@@ -162,56 +143,38 @@ mimo_ota bias point from bias_bank with settle high, bulks held at their slots (
 
 | figure | typical | slow_cold | fast_hot | fast_hot_low | slow_cold_high |
 |---|---|---|---|---|---|
-| iset_na_code4 | 19.9068 | 19.839 | 19.9934 | 19.6359 | 20.1208 |
-| vb_mv_code4 | 169.959 | 124.691 | 181.709 | 132.896 | 197.737 |
-| tail_vds_mv_code4 | 197.552 | 128.939 | 311.478 | 261.016 | 159.511 |
-| tail_vds_ut_code4 | 7.63814 | 5.47807 | 10.5339 | 8.82727 | 6.77695 |
-| pair_vds_mv_code4 | 237.515 | 202.031 | 240.076 | 191.289 | 270.927 |
-| pair_vds_ut_code4 | 9.18327 | 8.58344 | 8.11912 | 6.46918 | 11.5105 |
-| vsb_mv_code4 | 102.448 | 146.061 | 13.522 | 13.9843 | 165.489 |
-| iset_pin_mv_code4 | 312.206 | 193.132 | 450.893 | 351.603 | 292.693 |
-| iset_na_code7 | 31.9949 | 31.7969 | 32.416 | 31.81 | 32.2489 |
-| vb_mv_code7 | 134.329 | 95.0423 | 141.292 | 96.88 | 164.67 |
-| tail_vds_mv_code7 | 214.224 | 141.884 | 329.993 | 275.86 | 175.272 |
-| tail_vds_ut_code7 | 8.28273 | 6.02802 | 11.16 | 9.32928 | 7.44653 |
-| pair_vds_mv_code7 | 202.803 | 172.572 | 201.486 | 156.474 | 238.628 |
-| pair_vds_ut_code7 | 7.84117 | 7.33184 | 6.81405 | 5.29178 | 10.1383 |
-| vsb_mv_code7 | 85.776 | 133.116 | -4.99317 | -0.859793 | 149.728 |
-| iset_pin_mv_code7 | 295.725 | 178.107 | 431.811 | 332.58 | 277.644 |
+| iset_na_code4 | 19.9067 | 19.8389 | 19.9935 | 19.636 | 20.1207 |
+| vb_mv_code4 | 169.959 | 124.691 | 181.709 | 132.896 | 197.738 |
+| tail_vds_mv_code4 | 197.553 | 128.939 | 311.478 | 261.016 | 159.511 |
+| tail_vds_ut_code4 | 7.63816 | 5.47808 | 10.5339 | 8.82729 | 6.77694 |
+| pair_vds_mv_code4 | 237.516 | 202.031 | 240.076 | 191.289 | 270.928 |
+| pair_vds_ut_code4 | 9.18327 | 8.58344 | 8.11913 | 6.46918 | 11.5106 |
+| vsb_mv_code4 | 102.447 | 146.061 | 13.5216 | 13.9839 | 165.489 |
+| iset_pin_mv_code4 | 312.207 | 193.133 | 450.893 | 351.603 | 292.693 |
+| iset_na_code7 | 31.9949 | 31.7967 | 32.4159 | 31.8101 | 32.249 |
+| vb_mv_code7 | 134.329 | 95.0444 | 141.292 | 96.8801 | 164.669 |
+| tail_vds_mv_code7 | 214.225 | 141.882 | 329.994 | 275.86 | 175.272 |
+| tail_vds_ut_code7 | 8.28276 | 6.02797 | 11.16 | 9.3293 | 7.44657 |
+| pair_vds_mv_code7 | 202.803 | 172.574 | 201.486 | 156.474 | 238.627 |
+| pair_vds_ut_code7 | 7.84116 | 7.33192 | 6.81406 | 5.29179 | 10.1382 |
+| vsb_mv_code7 | 85.7753 | 133.118 | -4.99383 | -0.860341 | 149.728 |
+| iset_pin_mv_code7 | 295.726 | 178.107 | 431.812 | 332.581 | 277.645 |
 
 ## ota_bulk
 
-mimo_ota slot transconductance against frequency and the DC current into bulkp by device, biased from bias_bank at code 4 (char/ota_bulk.sp).
+mimo_ota bulk network at code 4, biased from bias_bank: DC current into bulkp by device, the bulk's DC conductance and its window, slot transconductance against frequency (char/ota_bulk.sp).
 
 | figure | typical | slow_cold | fast_hot | fast_hot_low | slow_cold_high |
 |---|---|---|---|---|---|
-| vsb_mv | 82.4285 | 114.484 | 23.9222 | 21.7949 | failed |
-| bulk_offset_mv | 24.1572 | 37.9632 | -12.594 | -9.45566 | failed |
-| tail_vds_mv | 193.414 | 122.553 | 313.672 | 262.661 | failed |
-| pair_vds_mv | 241.646 | 208.441 | 237.884 | 189.643 | failed |
-| vb_mv | 169.959 | 124.693 | 181.709 | 132.896 | failed |
-| idd_na | 158.969 | 157.495 | 164.202 | 160.939 | failed |
-| input_pa | 0.018939 | 0.00336 | -3.10842 | -2.42674 | failed |
-| partner_pa | 0.0546716 | 0.00406729 | 0.73316 | 0.659029 | failed |
-| pseudo_pa | -0.0699942 | -0.0028308 | 2.4069 | 1.78409 | failed |
-| settle_pa | -0.00577137 | -0.000853595 | -0.0469839 | -0.0441296 | failed |
-| sum_pa | -0.00215489 | 0.0037429 | -0.0153408 | -0.0277506 | failed |
-| slot1_g10_ns | 55.7518 | 60.4759 | 41.3482 | 40.6547 | failed |
-| slot1_beta10 | 0.427597 | 0.435084 | 0.351877 | 0.354013 | failed |
-| slot1_g430_ns | 55.9431 | 60.4743 | 49.4282 | 49.7428 | failed |
-| slot1_phase430_deg | -0.627602 | -0.624205 | 0.510049 | 0.414207 | failed |
-| slot1_beta430 | 0.429086 | 0.435089 | 0.420659 | 0.433176 | failed |
-| slot1_g2000_ns | 55.8905 | 60.4251 | 49.4939 | 49.7768 | failed |
-| slot2_g10_ns | 55.7509 | 60.4759 | 41.2153 | 40.1324 | failed |
-| slot2_beta10 | 0.42759 | 0.435084 | 0.350746 | 0.349464 | failed |
-| slot2_g430_ns | 55.9431 | 60.4743 | 49.4263 | 49.7378 | failed |
-| slot2_phase430_deg | -0.627318 | -0.624155 | 0.530584 | 0.481688 | failed |
-| slot2_beta430 | 0.429086 | 0.435089 | 0.420643 | 0.433132 | failed |
-| slot2_g2000_ns | 55.8905 | 60.4251 | 49.4938 | 49.7766 | failed |
+| (no figures) | failed | failed | failed | failed | failed |
 
 Failed runs:
 
-- slow_cold_high: the post of bench ota_bulk exited with 1: post: the operating point fell back to a transient one (see run.log); see build/char/spec/ota_bulk/slow_cold_high/post.log
+- typical: vsb_mv=97.961, bulk_offset_mv=5.4238, bulkn_offset_mv=5.5294, tail_vds_mv=196.62, pair_vds_mv=238.44, vb_mv=169.96, floor_gate_mv=168.01, idd_na=163.88, input_pa=0.045552, partner_pa=0.077498, settle_pa=-0.0049789, well_pa=-0.0028209, pseudo_pa=-0.013787, floor_pa=-0.096605, sum_pa=0.0048576, g_bulk_ps=27.278, g_least_ps=5.2386, c_bulk_ff=892.26, g_most_phase_ps=42.078, slot1_g10_ns=55.998, slot1_beta10=0.42559, slot1_g430_ns=57.028, slot1_phase430_deg=-0.61063, slot1_beta430=0.43339, slot1_g2000_ns=56.975, slot2_g10_ns=55.994, slot2_beta10=0.42556, slot2_g430_ns=57.028, slot2_phase430_deg=-0.61035, slot2_beta430=0.43339 and 1 more
+- slow_cold: vsb_mv=145.54, bulk_offset_mv=0.63006, bulkn_offset_mv=0.67253, tail_vds_mv=128.83, pair_vds_mv=202.14, vb_mv=124.69, floor_gate_mv=8.1375, idd_na=160.5, input_pa=0.0077034, partner_pa=0.0081631, settle_pa=-0.00062805, well_pa=-0.00057058, pseudo_pa=-3.1784e-05, floor_pa=-0.010881, sum_pa=0.0037547, g_bulk_ps=19.395, g_least_ps=0.66672, c_bulk_ff=967.57, g_most_phase_ps=45.63, slot1_g10_ns=62.645, slot1_beta10=0.44281, slot1_g430_ns=62.147, slot1_phase430_deg=-0.66543, slot1_beta430=0.4393, slot1_g2000_ns=62.096, slot2_g10_ns=62.644, slot2_beta10=0.44281, slot2_g430_ns=62.147, slot2_phase430_deg=-0.66538, slot2_beta430=0.4393 and 1 more
+- fast_hot: vsb_mv=26.631, bulk_offset_mv=-15.877, bulkn_offset_mv=-15.891, tail_vds_mv=314.25, pair_vds_mv=237.31, vb_mv=181.71, floor_gate_mv=442.38, idd_na=170.8, input_pa=-2.9573, partner_pa=0.83056, settle_pa=-0.048643, well_pa=-0.95688, pseudo_pa=3.0869, floor_pa=0.055684, sum_pa=0.010333, g_bulk_ps=303.87, g_least_ps=142.38, c_bulk_ff=818.05, g_most_phase_ps=38.579, slot1_g10_ns=41.981, slot1_beta10=0.35665, slot1_g430_ns=49.982, slot1_phase430_deg=0.55551, slot1_beta430=0.42463, slot1_g2000_ns=50.061, slot2_g10_ns=41.855, slot2_beta10=0.35557, slot2_g430_ns=49.98, slot2_phase430_deg=0.57594, slot2_beta430=0.42462 and 1 more
+- fast_hot_low: vsb_mv=24.4, bulk_offset_mv=-12.613, bulkn_offset_mv=-12.612, tail_vds_mv=263.21, pair_vds_mv=189.09, vb_mv=132.9, floor_gate_mv=346.49, idd_na=167.27, input_pa=-2.2838, partner_pa=0.75011, settle_pa=-0.049968, well_pa=-0.95605, pseudo_pa=2.4107, floor_pa=0.11366, sum_pa=-0.015359, g_bulk_ps=301.12, g_least_ps=115.44, c_bulk_ff=972.59, g_most_phase_ps=45.867, slot1_g10_ns=41.573, slot1_beta10=0.36142, slot1_g430_ns=50.177, slot1_phase430_deg=0.40896, slot1_beta430=0.43624, slot1_g2000_ns=50.218, slot2_g10_ns=41.077, slot2_beta10=0.35711, slot2_g430_ns=50.171, slot2_phase430_deg=0.47616, slot2_beta430=0.43619 and 1 more
+- slow_cold_high: vsb_mv=164.92, bulk_offset_mv=0.68898, bulkn_offset_mv=0.77666, tail_vds_mv=159.39, pair_vds_mv=271.05, vb_mv=197.74, floor_gate_mv=38.853, idd_na=164.54, input_pa=0.011725, partner_pa=0.012512, settle_pa=-0.00094134, well_pa=-0.0006707, pseudo_pa=-3.4757e-05, floor_pa=-0.019823, sum_pa=0.0027677, g_bulk_ps=30.777, g_least_ps=1.0284, c_bulk_ff=813.8, g_most_phase_ps=38.379, slot1_g10_ns=64.574, slot1_beta10=0.4422, slot1_g430_ns=62.504, slot1_phase430_deg=-0.70726, slot1_beta430=0.42795, slot1_g2000_ns=62.455, slot2_g10_ns=64.572, slot2_beta10=0.44219, slot2_g430_ns=62.504, slot2_phase430_deg=-0.7072, slot2_beta430=0.42795 and 1 more
 
 ## ota_gsweep
 
@@ -219,34 +182,29 @@ mimo_ota slot transconductance and bias point, biased from bias_bank (char/ota_g
 
 | figure | typical | slow_cold | fast_hot | fast_hot_low | slow_cold_high |
 |---|---|---|---|---|---|
-| g_ns | 55.9486 | failed | 49.4262 | 49.7414 | failed |
-| ratio_n | -0.249673 | failed | -0.24932 | -0.249342 | failed |
-| beta_p | 0.429084 | failed | 0.420659 | 0.433176 | failed |
-| beta_n | 0.42908 | failed | 0.420659 | 0.433176 | failed |
-| gmb_eff_ns | 195.586 | failed | 176.246 | 172.245 | failed |
-| iset_na | 19.9068 | failed | 19.9935 | 19.6359 | failed |
-| idd_na | 159.021 | failed | 164.201 | 160.939 | failed |
-| vb_mv | 169.959 | failed | 181.708 | 132.896 | failed |
-| tail_vds_mv | 193.459 | failed | 313.671 | 262.661 | failed |
-| tail_vds_ut | 7.47988 | failed | 10.608 | 8.8829 | failed |
-| pair_vds_mv | 241.557 | failed | 237.883 | 189.643 | failed |
-| pair_vds_ut | 9.33953 | failed | 8.04496 | 6.41353 | failed |
-| bulkp_error_mv | 24.0734 | failed | -12.5909 | -9.45564 | failed |
-| bulkn_error_mv | 23.6683 | failed | -12.5902 | -9.45547 | failed |
-| vsb_mv | 82.8496 | failed | 23.9201 | 21.795 | failed |
-| iset_na_code0 | 3.97124 | failed | 3.94354 | 3.87728 | failed |
-| g_ns_code0 | 11.7233 | failed | 10.1028 | 10.1716 | failed |
-| iset_na_code1 | 7.93754 | failed | 7.89748 | 7.7647 | failed |
-| g_ns_code1 | 23.1011 | failed | 20.0921 | 20.2391 | failed |
-| iset_na_code4 | 19.9069 | failed | 19.9935 | 19.6359 | failed |
-| g_ns_code4 | 55.937 | failed | 49.4262 | 49.7414 | failed |
-| iset_na_code7 | 31.9949 | failed | 32.4157 | 31.8101 | failed |
-| g_ns_code7 | 87.2412 | failed | 77.7863 | 78.19 | failed |
-
-Failed runs:
-
-- slow_cold: the post of bench ota_gsweep exited with 1: post: the operating point fell back to a transient one (see run.log); see build/char/spec/ota_gsweep/slow_cold/post.log
-- slow_cold_high: the post of bench ota_gsweep exited with 1: post: the operating point fell back to a transient one (see run.log); see build/char/spec/ota_gsweep/slow_cold_high/post.log
+| g_ns | 56.4147 | 61.4759 | 49.4211 | 49.7317 | 61.652 |
+| ratio_n | -0.249673 | -0.249889 | -0.249319 | -0.249339 | -0.249844 |
+| beta_p | 0.428802 | 0.434617 | 0.420651 | 0.433172 | 0.422167 |
+| beta_n | 0.428803 | 0.434618 | 0.420651 | 0.433172 | 0.422168 |
+| gmb_eff_ns | 197.345 | 212.172 | 176.231 | 172.212 | 219.055 |
+| iset_na | 19.9069 | 19.839 | 19.9935 | 19.636 | 20.1206 |
+| idd_na | 163.884 | 160.499 | 170.802 | 167.267 | 164.543 |
+| vb_mv | 169.959 | 124.69 | 181.708 | 132.896 | 197.737 |
+| tail_vds_mv | 196.572 | 128.798 | 313.645 | 262.602 | 159.372 |
+| tail_vds_ut | 7.60023 | 5.47205 | 10.6072 | 8.88092 | 6.77104 |
+| pair_vds_mv | 238.488 | 202.162 | 237.909 | 189.703 | 271.062 |
+| pair_vds_ut | 9.22088 | 8.58901 | 8.04584 | 6.41554 | 11.5163 |
+| bulkp_error_mv | 5.66882 | 0.787084 | -12.4433 | -9.11608 | 0.785031 |
+| bulkn_error_mv | 5.73108 | 0.870086 | -12.4425 | -9.11574 | 0.821781 |
+| vsb_mv | 97.7557 | 145.411 | 23.7978 | 21.5142 | 164.841 |
+| iset_na_code0 | 3.97115 | 3.97001 | 3.9436 | 3.87729 | 4.02496 |
+| g_ns_code0 | 11.7644 | 13.0237 | 10.1033 | 10.1709 | 13.0011 |
+| iset_na_code1 | 7.93747 | 7.93159 | 7.89748 | 7.76464 | 8.04263 |
+| g_ns_code1 | 23.2403 | 25.6036 | 20.0909 | 20.2369 | 25.5967 |
+| iset_na_code4 | 19.9068 | 19.839 | 19.9935 | 19.636 | 20.1206 |
+| g_ns_code4 | 56.4142 | 61.4759 | 49.4211 | 49.7317 | 61.652 |
+| iset_na_code7 | 31.995 | 31.7967 | 32.4157 | 31.8099 | 32.249 |
+| g_ns_code7 | 87.8462 | 94.7741 | 77.7763 | 78.1706 | 95.5193 |
 
 ## ota_outputs
 
@@ -254,21 +212,16 @@ mimo_ota output conductances and outp current against output voltage, biased fro
 
 | figure | typical | slow_cold | fast_hot | fast_hot_low | slow_cold_high |
 |---|---|---|---|---|---|
-| g_ns | 55.9424 | failed | 49.4261 | 49.7408 | failed |
-| gout_p_ns | 1.27961 | failed | 1.5285 | 1.64057 | failed |
-| gout_n_ns | 0.295859 | failed | 0.370352 | 0.395253 | failed |
-| gout_p_pct_g | 2.28737 | failed | 3.0925 | 3.29824 | failed |
-| gout_n_pct_g | 0.528864 | failed | 0.749305 | 0.794625 | failed |
-| isig_vref_na | 10.5564 | failed | 9.34178 | 9.14467 | failed |
-| loss_150_pct | 0.405191 | failed | 0.77928 | 0.694478 | failed |
-| loss_low_pct | 0.0989443 | failed | 0.137528 | 0.320086 | failed |
-| loss_high_pct | -0.0346929 | failed | -0.0799022 | -0.0179661 | failed |
-| loss_400_pct | -0.0346929 | failed | -0.0681541 | 0.132639 | failed |
-
-Failed runs:
-
-- slow_cold: the post of bench ota_outputs exited with 1: post: the operating point fell back to a transient one (see run.log); see build/char/spec/ota_outputs/slow_cold/post.log
-- slow_cold_high: the post of bench ota_outputs exited with 1: post: the operating point fell back to a transient one (see run.log); see build/char/spec/ota_outputs/slow_cold_high/post.log
+| g_ns | 56.4146 | 61.4785 | 49.4213 | 49.732 | 61.6537 |
+| gout_p_ns | 1.28017 | 1.16707 | 1.5285 | 1.64055 | 1.06241 |
+| gout_n_ns | 0.295691 | 0.260375 | 0.370345 | 0.39525 | 0.238778 |
+| gout_p_pct_g | 2.26922 | 1.89834 | 3.0928 | 3.29878 | 1.72319 |
+| gout_n_pct_g | 0.524139 | 0.423522 | 0.749363 | 0.79476 | 0.387289 |
+| isig_vref_na | 10.5562 | 11.3172 | 9.34167 | 9.14459 | 11.6847 |
+| loss_150_pct | 0.405414 | 0.212336 | 0.778468 | 0.695429 | 0.256956 |
+| loss_low_pct | 0.0987297 | 0.0742462 | 0.137242 | 0.320278 | 0.0518673 |
+| loss_high_pct | -0.03417 | 0.0215478 | -0.0797736 | -0.0179913 | -0.00478269 |
+| loss_400_pct | -0.03417 | 0.0702045 | -0.0685627 | 0.133663 | -0.0101548 |
 
 ## test_switch_dc
 
@@ -284,3 +237,16 @@ test_switch DC balance, injection gain, pin pole and off state at bp (char/test_
 | ioff_bp_na | -4.27131E-06 | -3.4921E-07 | -2.49444E-05 | 3.24456E-05 | -6.11355E-07 |
 | goff_bp_ns | 4.40822E-05 | 6.33189E-06 | 0.000821076 | 0.00225618 | 8.12743E-06 |
 | park_v | 0.000637144 | 0.00434972 | 0.000277227 | 0.000454598 | 0.000950411 |
+
+## upset
+
+monotone_sieve recovery from bp, lp and vo pulled 100 mV low, normal mode, code 4 (char/upset.sp).
+
+| figure | typical | slow_cold | fast_hot | fast_hot_low | slow_cold_high |
+|---|---|---|---|---|---|
+| recovery_ms | 186.195 | failed | 12.214 | 14.7873 | 69.4307 |
+| end_error_mv | 0.524097 | failed | 0.019403 | 0.0241543 | 0.07209 |
+
+Failed runs:
+
+- slow_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000276257, timestep = 1.25e-15: trouble with node "vref", tran simulation(s) aborted and 1 more; see build/char/spec/upset/slow_cold/run.log
