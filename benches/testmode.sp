@@ -1,5 +1,5 @@
 monotone-sieve test-mode response through the injection path and the buffer
-.param code=4 lp_on=0 buf_on=1 inj_on=1 settle_on=1 settle_end=2.1m iref_bench=4n iinj_bench=32n supply_start=0
+.param code=4 lp_on=0 buf_on=1 inj_on=1 settle_on=1 settle_end=2.1m iref_bench=4n iinj_bench=32n supply_start={vdd}
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/monotone_sieve.spice
 .include $ROOT/benches/fixture.spice
@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 
 * TEST MODE AFTER THE SETTLE PULSE
-* Power-up from a zero supply with buffer and injection enabled and 32 nA in the pin.
+* The supply is at vdd from the start, with buffer and injection enabled and 32 nA in the pin.
 * settle is high until 2.1 ms, the tones start at 3 ms, and the post step fits the
 * record from 10 to 30 ms at tbus, whole and as two 10 ms halves.
 save v(tones) v(tbus)
