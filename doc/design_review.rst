@@ -249,20 +249,20 @@ signoff sim at the corner named).
        after the pulse at slow_cold, and Newton iteration found no DC point at 0 C.
      - blocks noise, model_f0 and test_f0 at 0 C
      - A floor device across each divider capacitor, gate on a line one lv and one
-       hv replica VSG below vdd, fed from iset. It gives each bulk 11 to 35 pS from
+       hv replica VSG below vdd, fed from iset. It gives each bulk 19 to 31 pS from
        0 C to typical, where the hv pairs are off, and a few pS at 70 C, where they
        carry it. The bulk nodeset is gone from the fixtures. Newton iteration finds
-       the intended state at every corner; drift -0.46% to +0.23%.
+       the intended state at every corner; drift -0.46% to +0.28%.
      - noise and model at every corner (dc_state row); ota_bulk, f0_drift and
        noise_breakdown on the Characterisation page; bulk-network attempts record.
    * - RV-15
      - The pseudo-resistor's comment gave 60 GOhm a pair at 70 C; 11.2 GOhm was
        measured at fast_hot, and their noise share was 123 uV there.
      - risks noise
-     - The size comments state what was measured. The bulk-network share is 125 uV
-       at fast_hot and 61 uV at typical against the plan's 50 uV, because a floor
-       small enough for 50 uV loses Newton iteration at slow_cold_high. The noise
-       row holds (380.8 uV at fast_hot on the schematic).
+     - The size comments state what was measured. The bulk-network share is 123 uV
+       at fast_hot and 54 uV at typical against the plan's 50 uV, because a floor
+       small enough for 50 uV loses the operating point at slow_cold_high. The noise
+       row holds (380.3 uV at fast_hot on the schematic).
      - noise_breakdown (pseudo_uv) at the five corners; noise row.
    * - RV-16
      - A second DC state near 0.16 V at slow_cold, from a probe with wrong ties.
@@ -277,6 +277,15 @@ signoff sim at the corner named).
        deck in one run folder and compares vo, bp and lp 10 ms after power-up with
        the settled state. Both decks of a mismatch sample carry the same draw.
      - startup, startup_bp, startup_lp at every corner; startup_mismatch, 8 samples.
+   * - RV-18
+     - The testmode bench held buf_en and inj_en high from power-up, so the test
+       entry was never simulated; raising buf_en from the settled state at slow_cold
+       stopped ngspice as the buffer's enable inverter switched.
+     - blocks test_f0 at 0 C, hides a test-mode error
+     - Not built yet: the soft enable of test_buffer and the entry through
+       msieve_ctrl from the settled state are open (signoff/pending). With the
+       bulk floor the present bench has values at every corner.
+     - testmode at every corner.
    * - RV-20
      - The locked mimo_ota row ran the whole macro, and a deck of kind analog that
        holds a cell with no layout is not measured.
@@ -293,7 +302,7 @@ signoff sim at the corner named).
      - budgets can't all hold
      - The bulk's conductance now rises with temperature: the floor serves 0 C and
        typical, the hv pairs 70 C. The characterisation prints the window beside
-       the design's conductance. The window closes at 70 C (least 145 pS at
+       the design's conductance. The window closes at 70 C (least 142 pS at
        fast_hot, with the n-well junction); the trade is recorded.
      - ota_bulk (g_bulk_ps, g_least_ps, g_most_phase_ps) at the five corners.
    * - RV-29
@@ -319,5 +328,6 @@ signoff sim at the corner named).
      - The noise bench prints bp, lp and vo and each bulk against its slot-1 input,
        and our own row dc_state holds bp, lp and vo within 25 mV of vref. The model
        bench prints the same for its OTA deck and noise run. From bp, lp and vo
-       pulled 100 mV low at slow_cold the macro returns within 1 mV in 84 ms.
+       pulled 130 to 240 mV low at slow_cold the macro returns within 1 mV of its
+       DC solution 86 ms after the pull ends (0.07 mV after 3 s).
      - dc_state row at every corner; upset on the Characterisation page.

@@ -1,12 +1,10 @@
 # Characterisation
 
-These figures come from the schematic netlists (build/netlist, written by xschem) and the SPICE levels in spice/, simulated with ngspice-45 at commit 852a252. They were made on 2026-12-25 by `make char`, which runs every bench of char/char.toml at the corners typical, slow_cold, fast_hot, fast_hot_low, slow_cold_high of the locked limits and writes this page through char/report.tcl. The run was `signoff sim char/char.toml bank_codes buffer_loop device_gm f0_drift lp_off_op noise_breakdown ota_bias_settled ota_bulk ota_gsweep ota_outputs test_switch_dc upset --schematic --corner typical,slow_cold,fast_hot,fast_hot_low,slow_cold_high --out build/char -j 2`, and each run's deck, log and netlists are in build/char/spec/BENCH/CORNER. The models, temperature, supply, vlogic and leaf cells of each corner come from signoff. A failed run keeps its column, marked failed, and the reason signoff gave is listed under the table. Rerun `make char` after a change to a cell or a deck.
+These figures come from the schematic netlists (build/netlist, written by xschem) and the SPICE levels in spice/, simulated with ngspice-45 at commit 1435fb1. They were made on 2026-12-25 by `make char`, which runs every bench of char/char.toml at the corners typical, slow_cold, fast_hot, fast_hot_low, slow_cold_high of the locked limits and writes this page through char/report.tcl. The run was `signoff sim char/char.toml bank_codes buffer_loop device_gm f0_drift lp_off_op noise_breakdown ota_bias_settled ota_bulk ota_gsweep ota_outputs test_switch_dc upset --schematic --corner typical,slow_cold,fast_hot,fast_hot_low,slow_cold_high --out build/char -j 2`, and each run's deck, log and netlists are in build/char/spec/BENCH/CORNER. The models, temperature, supply, vlogic and leaf cells of each corner come from signoff. A failed run keeps its column, marked failed, and the reason signoff gave is listed under the table. Rerun `make char` after a change to a cell or a deck.
 
 Runs failed for these decks:
 
 - f0_drift at slow_cold_high
-- ota_bulk at typical, slow_cold, fast_hot, fast_hot_low, slow_cold_high
-- upset at slow_cold
 
 ## bank_codes
 
@@ -166,15 +164,37 @@ mimo_ota bulk network at code 4, biased from bias_bank: DC current into bulkp by
 
 | figure | typical | slow_cold | fast_hot | fast_hot_low | slow_cold_high |
 |---|---|---|---|---|---|
-| (no figures) | failed | failed | failed | failed | failed |
-
-Failed runs:
-
-- typical: vsb_mv=97.961, bulk_offset_mv=5.4238, bulkn_offset_mv=5.5294, tail_vds_mv=196.62, pair_vds_mv=238.44, vb_mv=169.96, floor_gate_mv=168.01, idd_na=163.88, input_pa=0.045552, partner_pa=0.077498, settle_pa=-0.0049789, well_pa=-0.0028209, pseudo_pa=-0.013787, floor_pa=-0.096605, sum_pa=0.0048576, g_bulk_ps=27.278, g_least_ps=5.2386, c_bulk_ff=892.26, g_most_phase_ps=42.078, slot1_g10_ns=55.998, slot1_beta10=0.42559, slot1_g430_ns=57.028, slot1_phase430_deg=-0.61063, slot1_beta430=0.43339, slot1_g2000_ns=56.975, slot2_g10_ns=55.994, slot2_beta10=0.42556, slot2_g430_ns=57.028, slot2_phase430_deg=-0.61035, slot2_beta430=0.43339 and 1 more
-- slow_cold: vsb_mv=145.54, bulk_offset_mv=0.63006, bulkn_offset_mv=0.67253, tail_vds_mv=128.83, pair_vds_mv=202.14, vb_mv=124.69, floor_gate_mv=8.1375, idd_na=160.5, input_pa=0.0077034, partner_pa=0.0081631, settle_pa=-0.00062805, well_pa=-0.00057058, pseudo_pa=-3.1784e-05, floor_pa=-0.010881, sum_pa=0.0037547, g_bulk_ps=19.395, g_least_ps=0.66672, c_bulk_ff=967.57, g_most_phase_ps=45.63, slot1_g10_ns=62.645, slot1_beta10=0.44281, slot1_g430_ns=62.147, slot1_phase430_deg=-0.66543, slot1_beta430=0.4393, slot1_g2000_ns=62.096, slot2_g10_ns=62.644, slot2_beta10=0.44281, slot2_g430_ns=62.147, slot2_phase430_deg=-0.66538, slot2_beta430=0.4393 and 1 more
-- fast_hot: vsb_mv=26.631, bulk_offset_mv=-15.877, bulkn_offset_mv=-15.891, tail_vds_mv=314.25, pair_vds_mv=237.31, vb_mv=181.71, floor_gate_mv=442.38, idd_na=170.8, input_pa=-2.9573, partner_pa=0.83056, settle_pa=-0.048643, well_pa=-0.95688, pseudo_pa=3.0869, floor_pa=0.055684, sum_pa=0.010333, g_bulk_ps=303.87, g_least_ps=142.38, c_bulk_ff=818.05, g_most_phase_ps=38.579, slot1_g10_ns=41.981, slot1_beta10=0.35665, slot1_g430_ns=49.982, slot1_phase430_deg=0.55551, slot1_beta430=0.42463, slot1_g2000_ns=50.061, slot2_g10_ns=41.855, slot2_beta10=0.35557, slot2_g430_ns=49.98, slot2_phase430_deg=0.57594, slot2_beta430=0.42462 and 1 more
-- fast_hot_low: vsb_mv=24.4, bulk_offset_mv=-12.613, bulkn_offset_mv=-12.612, tail_vds_mv=263.21, pair_vds_mv=189.09, vb_mv=132.9, floor_gate_mv=346.49, idd_na=167.27, input_pa=-2.2838, partner_pa=0.75011, settle_pa=-0.049968, well_pa=-0.95605, pseudo_pa=2.4107, floor_pa=0.11366, sum_pa=-0.015359, g_bulk_ps=301.12, g_least_ps=115.44, c_bulk_ff=972.59, g_most_phase_ps=45.867, slot1_g10_ns=41.573, slot1_beta10=0.36142, slot1_g430_ns=50.177, slot1_phase430_deg=0.40896, slot1_beta430=0.43624, slot1_g2000_ns=50.218, slot2_g10_ns=41.077, slot2_beta10=0.35711, slot2_g430_ns=50.171, slot2_phase430_deg=0.47616, slot2_beta430=0.43619 and 1 more
-- slow_cold_high: vsb_mv=164.92, bulk_offset_mv=0.68898, bulkn_offset_mv=0.77666, tail_vds_mv=159.39, pair_vds_mv=271.05, vb_mv=197.74, floor_gate_mv=38.853, idd_na=164.54, input_pa=0.011725, partner_pa=0.012512, settle_pa=-0.00094134, well_pa=-0.0006707, pseudo_pa=-3.4757e-05, floor_pa=-0.019823, sum_pa=0.0027677, g_bulk_ps=30.777, g_least_ps=1.0284, c_bulk_ff=813.8, g_most_phase_ps=38.379, slot1_g10_ns=64.574, slot1_beta10=0.4422, slot1_g430_ns=62.504, slot1_phase430_deg=-0.70726, slot1_beta430=0.42795, slot1_g2000_ns=62.455, slot2_g10_ns=64.572, slot2_beta10=0.44219, slot2_g430_ns=62.504, slot2_phase430_deg=-0.7072, slot2_beta430=0.42795 and 1 more
+| vsb_mv | 97.961 | 145.54 | 26.6305 | 24.4004 | 164.923 |
+| bulk_offset_mv | 5.42385 | 0.630064 | -15.8772 | -12.6126 | 0.688983 |
+| bulkn_offset_mv | 5.52936 | 0.672531 | -15.8912 | -12.6124 | 0.776664 |
+| tail_vds_mv | 196.615 | 128.83 | 314.247 | 263.212 | 159.388 |
+| pair_vds_mv | 238.445 | 202.138 | 237.31 | 189.092 | 271.045 |
+| vb_mv | 169.959 | 124.691 | 181.708 | 132.895 | 197.738 |
+| floor_gate_mv | 168.008 | 8.13755 | 442.383 | 346.485 | 38.8527 |
+| idd_na | 163.879 | 160.503 | 170.804 | 167.269 | 164.539 |
+| input_pa | 0.0455516 | 0.00770335 | -2.95734 | -2.2838 | 0.0117254 |
+| partner_pa | 0.0774976 | 0.00816314 | 0.830558 | 0.750115 | 0.0125122 |
+| settle_pa | -0.0049789 | -0.000628046 | -0.0486427 | -0.0499676 | -0.000941342 |
+| well_pa | -0.00282087 | -0.000570581 | -0.956877 | -0.956046 | -0.000670705 |
+| pseudo_pa | -0.0137868 | -3.17839E-05 | 3.08694 | 2.41067 | -3.47569E-05 |
+| floor_pa | -0.096605 | -0.0108814 | 0.0556845 | 0.113663 | -0.019823 |
+| sum_pa | 0.00485757 | 0.00375472 | 0.0103328 | -0.0153588 | 0.00276774 |
+| g_bulk_ps | 27.2781 | 19.3952 | 303.868 | 301.125 | 30.7774 |
+| g_least_ps | 5.23859 | 0.666723 | 142.377 | 115.441 | 1.02843 |
+| c_bulk_ff | 892.256 | 967.567 | 818.051 | 972.588 | 813.803 |
+| g_most_phase_ps | 42.0784 | 45.6301 | 38.5789 | 45.8668 | 38.3786 |
+| slot1_g10_ns | 55.9983 | 62.6447 | 41.9814 | 41.5732 | 64.5737 |
+| slot1_beta10 | 0.425593 | 0.442811 | 0.356648 | 0.361417 | 0.442197 |
+| slot1_g430_ns | 57.0281 | 62.1468 | 49.9819 | 50.1769 | 62.5035 |
+| slot1_phase430_deg | -0.610634 | -0.665429 | 0.555506 | 0.408963 | -0.707261 |
+| slot1_beta430 | 0.433393 | 0.439296 | 0.424634 | 0.436238 | 0.427946 |
+| slot1_g2000_ns | 56.9751 | 62.096 | 50.0611 | 50.2179 | 62.4547 |
+| slot2_g10_ns | 55.9941 | 62.644 | 41.8548 | 41.0772 | 64.5724 |
+| slot2_beta10 | 0.425561 | 0.442806 | 0.355572 | 0.357105 | 0.442187 |
+| slot2_g430_ns | 57.0281 | 62.1468 | 49.9798 | 50.1714 | 62.5035 |
+| slot2_phase430_deg | -0.610347 | -0.665379 | 0.575938 | 0.47616 | -0.7072 |
+| slot2_beta430 | 0.433393 | 0.439296 | 0.424616 | 0.436191 | 0.427946 |
+| slot2_g2000_ns | 56.9751 | 62.096 | 50.061 | 50.2176 | 62.4547 |
 
 ## ota_gsweep
 
@@ -240,13 +260,12 @@ test_switch DC balance, injection gain, pin pole and off state at bp (char/test_
 
 ## upset
 
-monotone_sieve recovery from bp, lp and vo pulled 100 mV low, normal mode, code 4 (char/upset.sp).
+monotone_sieve recovery from bp, lp and vo pulled more than 100 mV low, normal mode, code 4 (char/upset.sp).
 
 | figure | typical | slow_cold | fast_hot | fast_hot_low | slow_cold_high |
 |---|---|---|---|---|---|
-| recovery_ms | 186.195 | failed | 12.214 | 14.7873 | 69.4307 |
-| end_error_mv | 0.524097 | failed | 0.019403 | 0.0241543 | 0.07209 |
-
-Failed runs:
-
-- slow_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000276257, timestep = 1.25e-15: trouble with node "vref", tran simulation(s) aborted and 1 more; see build/char/spec/upset/slow_cold/run.log
+| vo_pull_mv | -235.716 | -215.33 | -253.658 | -204.239 | -239.698 |
+| bp_pull_mv | -257.429 | -236.246 | -284.919 | -237.355 | -210.968 |
+| lp_pull_mv | -152.896 | -129.169 | -261.513 | -231.292 | -45.1716 |
+| recovery_ms | 142.935 | 86.0488 | 14.7095 | 16.6777 | 59.8048 |
+| end_error_mv | 0.262228 | 0.0680393 | 0.0176267 | 0.0348863 | 0.0443198 |

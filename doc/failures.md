@@ -161,8 +161,18 @@ of char/ota_bulk.sp; the bulk-network attempts record has the table.
   pairs). The pairs stay.
 - **Floor bias at 0 C.** With the floor source a 0.3/20 um copy of the Iset diode,
   `op` converged at slow_cold_high with settle high but the THD transient's own
-  operating point fell back to a transient one. A 1/10 um copy into a 1/10 um diode,
-  with a 0.15/10 um sink, converges in both.
+  operating point fell back to a transient one. A 1/10 um copy into a 1/10 um diode
+  with a 0.15/10 um sink (0.33 nA) mended THD but not the startup and job transients
+  there. The sink is now 1/10 um (2.2 nA), and the floor devices went from 2/0.5 um
+  to 0.3/1 um to keep its strength.
+- **Power-up operating point.** The power-up benches took their operating point at
+  full supply and then ramped the rail from zero, which is not the state at t = 0,
+  and at slow_cold_high that operating point fell back with the floor in place. They
+  now start from the unpowered macro (every node at 0 V), and the THD, power and
+  testmode benches hold the supply at vdd from the start.
+- **Upset by initial condition.** Holding bp, lp and vo 100 mV low through .ic and
+  letting them go stopped the transient at slow_cold on a time step too small at
+  vref 0.3 ms later. The upset is now a 7 nA pull on each node for 2 ms.
 - **Bulk nodeset.** The fixture's nodeset of every bulk 24 mV above vdd/2 stopped
   Newton iteration at slow_cold_high once the floor held the bulks within 2 mV of
   their slots. It is gone.

@@ -33,7 +33,7 @@ schematic (xschem/mimo_ota.sch) is the reference, and the drawn cell must match 
 | Pseudo-resistors | MR1 to MR4, each _A and _B, hv pMOS 0.3/0.7 um, gate on own source | 8 |
 | Settle switches | MSETTLEP, MSETTLEN | 2 |
 | Bulk floor bias | MFSRC, MFDIODE, MFSINK, MFREPL, MFREPH | 5 |
-| Bulk floor | MFP1, MFP2, MFN1, MFN2, hv pMOS 2/0.5 um | 4 |
+| Bulk floor | MFP1, MFP2, MFN1, MFN2, hv pMOS 0.3/1 um | 4 |
 
 ## Bulk network
 
@@ -41,9 +41,9 @@ Each bulk has three DC paths to its slots. The hv pseudo-resistor pairs have the
 gates on their own sources, so their current is an odd function of the voltage across
 them and the signal does not move the bulk's DC level. They are femtosiemens at 0 C and
 about 300 pS at 70 C. A floor device across each divider capacitor has its gate on a
-line one lv and one hv replica VSG below vdd, fed with 0.33 nA from iset. The hv
-thresholds cancel, so the floor goes as exp((VSG lv - vdd/2) / (n UT)): 11 to 30 pS a
-bulk at 0 C, 35 pS at typical and a few pS at 70 C. The settle switch ties each bulk to
+line one lv and one hv replica VSG below vdd, fed with 2.2 nA from iset. The hv
+thresholds cancel, so the floor goes as exp((VSG lv - vdd/2) / (n UT)): 19 to 31 pS a
+bulk at 0 C, 27 pS at typical and a few pS at 70 C. The settle switch ties each bulk to
 its slot-1 input while settle is high.
 
 The figures per corner are on the Characterisation page (ota_bulk), and the bulk-network

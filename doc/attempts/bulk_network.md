@@ -19,7 +19,8 @@ noise thd`, all five corners. G is the bulk's DC conductance from a 0.1 pA probe
 | 2 | 1 plus an hv floor (W 16u, L 0.5u) on a gate line one hv replica VSG below vdd | yes | 12 / 34 / 52 / 380 / 479 | 2.16% | no |
 | 3 | 1 plus an lv floor (W 0.3u, L 2u) on the same gate line | no, at slow_cold (and at slow_cold_high with 55 fF in place of the well diode) | 22 / 102 / 43 / 289 / 327 | 2.04% (1.97% at slow_cold) | no |
 | 4 | floor of 2 at W 20u without the hv pairs | no, at slow_cold and slow_cold_high | 15 / 42 / 62 / 159 / 342 | not run | no |
-| 5 | 1 plus an hv floor (W 2u, L 0.5u) on a gate line one lv and one hv replica VSG below vdd | yes | 11 / 30 / 35 / 308 / 328 | 1.73% | yes |
+| 5 | 1 plus an hv floor (W 2u, L 0.5u) on a gate line one lv and one hv replica VSG below vdd, 0.33 nA of replica current | yes, but the THD, startup and job transients' own operating points fell back at slow_cold_high | 11 / 30 / 35 / 308 / 328 | 1.73% | no |
+| 6 | 5 with 2.2 nA of replica current and the floor at W 0.3u, L 1u | yes, and the transients start at every corner | 31 / 19 / 27 / 304 / 301 | 1.53% | yes |
 
 Run 1 figures at typical and the hot corners are from a probe copy of the OTA-alone
 deck without the floor devices. Runs 2 to 4 used probe copies of the decks, and their
@@ -39,38 +40,42 @@ What the runs showed:
   against the hv pairs. Run 2 took THD at fast_hot_low from 1.49% to 2.16%.
 - Without the hv pairs (run 4) the bulks lose their odd, rectification-free path at
   70 C. The design of run 1 without its hv pairs gave 3.05% THD at fast_hot_low.
-- An lv replica in series with the hv replica (run 5) adds the lv threshold to the gate
-  line, so the floor goes as exp((VSG lv - vdd/2) / (n UT)). It is strongest at 0 C,
-  where the hv pairs are off, and a few pS at 70 C, where they carry the bulk.
+- An lv replica in series with the hv replica (runs 5 and 6) adds the lv threshold to
+  the gate line, so the floor goes as exp((VSG lv - vdd/2) / (n UT)). It is strongest
+  at 0 C, where the hv pairs are off, and a few pS at 70 C, where they carry the bulk.
+- At 0.33 nA the floor's bias nodes were too soft for the transient operating point
+  at slow_cold_high, although `op` converged there (failures record). At 2.2 nA the
+  sink leaves saturation at slow_cold (gate line 8 mV over vss), which limits the
+  floor there to 19 pS.
 
-## Budgets on run 5
+## Budgets on run 6
 
-From `signoff sim char/char.toml ota_bulk f0_drift noise_breakdown --schematic` at the
+From `make char` (Characterisation page, ota_bulk, f0_drift and noise_breakdown) at the
 five corners. The window's least conductance counts the n-well diode's current from the
 kit's card in the OTA-alone deck. The window's greatest from phase is tan(1 deg) times
 the bulk's susceptance at 430 Hz. The greatest from noise is G x (50 uV / share)^2.
 
 | Corner | Bulk offset (mV) | G (pS) | Least (pS) | Greatest, phase (pS) | Greatest, noise (pS) | Slot phase at 430 Hz (deg) | f0 drift | Bulk-network noise (uV) |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold_high | +1.9 | 11.5 | 1.0 | 38.5 | 19.5 | -0.62 | not measured | 38.4 |
-| slow_cold | +0.3 | 30.4 | 0.7 | 45.7 | 25.5 | -0.70 | +0.04% | 54.5 |
-| typical | +4.4 | 34.9 | 5.4 | 42.2 | 23.1 | -0.63 | +0.23% | 61.4 |
-| fast_hot | -15.1 | 308 | 145 | 38.7 | 49.0 | +0.36 | -0.46% | 125.3 |
-| fast_hot_low | -10.9 | 328 | 121 | 45.9 | 60.3 | +0.04 | -0.32% | 116.7 |
+| slow_cold_high | +0.7 | 30.8 | 1.0 | 38.4 | 17.7 | -0.71 | not measured | 65.9 |
+| slow_cold | +0.6 | 19.4 | 0.7 | 45.6 | 25.9 | -0.67 | +0.06% | 43.3 |
+| typical | +5.4 | 27.3 | 5.2 | 42.1 | 23.1 | -0.61 | +0.28% | 54.4 |
+| fast_hot | -15.9 | 304 | 142 | 38.6 | 50.1 | +0.56 | -0.46% | 123.2 |
+| fast_hot_low | -12.6 | 301 | 115 | 45.9 | 60.9 | +0.41 | -0.32% | 111.2 |
 
 - Newton iteration finds the intended state at every corner (noise bench, OTA-alone
   deck, OTA-alone slot bench on the extracted layout, model bench's OTA deck).
 - Slot phase and drift are within budget at every corner where they were measured. At
   slow_cold_high the drift deck's choke holds stop Newton iteration (failures record),
-  and the 1.9 mV offset there gives about 0.09% at the review's 0.045% of f0 per mV.
+  and the 0.7 mV offset there gives about 0.03% at the review's 0.045% of f0 per mV.
 - The window closes at 70 C. The n-well diode alone takes 0.96 pA out of each bulk
   at fast_hot and the input device's drain junction 3.0 pA, so 1% of drift needs
-  145 pS, while 1 degree by the susceptance estimate allows 39 pS. The measured slot
-  phase with 308 pS is only +0.36 degrees, because most of that conductance is the
+  142 pS, while 1 degree by the susceptance estimate allows 39 pS. The measured slot
+  phase with 304 pS is only +0.56 degrees, because most of that conductance is the
   input devices' own junctions, whose other ends move with the slot. We keep the
   conductance that holds the drift and the measured phase.
-- The bulk-network noise share is over 50 uV at every corner but slow_cold_high:
-  61 uV at typical (the floor) and 125 uV at fast_hot (the hv pairs and the junctions,
-  as before this record). The specification's noise row holds with 380.8 uV at
-  fast_hot on the schematic. A smaller floor loses Newton iteration at slow_cold_high
-  (runs 2 and 4), so we keep the trade.
+- The bulk-network noise share is over 50 uV at every corner but slow_cold: 54 uV at
+  typical and 66 uV at slow_cold_high (the floor), 123 uV at fast_hot (the hv pairs and
+  the junctions, as before this record). The specification's noise row holds with
+  380.3 uV at fast_hot on the schematic. A smaller floor loses the operating point at
+  slow_cold_high (runs 2 to 5), so we keep the trade.
