@@ -31,7 +31,7 @@ source msieve_ctrl.check
 
 * POWER-UP
 * From every node at 0 V (uic), the unpowered macro, as in the startup bench.
-tran 10u 40m 0 10u uic
+tran 1u 40m 0 10u uic
 
 * SETTLE FROM THE LOGIC
 * settle must fall 66 to 68 clock periods after the rail becomes valid (two

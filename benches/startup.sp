@@ -24,7 +24,9 @@ source msieve_ctrl.check
 * 0.3 ms), and 5 us carries it through. The run starts from every node at 0 V (uic),
 * the unpowered macro, because with the rail at zero its inner nodes have no DC level
 * to solve for; an operating point at full supply would not be the state at t = 0.
-tran 10u 10.09m 0 5u uic
+* From that start a 10 us first step failed at the initial time point in 5 of 8
+* mismatch samples at typical, and 1 us does not.
+tran 1u 10.09m 0 5u uic
 
 * SETTLE FROM THE LOGIC
 * settle must fall 66 to 68 clock periods after the rail becomes valid (two
