@@ -170,6 +170,9 @@ of char/ota_bulk.sp; the bulk-network attempts record has the table.
   and at slow_cold_high that operating point fell back with the floor in place. They
   now start from the unpowered macro (every node at 0 V), and the THD, power and
   testmode benches hold the supply at vdd from the start.
+- **First step from the unpowered state.** From every node at 0 V a 10 us first step
+  failed at the initial time point in 5 of 8 mismatch samples of the startup bench
+  at typical (.ci/run on a clean clone). The power-up benches now start with 1 us.
 - **Upset by initial condition.** Holding bp, lp and vo 100 mV low through .ic and
   letting them go stopped the transient at slow_cold on a time step too small at
   vref 0.3 ms later. The upset is now a 7 nA pull on each node for 2 ms.
