@@ -19,33 +19,41 @@ band-pass node and read the response through a buffer on the analog test bus.
 
 ## Results
 
-The figures below come from the whole `make test` run of .ci/run at commit 3850224,
-in a fresh clone with an empty HOME, on the schematic netlists, except the extracted
-row, which comes from the same run's `signoff run signoff/mimo_ota.toml` with the drawn
-mimo_ota extracted in all four OTAs, and the dynamic range, which comes from the model.
-Each gives the worst of the corners where it has a value. The verdict of record is the
-last line of `make test` in CI (SIGNOFF OPEN on both configurations, every open item on
-signoff/pending, faults 3 of 3 and 1 of 1 caught).
+The figures below come from the whole `make test` run of .ci/run at commit 81a786c,
+in a fresh clone with an empty HOME. Every row of the macro is on the schematic
+netlists, the slot transconductance is on the drawn mimo_ota extracted, and the
+dynamic range comes from the model. Each gives the worst of the five corners (or the
+corners of its row). The verdict of record is the last line of `make test`: SIGNOFF
+PASS on both configurations, with faults 3 of 3 and 1 of 1 caught. The project's own
+open items (the extracted OTA in the macro, the plan budgets that the bulk network
+misses at 70 C, RV-18 and the later review findings) are on signoff/pending.
 
-| Figure | Bench | Typical | Worst corner with a value | Limit |
+| Figure | Bench | Typical | Worst corner | Limit |
 |---|---|---|---|---|
-| f0 at code 4 | ac | 441 Hz | 358 Hz, fast_hot_low | 300 to 600 Hz |
+| f0 at code 4 | ac | 444.6 Hz | 357.3 Hz, fast_hot_low | 300 to 600 Hz |
 | Q | ac | 2.08 | 1.84, fast_hot_low | 1.6 to 2.4 |
-| f0 spread, sigma/mean of 30 mismatch samples | mismatch | 0.0203 | typical only | 0.0333 |
-| Noise at vo, 10 Hz to 2 kHz, schematic (.noise estimate) | noise | 326 uV | 380 uV, fast_hot (none at 0 C) | 400 uV |
-| Noise at vo, extracted mimo_ota (.noise estimate) | noise | no value | 391 uV, fast_hot | 400 uV |
-| THD, 200 mVpp at vo at f0 | thd | 0.79% | 1.49%, fast_hot_low | 2% |
-| Supply power, code 4, test mode off | power | 415 nW | typical only | 800 nW |
-| f0 from a multitone transient of the whole macro, pins from msieve_ctrl | job | 446 Hz | typical only | 300 to 600 Hz |
-| vo error 10 ms after power-up, pins from msieve_ctrl | startup | 0.02 mV | 1.46 mV, fast_hot_low | 10 mV |
-| Test-mode f0 against settled normal f0 | testmode | 1.27% | 2.14%, slow_cold (none at slow_cold_high) | 3% |
+| f0 spread, sigma/mean of 30 mismatch samples | mismatch | 0.0207 | typical only | 0.0333 |
+| Noise at vo, 10 Hz to 2 kHz, schematic (.noise estimate) | noise | 328.0 uV | 380.3 uV, fast_hot | 400 uV |
+| THD, 200 mVpp at vo at f0 | thd | 0.76% | 1.53%, fast_hot_low | 2% |
+| Supply power, code 4, test mode off | power | 426.6 nW | typical only | 800 nW |
+| f0 from a multitone transient of the whole macro, pins from msieve_ctrl | job | 445.3 Hz | typical only | 300 to 600 Hz |
+| vo error 10 ms after power-up against the settled state, pins from msieve_ctrl | startup | 0.08 mV | 1.30 mV, slow_cold | 10 mV |
+| Same, 8 mismatch samples | startup | | 4.07 mV, sample 5 | 10 mV (own row) |
+| bp, lp and vo against vref in the noise bench's DC solution | noise | 3.1 mV | 5.1 mV, slow_cold | 25 mV (own row) |
+| Test-mode f0 against settled normal f0 | testmode | 0.44% | 0.50%, fast_hot_low | 3% |
 | Buffer phase margin into 20 pF | buffer | 62.8 deg | 61.8 deg, fast_hot | 55 deg |
 | Worst Iset error over the eight codes | codes | 0.78% | 3.06%, fast_hot_low | 5% (own row) |
-| Model f0 against transistor f0 (model against schematic) | model | 1.97% | 3.18%, fast_hot (none at 0 C) | 5% |
-| Dynamic range at 2% THD (model, stretch) | model | 52.3 dB | 49.1 dB, fast_hot_low | 50 dB |
+| Slot transconductance, drawn mimo_ota extracted, alone | ota_slot | 54.1 nS | 47.1 nS, fast_hot | 41.5 to 67.9 nS (own row) |
+| Model f0 against transistor f0 (model against schematic) | model | 1.93% | 3.16%, fast_hot | 5% |
+| Dynamic range at 2% THD (model, stretch) | model | 52.2 dB | 49.1 dB, fast_hot_low | 50 dB |
 | Failed checks of the control-logic testbench | logic | 0 | corner-free | 0 |
 | Worst slack of the routed control logic | flow | 0.114 ns | slow and fast library corners | 0 ns or more |
 | Violations after detailed routing | flow | 0 | | 0 |
+
+The specification holds the noise row on the extracted netlist. The models
+configuration still simulates mimo_ota's schematic, so the noise figures above are
+schematic figures, and the row stands on signoff/pending (models_layout) until the
+layout key is in.
 
 Each OTA bulk has a designed DC path: hv pseudo-resistor pairs, which carry it at
 70 C, and a replica-biased floor device across each divider capacitor, which carries
