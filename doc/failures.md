@@ -42,8 +42,13 @@ through their former runner script. Those decks now run through
 - **Startup reference.** The startup bench took its settled levels from an
   operating point with settle low, which after a change to the bank's reference
   pair fell back to a transient one at typical. The bulks' level there rests on
-  femtoamps of leakage. The reference is now the operating point with settle held
-  high, the balance that the pulse stores (0.31 mV at typical, signoff sim).
+  femtoamps of leakage. The reference then became the operating point with settle
+  held high, the balance that the pulse stores, so the rows could not fail (0.02 mV
+  at typical). The bench now runs the 15 s settling deck beside the power-up deck and
+  compares vo, bp and lp 10 ms after power-up with the settled state. Before the bulk
+  floor that put two of eight mismatch samples at 11.2 and 14.6 mV (signoff sim,
+  schematic); with the floor the worst
+  is 4.07 mV (.ci/run at 81a786c, schematic).
 - **OTA3 off.** With iset3 switched off by lp_en, every inner node of OTA3 floated
   on femtoamps and the operating point failed. OTA3 now stays biased, and the
   T-switch parks its output at vref while lp_en is low. Power rose from 295 to
@@ -212,6 +217,11 @@ stage of the script.
   the kit's KLayout deck. The deck also passes two 0.5 um Metal2 lines 0.22 um apart
   (M2.e). It finds a wide line beside a narrow one, but not two wide lines facing
   each other. `make kit-rules` fails on either count, so our own count covers it.
+- **Floor devices in the script.** The script's schematic check compared sizes
+  exactly, and w=50u reads as 49.99999999999999 um, so it refused MFREPH. Sizes are
+  rounded to 1 pm. A finger under 0.3 um (MFSINK at 0.15 um, before it became 1 um)
+  gets dogbone contact pads from the kit's generator, 0.14 um from the gate strap
+  (M1.b); the strap is raised 50 nm over such fingers.
 
 ## msieve_ctrl flow
 
