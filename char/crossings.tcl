@@ -9,12 +9,13 @@ if {[llength $argv] != 1} { puts stderr "usage: tclsh char/crossings.tcl PAGE"; 
 set page [lindex $argv 0]
 
 # BENCHES AND CORNERS
-set benches {ac codes testmode buffer}
+set benches {ac code_ac codes testmode buffer}
 set corners {
     slow_cold fast_hot_low
     typical_passives_low typical_passives_high
     slow_cold_passives_low slow_cold_high_passives_high
     fast_hot_passives_high fast_hot_low_passives_low
+    slow_hot_low slow_hot_high typical_hot_low typical_hot_high
 }
 set out build/crossings
 
@@ -54,7 +55,7 @@ proc fell_back {folder} {
 # ROWS WITH A FAILED RUN
 # signoff leaves a row out of values.csv when any of its runs gave no value, so those
 # rows are read from each run's command log, and a failed run shows the bench's message.
-set figures {f0 {ac f0_hz Hz} q {ac q {}} test_f0 {testmode f0_error_pct %} testmode_halves {testmode halves_pct %}}
+set figures {f0 {ac f0_hz Hz} q {ac q {}} q_codes {code_ac q_worst {}} test_f0 {testmode f0_error_pct %} testmode_halves {testmode halves_pct %}}
 dict for {row source} $figures {
     if {[dict exists $rows $row]} { continue }
     lassign $source bench figure unit
@@ -78,7 +79,7 @@ dict for {row source} $figures {
 
 # PAGE
 set text "# Crossings\n\n"
-append text "The shortest bench of each block (ac for the biquad, codes for the bias bank,\n"
+append text "The shortest bench of each block (ac and code_ac for the biquad, codes for the bias bank,\n"
 append text "testmode for the test path, buffer for the test-bus buffer) at the crossings of the\n"
 append text "specification's ranges, on the schematic, from `tclsh char/crossings.tcl` ([clock format [clock seconds] -format %Y-%m-%d -gmt 1]).\n"
 append text "The corners beyond the locked five are in char/crossings.toml. A cell left empty\n"

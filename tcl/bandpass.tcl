@@ -224,3 +224,73 @@ proc bandpass::thd {time signal fundamental start stop {harmonics 9}} {
     if {$first == 0} { error "bandpass: no fundamental at $fundamental Hz" }
     return [expr {100.0 * sqrt($sum / $first)}]
 }
+
+# PEAK OF |H|
+# points: list of {frequency_hz real imaginary} in rising frequency. f0 and the peak
+# gain come from a parabola through the largest sample and its neighbours, in log
+# frequency and dB. Q is f0 over the bandwidth between the -3 dB crossings nearest
+# the peak. Each crossing is interpolated in dB against log frequency, because
+# interpolating |H| itself leaves Q 4e-4 low at 100 points a decade.
+proc bandpass::peak {points} {
+    if {[llength $points] < 5} { error "bandpass: need at least 5 points, got [llength $points]" }
+    set logs {}
+    set magnitudes {}
+    set previous {}
+    foreach point $points {
+        if {[llength $point] != 3} { error "bandpass: point '$point' is not {frequency real imaginary}" }
+        foreach value $point {
+            if {![string is double -strict $value]} { error "bandpass: '$value' is no number" }
+        }
+        lassign $point frequency real imaginary
+        if {$frequency <= 0} { error "bandpass: frequency $frequency is not positive" }
+        if {$previous ne {} && $frequency <= $previous} {
+            error "bandpass: frequency $frequency does not rise above $previous"
+        }
+        set previous $frequency
+        lappend logs [expr {log($frequency)}]
+        lappend magnitudes [expr {hypot($real, $imaginary)}]
+    }
+    set last [expr {[llength $magnitudes] - 1}]
+
+    # largest sample, the first of equals
+    set top 0
+    for {set i 1} {$i <= $last} {incr i} {
+        if {[lindex $magnitudes $i] > [lindex $magnitudes $top]} { set top $i }
+    }
+    if {$top == 0 || $top == $last} {
+        error "bandpass: the peak of |H| lies at the edge of the sweep ([lindex $points $top 0] Hz)"
+    }
+
+    # parabola through the top three samples
+    foreach i [list [expr {$top - 1}] $top [expr {$top + 1}]] name {0 1 2} {
+        if {[lindex $magnitudes $i] == 0} { error "bandpass: |H| is zero beside the peak" }
+        set x$name [lindex $logs $i]
+        set y$name [expr {20.0 * log10([lindex $magnitudes $i])}]
+    }
+    set left [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set right [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set curvature [expr {($right - $left) / ($x2 - $x0)}]
+    set slope [expr {$left + $curvature * ($x1 - $x0)}]
+    set offset [expr {-$slope / (2.0 * $curvature)}]
+    set f0 [expr {exp($x1 + $offset)}]
+    set gain [expr {10.0 ** (($y1 + $slope * $offset / 2.0) / 20.0)}]
+
+    # -3 dB crossings
+    set level [expr {$gain / sqrt(2.0)}]
+    foreach side {low high} step {-1 1} where {below above} {
+        set inside $top
+        set outside [expr {$top + $step}]
+        while {[lindex $magnitudes $outside] >= $level} {
+            set inside $outside
+            incr outside $step
+            if {$outside < 0 || $outside > $last} { error "bandpass: no -3 dB crossing $where the peak" }
+        }
+        set near [lindex $magnitudes $inside]
+        set far [lindex $magnitudes $outside]
+        set base [lindex $logs $inside]
+        set span [expr {[lindex $logs $outside] - $base}]
+        set crossing($side) [expr {exp($base + $span * log($near / $level) / log($near / $far))}]
+    }
+    set q [expr {$f0 / ($crossing(high) - $crossing(low))}]
+    return [dict create f0 $f0 q $q gain $gain low $crossing(low) high $crossing(high)]
+}

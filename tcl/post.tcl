@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tcl/post.tcl ac|buffer|codes|dcstate|job|log|startup|testmode|thd ARGS
+# usage: tclsh tcl/post.tcl ac|buffer|code_ac|codes|dcstate|job|log|startup|testmode|thd ARGS
 # Reads what a bench deck wrote into its run folder ($SIGNOFF_DIR, else the current
 # folder) and prints its figures as "name = value".
 
@@ -45,12 +45,12 @@ proc check_log {} {
     runs::refuse_fallback [runs::read_text $path] run.log
 }
 
-set usage "usage: tclsh tcl/post.tcl ac BASE_HZ HARMONIC...|buffer|codes|dcstate|job BASE_HZ HARMONIC...|log|startup|testmode BASE_HZ HARMONIC... normal BASE_HZ HARMONIC...|thd"
+set usage "usage: tclsh tcl/post.tcl ac BASE_HZ HARMONIC...|buffer|code_ac CENTRE|codes|dcstate|job BASE_HZ HARMONIC...|log|startup|testmode BASE_HZ HARMONIC... normal BASE_HZ HARMONIC...|thd"
 if {![llength $argv]} { puts stderr $usage; exit 2 }
 set arguments [lassign $argv mode]
 
 if {[catch {
-    if {$mode ni {ac buffer codes dcstate job log startup testmode thd}} { error $usage }
+    if {$mode ni {ac buffer code_ac codes dcstate job log startup testmode thd}} { error $usage }
     check_log
     switch -- $mode {
         log {}
@@ -171,6 +171,64 @@ if {[catch {
             if {[llength $seen] != 8} { error "post: codes.dat holds [llength $seen] of the 8 codes" }
             figure iset_error_pct $worst
             figure worst_code $worst_code
+        }
+        code_ac {
+            lassign $arguments centre
+            if {[llength $arguments] != 1 || ![string is double -strict $centre]} {
+                error "post: code_ac needs the centre of the Q range as one number"
+            }
+
+            # RESPONSE OF EACH CODE
+            # The figures are held back until the log has passed too, because a failed
+            # run must print none of them.
+            set figures {}
+            set farthest -1.0
+            for {set code 0} {$code < 8} {incr code} {
+                set name code_ac_[format %03b $code].dat
+                set table [bandpass::read_table [run_file $name]]
+                foreach column {frequency hre him} {
+                    if {![dict exists $table $column]} { error "post: $name has no column $column" }
+                }
+                set points {}
+                foreach frequency [dict get $table frequency] real [dict get $table hre] imaginary [dict get $table him] {
+                    lappend points [list $frequency $real $imaginary]
+                }
+                set result [bandpass::peak $points]
+                set q [dict get $result q]
+                lappend figures f0_code${code}_hz [dict get $result f0] q_code$code $q \
+                    gain_code${code}_db [expr {20.0 * log10([dict get $result gain])}]
+                if {abs($q - $centre) > $farthest} {
+                    set farthest [expr {abs($q - $centre)}]
+                    set worst_q $q
+                    set worst_code $code
+                }
+            }
+            lappend figures q_worst $worst_q q_worst_code $worst_code
+
+            # DC LEVELS OF EACH CODE
+            set sections [dict create]
+            set code {}
+            foreach line [split [runs::read_text [run_file run.log]] \n] {
+                if {[regexp {^code\s*=\s*(.*)$} [string trim $line] -> bits]} {
+                    if {![regexp {^[01]{3}$} $bits]} { error "post: run.log has no three-bit code in '$line'" }
+                    scan $bits %b code
+                    if {[dict exists $sections $code]} { error "post: run.log gives code $bits twice" }
+                    dict set sections $code {}
+                } elseif {$code ne {}} {
+                    dict append sections $code $line\n
+                }
+            }
+            set worst 0.0
+            for {set code 0} {$code < 8} {incr code} {
+                set bits [format %03b $code]
+                if {![dict exists $sections $code]} { error "post: run.log holds no levels of code $bits" }
+                if {[catch {runs::dc_state [dict get $sections $code]} state]} {
+                    error [regsub {^post: } $state "post: code $bits: "]
+                }
+                set worst [expr {max($worst, [dict get $state dc_offset_mv])}]
+            }
+            lappend figures dc_offset_mv $worst
+            foreach {name value} $figures { figure $name $value }
         }
         buffer {
             set table [bandpass::read_table [run_file buffer.dat]]

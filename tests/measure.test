@@ -360,6 +360,146 @@ test dcstate-garbled {a level that is no number fails} -body {
     post dcstate {dcstate_garbled.log run.log}
 } -result {1 {post: dc_bp_v is no number: '0.30x5'}}
 
+# CODE RESPONSES
+proc peak_case {name} {
+    set result [bandpass::peak [case_points $name]]
+    return [format "%#.4g %#.4g %.4f" [dict get $result f0] [dict get $result q] [dict get $result gain]]
+}
+
+# The post files of a code_ac run: one response for each code, code 0 first ({} for
+# none), and its log.
+proc code_files {responses {log code_ac_run.log}} {
+    set files [list $log run.log]
+    set code 0
+    foreach response $responses {
+        lappend files $response code_ac_[format %03b $code].dat
+        incr code
+    }
+    return $files
+}
+
+test peak-inverting {f0, Q and peak gain of an inverting band-pass on the bench's sweep} -body {
+    peak_case code_ac_430_q2_inverting.dat
+} -result {430.0 2.000 1.0000}
+
+test peak-other-values {f0 at a fifth, a lower Q and a gain of 0.6} -body {
+    peak_case code_ac_86_q1p3.dat
+} -result {86.00 1.300 0.6000}
+
+test peak-crossings {the -3 dB crossings of f0 430 Hz and Q 2} -body {
+    set result [bandpass::peak [case_points code_ac_430_q2_inverting.dat]]
+    format "%#.4g %#.4g" [dict get $result low] [dict get $result high]
+} -result {335.7 550.7}
+
+test peak-at-start {a low-pass peaks at the first sample} -body {
+    bandpass::peak [case_points lowpass_430.dat]
+} -returnCodes error -result {bandpass: the peak of |H| lies at the edge of the sweep (1.000000000000e+01 Hz)}
+
+test peak-no-low-crossing {a sweep that starts above the low crossing} -body {
+    bandpass::peak [case_points code_ac_no_low.dat]
+} -returnCodes error -result {bandpass: no -3 dB crossing below the peak}
+
+test peak-no-high-crossing {a sweep that stops below the high crossing} -body {
+    bandpass::peak [case_points code_ac_no_high.dat]
+} -returnCodes error -result {bandpass: no -3 dB crossing above the peak}
+
+test peak-short {three points are too few} -body {
+    bandpass::peak [case_points short_three_points.dat]
+} -returnCodes error -result {bandpass: need at least 5 points, got 3}
+
+test peak-duplicate {a frequency given twice is refused} -body {
+    bandpass::peak [case_points duplicate_frequency.dat]
+} -returnCodes error -result {bandpass: frequency 3.000000000000e+02 does not rise above 3.000000000000e+02}
+
+test peak-descending {a falling sweep is refused} -body {
+    bandpass::peak [case_points bp_430_q2_descending.dat]
+} -returnCodes error -match glob -result {bandpass: frequency * does not rise above *}
+
+set worst_low {code_ac_q2p0.dat code_ac_q2p1.dat code_ac_q1p9.dat code_ac_q1p6.dat code_ac_q2p35.dat code_ac_q2p0.dat code_ac_q1p9.dat code_ac_q2p1.dat}
+set worst_high {code_ac_q2p0.dat code_ac_q2p1.dat code_ac_q1p7.dat code_ac_q1p9.dat code_ac_q2p0.dat code_ac_q2p1.dat code_ac_q2p35.dat code_ac_q1p9.dat}
+
+proc worst {output} {
+    list [format %#.3g [figure $output q_worst]] [figure $output q_worst_code]
+}
+
+test post-code-ac {figures of both known responses, the worst Q and the worst DC offset} -body {
+    lassign [post code_ac [code_files [lrepeat 4 code_ac_430_q2_inverting.dat code_ac_86_q1p3.dat]] 2.0] status output
+    set figures {}
+    foreach name {f0_code0_hz q_code0 f0_code7_hz q_code7 gain_code7_db} {
+        lappend figures [format %#.4g [figure $output $name]]
+    }
+    list $status {*}$figures [expr {abs([figure $output gain_code0_db]) < 1e-3}] {*}[worst $output] [figure $output dc_offset_mv]
+} -result {0 430.0 2.000 86.00 1.300 -4.437 1 1.30 1 9}
+
+test post-code-ac-worst-low {Q 1.6 at code 3 is farther from 2 than Q 2.35} -body {
+    lassign [post code_ac [code_files $worst_low] 2.0] status output
+    list $status {*}[worst $output]
+} -result {0 1.60 3}
+
+test post-code-ac-worst-low-reversed {the same responses with the codes reversed} -body {
+    lassign [post code_ac [code_files [lreverse $worst_low]] 2.0] status output
+    list $status {*}[worst $output]
+} -result {0 1.60 4}
+
+test post-code-ac-worst-high {Q 2.35 at code 6 is farther from 2 than Q 1.7} -body {
+    lassign [post code_ac [code_files $worst_high] 2.0] status output
+    list $status {*}[worst $output]
+} -result {0 2.35 6}
+
+test post-code-ac-worst-high-reversed {the same responses with the codes reversed} -body {
+    lassign [post code_ac [code_files [lreverse $worst_high]] 2.0] status output
+    list $status {*}[worst $output]
+} -result {0 2.35 1}
+
+test post-code-ac-centre {the same responses about a centre of 2.05 make Q 1.7 the worst} -body {
+    lassign [post code_ac [code_files $worst_high] 2.05] status output
+    list $status {*}[worst $output]
+} -result {0 1.70 2}
+
+test post-code-ac-missing-file {a run without the response of code 5 fails} -body {
+    post code_ac [code_files [lreplace $worst_low 5 5 {}]] 2.0
+} -result {1 {bandpass: no data file */code_ac_101.dat}} -match glob
+
+test post-code-ac-garbled {a garbled number in one response fails} -body {
+    post code_ac [code_files [lreplace $worst_low 2 2 garbled.dat]] 2.0
+} -result {1 {*code_ac_010.dat line 3: 'x.5e-01' is no number}} -match glob
+
+test post-code-ac-no-column {a response without the frequency column fails} -body {
+    post code_ac [code_files [lreplace $worst_low 0 0 testmode_no_tbus.dat]] 2.0
+} -result {1 {post: code_ac_000.dat has no column frequency}}
+
+test post-code-ac-peak-at-edge {a response that still rises at the end of the sweep fails} -body {
+    post code_ac [code_files [lreplace $worst_low 7 7 code_ac_peak_at_end.dat]] 2.0
+} -result {1 {bandpass: the peak of |H| lies at the edge of the sweep (*)}} -match glob
+
+test post-code-ac-no-crossing {a response without its low crossing fails} -body {
+    post code_ac [code_files [lreplace $worst_low 4 4 code_ac_no_low.dat]] 2.0
+} -result {1 {bandpass: no -3 dB crossing below the peak}}
+
+test post-code-ac-log-missing {a log without the levels of code 6 fails} -body {
+    post code_ac [code_files $worst_low code_ac_run_missing.log] 2.0
+} -result {1 {post: run.log holds no levels of code 110}}
+
+test post-code-ac-log-twice {a log that gives code 3 twice fails} -body {
+    post code_ac [code_files $worst_low code_ac_run_twice.log] 2.0
+} -result {1 {post: run.log gives code 011 twice}}
+
+test post-code-ac-log-no-lp {a code whose levels lack lp fails and is named} -body {
+    post code_ac [code_files $worst_low code_ac_run_no_lp.log] 2.0
+} -result {1 {post: code 011: the log has no dc_lp_v}}
+
+test post-code-ac-fallback {a run whose operating point fell back fails} -body {
+    post code_ac [code_files $worst_low run_transient_op.log] 2.0
+} -result {1 {post: the operating point fell back to a transient one (see run.log)}}
+
+test post-code-ac-no-centre {the centre of the Q range must be given} -body {
+    post code_ac [code_files $worst_low]
+} -result {1 {post: code_ac needs the centre of the Q range as one number}}
+
+test post-code-ac-garbled-centre {a centre that is no number fails} -body {
+    post code_ac [code_files $worst_low] 2.O
+} -result {1 {post: code_ac needs the centre of the Q range as one number}}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

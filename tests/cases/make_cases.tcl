@@ -298,3 +298,61 @@ dcstate_log dcstate_lp_worst.log {vref 0.3 bp 0.305 lp 0.288 vo 0.303}
 dcstate_log dcstate_bp_worst.log {vref 0.3 bp 0.288 lp 0.305 vo 0.303}
 dcstate_log dcstate_missing_lp.log {vref 0.3 bp 0.305 vo 0.303}
 dcstate_log dcstate_garbled.log {vref 0.3 bp 0.30x5 lp 0.288 vo 0.303}
+
+# CODE RESPONSES
+# Sweeps at a whole number of points a decade from low, as ngspice's ac dec gives them.
+proc decade_grid {low per_decade count} {
+    set grid {}
+    for {set i 0} {$i < $count} {incr i} { lappend grid [expr {$low * 10.0 ** (double($i) / $per_decade)}] }
+    return $grid
+}
+
+proc code_response {name grid f0 q gain} {
+    set rows {}
+    foreach frequency $grid { lappend rows [bandpass_point $frequency $f0 $q $gain] }
+    write_table $name " frequency hre him" $rows
+}
+
+# the bench's own sweep, 100 a decade from 5 Hz to 20 kHz
+set sweep [decade_grid 5 100 361]
+code_response code_ac_430_q2_inverting.dat $sweep 430 2 -1
+code_response code_ac_86_q1p3.dat $sweep 86 1.3 0.6
+
+# responses for the worst pick, 40 a decade from 200 Hz to 1 kHz
+foreach {label q} {1p6 1.6 1p7 1.7 1p9 1.9 2p0 2.0 2p1 2.1 2p35 2.35} {
+    code_response code_ac_q$label.dat [decade_grid 200 40 29] 430 $q -1
+}
+
+# the 430 Hz Q 2 response stopped before its peak, started above its low crossing
+# (336 Hz) and stopped below its high crossing (551 Hz)
+code_response code_ac_peak_at_end.dat [decade_grid 100 20 13] 430 2 -1
+code_response code_ac_no_low.dat [decade_grid 350 20 15] 430 2 -1
+code_response code_ac_no_high.dat [decade_grid 100 20 15] 430 2 -1
+
+# code_ac logs: each code's DC levels after its code line, one node of bp, lp and vo
+# off vref by the code's worst offset in mV (9 mV at code 5) and the others by 0.5 mV;
+# missing names a code and the node whose level it leaves out
+proc code_ac_log {name codes {missing {}}} {
+    set worst {3 4 2 5 1 9 6 4}
+    set lines {"Note: No compatibility mode selected!"}
+    foreach code $codes {
+        lappend lines "Note: Starting dynamic gmin stepping" "Note: Dynamic gmin stepping completed" \
+            "No. of Data Rows : 1" "code = [format %03b $code]" "dc_vref_v = 0.325"
+        set sign [expr {$code % 2 ? 1 : -1}]
+        foreach node {bp lp vo} index {0 1 2} {
+            set offset [expr {$index == $code % 3 ? $sign * [lindex $worst $code] : 0.5}]
+            if {[list $code $node] ne $missing} { lappend lines [format "dc_%s_v = %.6g" $node [expr {0.325 + 0.001 * $offset}]] }
+        }
+        foreach side {p n} {
+            foreach ota {1 2 3 4} { lappend lines "dc_bulk$side${ota}_v = 0.312" "dc_slot$side${ota}_v = 0.325" }
+        }
+        lappend lines "No. of Data Rows : 361"
+    }
+    set file [open [file join $::folder $name] w]
+    puts $file [join $lines \n]
+    close $file
+}
+code_ac_log code_ac_run.log {0 1 2 3 4 5 6 7}
+code_ac_log code_ac_run_missing.log {0 1 2 3 4 5 7}
+code_ac_log code_ac_run_twice.log {0 1 2 3 4 5 3 7}
+code_ac_log code_ac_run_no_lp.log {0 1 2 3 4 5 6 7} {3 lp}
