@@ -9,7 +9,7 @@ if {[llength $argv] != 1} { puts stderr "usage: tclsh char/crossings.tcl PAGE"; 
 set page [lindex $argv 0]
 
 # BENCHES AND CORNERS
-set benches {ac code_ac codes testmode buffer}
+set benches {ac code_ac noise codes testmode buffer}
 set corners {
     slow_cold fast_hot_low
     typical_passives_low typical_passives_high
@@ -22,8 +22,11 @@ set out build/crossings
 # A row that misses still leaves its figure in values.csv, so the run's exit status
 # only decides whether the table can be trusted at all.
 set status [catch {
-    exec signoff sim char/crossings.toml {*}$benches --corner [join $corners ,] -j 4 --out $out >@stdout 2>@stderr
+    exec signoff sim char/crossings.toml {*}$benches --corner [join $corners ,] -j 4 --out $out 2>@1
 } message]
+puts $message
+set verdicts [regexp -all -inline -line {^row .*$} $message]
+if {![llength $verdicts]} { error "crossings: signoff printed no row verdicts" }
 set values [file join $out spec values.csv]
 if {![file readable $values]} { error "crossings: no $values ($message)" }
 
@@ -54,7 +57,8 @@ proc fell_back {folder} {
 
 # ROWS WITH A FAILED RUN
 # signoff leaves a row out of values.csv when any of its runs gave no value, so those
-# rows are read from each run's command log, and a failed run shows the bench's message.
+# rows are read from each run's command or post log, and a failed run shows the
+# bench's message.
 set figures {f0 {ac f0_hz Hz} q {ac q {}} q_codes {code_ac q_worst {}} test_f0 {testmode f0_error_pct %} testmode_halves {testmode halves_pct %}}
 dict for {row source} $figures {
     if {[dict exists $rows $row]} { continue }
@@ -63,7 +67,8 @@ dict for {row source} $figures {
     dict set units $row $unit
     foreach corner $corners {
         set log [file join $out spec $bench $corner command.log]
-        if {![file readable $log]} { error "crossings: no $log" }
+        if {![file readable $log]} { set log [file join $out spec $bench $corner post.log] }
+        if {![file readable $log]} { error "crossings: no command or post log in [file dirname $log]" }
         set file [open $log]
         set text [string trim [read $file]]
         close $file
@@ -79,7 +84,7 @@ dict for {row source} $figures {
 
 # PAGE
 set text "# Crossings\n\n"
-append text "The shortest bench of each block (ac and code_ac for the biquad, codes for the bias bank,\n"
+append text "The shortest bench of each block (ac, code_ac and noise for the biquad, codes for the bias bank,\n"
 append text "testmode for the test path, buffer for the test-bus buffer) at the crossings of the\n"
 append text "specification's ranges, on the schematic, from `tclsh char/crossings.tcl` ([clock format [clock seconds] -format %Y-%m-%d -gmt 1]).\n"
 append text "The corners beyond the locked five are in char/crossings.toml. A cell left empty\n"
@@ -93,6 +98,8 @@ foreach row $order {
     }
     append text "| $row | [dict get $units $row] | [join $cells { | }] |\n"
 }
+append text "\nsignoff's verdict on each row over these corners:\n\n"
+foreach line $verdicts { append text "- $line\n" }
 set file [open $page w]
 puts -nonewline $file $text
 close $file

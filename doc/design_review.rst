@@ -5,9 +5,9 @@ The plan was reviewed before design work by readers who had no part in it. Each
 finding below gives the case that fails, how serious it is, what we did, and the
 bench or run that shows it. The first ten come from the review of the plan (DR-1 to
 DR-10), four from a second reading of the plan and the specification
-(SR-1 to SR-4), RV-1 to RV-13 come from the review of the first cut, and RV-14 to
-RV-31 from the review of the second landing (RV-16 was withdrawn there). Nothing in
-the first two reviews was simulated. Where a run below is named,
+(SR-1 to SR-4), RV-1 to RV-13 come from the review of the first cut, RV-14 to RV-31
+from the review of the second landing (RV-16 was withdrawn there), and RV-32 from a
+later run of every code. Nothing in the first two reviews was simulated. Where a run below is named,
 its figures are on the Characterisation page or in the sign-off report of that run.
 Figures in the fix column come from ngspice runs of the schematic (make char, or
 signoff sim at the corner named).
@@ -331,3 +331,9 @@ signoff sim at the corner named).
        pulled 130 to 240 mV low at slow_cold the macro returns within 1 mV of its
        DC solution 86 ms after the pull ends (0.07 mV after 3 s).
      - dc_state row at every corner; upset on the Characterisation page.
+   * - RV-32
+     - Q judged at code 4 only. At 70 C codes 0 to 2 sit on the bulk doublet
+       (1.15 at fast_hot_low, code 0).
+     - misses the specification
+     - Open. Three attempts recorded, row pending.
+     - q_codes (code_ac) at every corner and hot crossing.

@@ -50,11 +50,12 @@ module msieve_ctrl (
         end
 
     // CODE REGISTER
-    // Only the strobe is synchronised. code_in is taken as a whole word on the
-    // strobe's synchronised rising edge, two to three cycles after the strobe rises,
-    // so the writer must hold code_in until the strobe falls and keep the strobe
-    // high for at least two clock periods. Synchronising each bit on its own could
-    // let the bits land in different cycles and show a mixed word on the code pins.
+    // Only the strobe is synchronised. code_in is taken as a whole word on the third
+    // clock edge after the strobe is first sampled (two synchroniser flops, then the
+    // edge detector), so code_in must be held for at least four clock periods after
+    // the strobe rises, and the strobe must stay high for at least two clock periods.
+    // Synchronising each bit on its own could let the bits land in different cycles
+    // and show a mixed word on the code pins.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)                          code <= RESET_CODE;
         else if (write_sync[1] && !write_seen) code <= code_in;

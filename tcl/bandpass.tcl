@@ -70,6 +70,17 @@ proc bandpass::solve {matrix vector} {
     return $result
 }
 
+# ONE RESPONSE POINT
+# A point {frequency real imaginary} of numbers at a positive frequency, returned as it is.
+proc bandpass::check_point {point} {
+    if {[llength $point] != 3} { error "bandpass: point '$point' is not {frequency real imaginary}" }
+    foreach value $point {
+        if {![string is double -strict $value]} { error "bandpass: '$value' is no number" }
+    }
+    if {[lindex $point 0] <= 0} { error "bandpass: frequency [lindex $point 0] is not positive" }
+    return $point
+}
+
 # BAND-PASS FIT
 # points: list of {frequency_hz real imaginary}. The model is
 # H(s) = (b0 + b1 s) / (1 + a1 s + a2 s^2) with s = j f / fref, a band-pass whose
@@ -81,12 +92,7 @@ proc bandpass::fit {points} {
     if {[llength $points] < 5} { error "bandpass: need at least 5 points, got [llength $points]" }
     set logsum 0.0
     foreach point $points {
-        if {[llength $point] != 3} { error "bandpass: point '$point' is not {frequency real imaginary}" }
-        foreach value $point {
-            if {![string is double -strict $value]} { error "bandpass: '$value' is no number" }
-        }
-        lassign $point frequency real imaginary
-        if {$frequency <= 0} { error "bandpass: frequency $frequency is not positive" }
+        lassign [bandpass::check_point $point] frequency real imaginary
         if {[info exists seen($frequency)]} { error "bandpass: frequency $frequency given twice" }
         set seen($frequency) 1
         set logsum [expr {$logsum + log($frequency)}]
@@ -237,12 +243,7 @@ proc bandpass::peak {points} {
     set magnitudes {}
     set previous {}
     foreach point $points {
-        if {[llength $point] != 3} { error "bandpass: point '$point' is not {frequency real imaginary}" }
-        foreach value $point {
-            if {![string is double -strict $value]} { error "bandpass: '$value' is no number" }
-        }
-        lassign $point frequency real imaginary
-        if {$frequency <= 0} { error "bandpass: frequency $frequency is not positive" }
+        lassign [bandpass::check_point $point] frequency real imaginary
         if {$previous ne {} && $frequency <= $previous} {
             error "bandpass: frequency $frequency does not rise above $previous"
         }

@@ -23,15 +23,17 @@ The figures below come from the whole `make test` run of .ci/run at commit 81a78
 in a fresh clone with an empty HOME. Every row of the macro is on the schematic
 netlists, the slot transconductance is on the drawn mimo_ota extracted, and the
 dynamic range comes from the model. Each gives the worst of the five corners (or the
-corners of its row). The verdict of record is the last line of `make test`: SIGNOFF
-PASS on both configurations, with faults 3 of 3 and 1 of 1 caught. The project's own
-open items (the extracted OTA in the macro, the plan budgets that the bulk network
+corners of its row). The last line of `make test` at 81a786c was SIGNOFF PASS on
+both configurations, with faults 3 of 3 and 1 of 1 caught. The q_codes row came in
+later and is missed, so the models configuration now ends SIGNOFF OPEN with that
+row on signoff/pending. The project's own open items (the extracted OTA in the macro, the plan budgets that the bulk network
 misses at 70 C, RV-18 and the later review findings) are on signoff/pending.
 
 | Figure | Bench | Typical | Worst corner | Limit |
 |---|---|---|---|---|
 | f0 at code 4 | ac | 444.6 Hz | 357.3 Hz, fast_hot_low | 300 to 600 Hz |
 | Q | ac | 2.08 | 1.84, fast_hot_low | 1.6 to 2.4 |
+| Q at every code, .ac on the DC solution (code_ac run at commit f709487) | code_ac | 2.06, code 7 | 1.15, fast_hot_low, code 0 (missed) | 1.6 to 2.4 (own row) |
 | f0 spread, sigma/mean of 30 mismatch samples | mismatch | 0.0207 | typical only | 0.0333 |
 | Noise at vo, 10 Hz to 2 kHz, schematic (.noise estimate) | noise | 328.0 uV | 380.3 uV, fast_hot | 400 uV |
 | THD, 200 mVpp at vo at f0 | thd | 0.76% | 1.53%, fast_hot_low | 2% |
@@ -42,7 +44,7 @@ misses at 70 C, RV-18 and the later review findings) are on signoff/pending.
 | bp, lp and vo against vref in the noise bench's DC solution | noise | 3.1 mV | 5.1 mV, slow_cold | 25 mV (own row) |
 | Test-mode f0 against settled normal f0 | testmode | 0.44% | 0.50%, fast_hot_low | 3% |
 | Buffer phase margin into 20 pF | buffer | 62.8 deg | 61.8 deg, fast_hot | 55 deg |
-| Worst Iset error over the eight codes | codes | 0.78% | 3.06%, fast_hot_low | 5% (own row) |
+| Worst Iset error over the eight codes, iref drawn as 4 nA with 10 GOhm in parallel | codes | 0.78% | 3.06%, fast_hot_low | 5% (own row) |
 | Slot transconductance, drawn mimo_ota extracted, alone | ota_slot | 54.1 nS | 47.1 nS, fast_hot | 41.5 to 67.9 nS (own row) |
 | Model f0 against transistor f0 (model against schematic) | model | 1.93% | 3.16%, fast_hot | 5% |
 | Dynamic range at 2% THD (model, stretch) | model | 52.2 dB | 49.1 dB, fast_hot_low | 50 dB |
@@ -50,10 +52,21 @@ misses at 70 C, RV-18 and the later review findings) are on signoff/pending.
 | Worst slack of the routed control logic | flow | 0.114 ns | slow and fast library corners | 0 ns or more |
 | Violations after detailed routing | flow | 0 | | 0 |
 
+The Q row of the specification names no code, and our own row q_codes holds every
+code. It is missed at 70 C at the low codes (codes 0 and 1 at every hot corner, and
+up to code 3 with slow transistors at 0.55 V), and at slow_cold_high Newton
+iteration finds no DC solution at codes 0, 3, 5 and 7. The datasheet's code table
+gives every code at every corner, and the row stands on signoff/pending until the
+bulk network is changed (Q at every code attempts record).
+
 The specification holds the noise row on the extracted netlist. The models
 configuration still simulates mimo_ota's schematic, so the noise figures above are
 schematic figures, and the row stands on signoff/pending (models_layout) until the
-layout key is in.
+layout key is in. The noise row fails with slow transistors at 0.65 V and 70 C on the
+extracted mimo_ota: 413.0 uV at code 4 with bcs passives, and 402.6 uV there on the
+schematic (`signoff sim` of the noise bench at that crossing, with and without
+mimo_ota's layout key, at commit f709487). The five locked corners leave that
+crossing out, so 380.3 uV at fast_hot is the worst of the table.
 
 Each OTA bulk has a designed DC path: hv pseudo-resistor pairs, which carry it at
 70 C, and a replica-biased floor device across each divider capacitor, which carries
@@ -108,8 +121,9 @@ and released on a clock edge.
 In normal operation settle stays high while the synchronised avdd_good is low and for
 64 cycles after it rises. A rail that drops and returns without a reset clears the
 count and gets the whole pulse again. lp_en follows lp_mode. A code write is taken as a
-whole word on the synchronised rising edge of code_write, so code_in must be held
-until the strobe falls and the strobe must stay high for at least two clock periods.
+whole word on the third clock edge after code_write is first sampled, so code_in must
+be held for at least four clock periods after the strobe rises, and the strobe must
+stay high for at least two clock periods.
 
 In test mode buf_en rises with the synchronised request and inj_en 64 cycles later. On
 exit inj_en falls first and buf_en two cycles later, so the injection switch is never

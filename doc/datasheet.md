@@ -47,7 +47,8 @@ unless it says it comes from the extracted mimo_ota or from the model.
 Logic inputs swing from vss to vlogic, the high level of the 1.2 V domain. They must
 be driven beyond the 0.6 V rail, because every switch in the macro needs the overdrive.
 The benches drive vin through 1 MOhm, vref through 100 kOhm and the logic pins through
-1 kOhm, and load vo with 100 fF and tbus with 20 pF.
+1 kOhm, load vo with 100 fF and tbus with 20 pF, and draw iref as 4 nA with 10 GOhm
+in parallel.
 
 ## Operating conditions
 
@@ -109,6 +110,30 @@ at the same places about its own f0 (build/datasheet/codes, made by `make datash
 | 6 | 28 nA | 606.9 Hz | 2.10 | 0.07 dB |
 | 7 | 32 nA | 687.9 Hz | 2.11 | 0.10 dB |
 
+The table below gives every code at the corners, from an .ac on the DC solution that
+Newton iteration finds at each code (the code_ac bench, schematic, `signoff sim
+char/crossings.toml code_ac` at commit f709487). Q here is f0 over the -3 dB
+bandwidth of vo/vin, so it differs slightly from the fitted Q above. Each cell is
+f0 in Hz and Q.
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
+|---|---|---|---|---|---|---|---|---|
+| typical | 93.0, 1.95 | 183.5, 1.98 | 272.2, 2.00 | 359.4, 2.02 | 445.1, 2.03 | 529.3, 2.04 | 612.1, 2.05 | 693.1, 2.06 |
+| slow_cold | 92.9, 2.02 | 182.5, 2.03 | 269.8, 2.04 | 355.1, 2.04 | 438.5, 2.05 | 519.8, 2.06 | 599.2, 2.06 | 676.4, 2.07 |
+| fast_hot | 86.0, **1.18** | 178.2, **1.51** | 266.6, 1.68 | 353.1, 1.77 | 439.0, 1.84 | 523.4, 1.89 | 607.1, 1.92 | 689.3, 1.95 |
+| fast_hot_low | 70.1, **1.15** | 145.3, **1.48** | 217.3, 1.65 | 287.7, 1.74 | 357.5, 1.80 | 426.1, 1.85 | 494.0, 1.88 | 560.7, 1.91 |
+| ss, 0.55 V, 70 C | 83.1, **1.01** | 159.4, **1.32** | 233.6, **1.47** | 306.2, **1.57** | 377.4, 1.64 | 446.9, 1.70 | 515.0, 1.74 | 581.6, 1.78 |
+| ss, 0.65 V, 70 C | 102.0, **1.02** | 194.8, **1.35** | 285.3, **1.52** | 374.0, 1.62 | 461.2, 1.70 | 546.8, 1.76 | 631.0, 1.81 | 713.5, 1.85 |
+| tt, 0.55 V, 70 C | 87.8, **1.02** | 170.2, **1.38** | 250.2, **1.55** | 328.6, 1.66 | 405.8, 1.73 | 481.7, 1.79 | 556.4, 1.83 | 629.7, 1.87 |
+| tt, 0.65 V, 70 C | 90.0, **1.01** | 174.0, **1.37** | 255.5, **1.55** | 335.5, 1.66 | 414.3, 1.74 | 491.8, 1.79 | 568.2, 1.84 | 643.2, 1.88 |
+
+Q is under the specification's 1.6 (bold) at 70 C at codes 0 and 1 at every corner,
+at code 2 with slow or typical transistors, and at code 3 with slow transistors at
+0.55 V. It holds at every code at 27 C and 0 C. At slow_cold_high the run has no
+value, because Newton iteration finds no DC solution at codes 0, 3, 5 and 7 there.
+Codes 0 to 3 are therefore not usable at 70 C until the bulk network is changed
+(q_codes on signoff/pending).
+
 f0 is not trimmed in the macro. A chip that needs f0 within a band picks the code at
 test, from the production-test fit below. The corner spread at code 4 (357.6 to
 529.8 Hz) is about one code step either way.
@@ -133,6 +158,7 @@ comes closest to its limit, among the corners where it has a value. The runs are
 |---|---|---|---|---|
 | f0 at code 4, before trim (f0) | 300 to 600 Hz | 441.0 Hz | 357.6 Hz, fast_hot_low | schematic |
 | Q at code 4 (q) | 1.6 to 2.4 | 2.08 | 1.84, fast_hot_low | schematic |
+| Q at every code, .ac on the DC solution (q_codes, own; code_ac run of the code table) | 1.6 to 2.4 | 2.06, code 7 | 1.15, fast_hot_low, code 0, missed; no value at slow_cold_high | schematic |
 | f0 spread under mismatch, sigma/mean, 30 samples at typical (f0_spread) | 0.0333 max | 0.0203 | typical only | schematic |
 | Noise at vo, 10 Hz to 2 kHz, .noise estimate (noise) | 400 uV max, extracted | 326.2 uV | 380.2 uV, fast_hot; no value at 0 C | schematic |
 | The same with the extracted mimo_ota | 400 uV max | no value | 390.8 uV, fast_hot | extracted mimo_ota |
@@ -147,7 +173,7 @@ comes closest to its limit, among the corners where it has a value. The runs are
 | Failed checks of the control-logic testbench (logic_bench) | 0 | 0 | corner-free | RTL and model |
 | Worst slack of the routed control logic (logic_slack) | 0 ns min | 0.114 ns | slow and fast library corners | routed netlist |
 | Violations after detailed routing (logic_route) | 0 | 0 | | routed layout |
-| Worst Iset error over the eight codes (code_steps, own) | 5% max | 0.78% | 3.06%, fast_hot_low | schematic |
+| Worst Iset error over the eight codes, iref drawn as 4 nA with 10 GOhm in parallel (code_steps, own) | 5% max | 0.78% | 3.06%, fast_hot_low | schematic |
 | bp error 10 ms after power-up (startup_bp, own) | 10 mV max | 0.10 mV | 1.30 mV, slow_cold_high | schematic |
 | lp error 10 ms after power-up (startup_lp, own) | 10 mV max | 1.16 mV | 3.53 mV, slow_cold | schematic |
 | vo error 10 ms after power-up, 8 mismatch samples at typical (startup_mismatch, own) | 10 mV max | 1.22 mV, worst of 8 | typical only | schematic |
@@ -322,8 +348,9 @@ released on a clock edge.
 settle stays high while the synchronised avdd_good is low and for 64 cycles after it
 rises. A rail that drops and returns without a reset clears the count and gets the
 whole pulse again. lp_en follows lp_mode. A code write is taken as a whole word on the
-synchronised rising edge of code_write, so code_in must be held until the strobe falls,
-and the strobe must stay high for at least two clock periods.
+third clock edge after code_write is first sampled, so code_in must be held for at
+least four clock periods after the strobe rises, and the strobe must stay high for at
+least two clock periods.
 
 In test mode buf_en rises with the synchronised request and inj_en 64 cycles later. On
 exit inj_en falls first and buf_en two cycles later, so the injection switch is never

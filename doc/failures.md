@@ -192,6 +192,17 @@ of char/ota_bulk.sp; the bulk-network attempts record has the table.
   With the chokes in the netlist Newton iteration fails at slow_cold_high, although
   the same deck without them converges in both states, so the drift there is not
   measured.
+- **Q at the low codes at 70 C.** The Q row was judged at code 4 only. At 70 C the
+  junctions of each input stage and the pseudo-resistors put a doublet between
+  about 10 and 300 Hz in every slot, and codes 0 to 2 sit on it: Q 1.15 at
+  fast_hot_low and 1.01 with slow transistors at 0.55 V, both at code 0 (code_ac,
+  schematic). Our own row q_codes now holds every code, and the crossings have slow
+  and typical transistors at 70 C. Junction pseudo-resistor pairs across each
+  divider capacitor hold Q at every code hot but lose Newton iteration at 27 C and
+  0 C, so the fault is still open (Q at every code attempts record).
+- **Floor at code 0.** The floor bias follows Iset, so at code 0 the floor has about
+  a fifth of its code-4 conductance, and at slow_cold_high Newton iteration finds no
+  DC solution at codes 0, 3, 5 and 7. It is open with the q_codes row.
 
 ## Layout
 
