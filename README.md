@@ -25,9 +25,11 @@ netlists, the slot transconductance is on the drawn mimo_ota extracted, and the
 dynamic range comes from the model. Each gives the worst of the five corners (or the
 corners of its row). The last line of `make test` at 81a786c was SIGNOFF PASS on
 both configurations, with faults 3 of 3 and 1 of 1 caught. The q_codes row came in
-later and is missed, so the models configuration now ends SIGNOFF OPEN with that
-row on signoff/pending. The project's own open items (the extracted OTA in the macro, the plan budgets that the bulk network
-misses at 70 C, RV-18 and the later review findings) are on signoff/pending.
+later and is missed. In the .ci/run of commit 3314e5d on a fresh clone mimo_ota ends
+SIGNOFF PASS and the models configuration SIGNOFF OPEN (spec 21 of 22 items, q_codes
+open, faults 3 of 3). The project's own open items (q_codes, the extracted OTA in
+the macro, the plan budgets that the bulk network misses at 70 C, RV-18 and the
+later review findings) are on signoff/pending.
 
 | Figure | Bench | Typical | Worst corner | Limit |
 |---|---|---|---|---|

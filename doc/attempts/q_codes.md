@@ -101,3 +101,33 @@ point at codes 0 and 4. None of these probe decks is in the repository.
 The row stays on signoff/pending. Run 3 is the direction kept for the next change,
 which needs a DC path that Newton iteration solves at 27 C and 0 C at every code
 before it can go into the layout.
+
+## Newton iteration with the run 3 network
+
+Further probes of the macro's DC point at codes 0 and 4, each one change from run 3
+(direct ngspice runs of the deck that signoff writes, and `signoff sim` for the
+variants marked). "lost" means that the operating point fell back to a transient
+one, which lands in a latched state (bp about 2 mV, vo about 42 mV), not near the
+working point.
+
+| Change from run 3 | typical | slow_cold | slow_cold_high |
+|---|---|---|---|
+| floor source 2/10 um (signoff) | both kept | code 4 lost | both lost |
+| floor source 3/10 um (signoff) | code 0 lost | code 4 lost | both lost |
+| vb stack back at 1/2 um (signoff) | code 0 lost | both lost | code 0 lost |
+| vmid divider at 1.5/10 um | code 0 lost | both lost | both lost |
+| vb stack 0.3/3 um or 0.5/6 um | code 0 lost | both lost | both lost |
+| vb current at code 2 | code 0 lost | both lost | both lost |
+| junction pairs 10 um or 5 um | code 0 lost | both lost | code 0 lost or both |
+| junction pairs 10 um, hv pairs at 0.7 um | both kept | both lost | code 0 lost |
+| run 3 without the junction pairs | not run | both kept | not run |
+| junction pairs as dpantenna diodes of the same area | code 0 lost | both kept | code 0 lost |
+| dpantenna pairs and floor source 2/10 um (signoff) | both kept | both kept | both kept |
+
+The MOS form of the junction pairs is what loses slow_cold. The last row keeps
+every DC point probed, but the diode's conductance at 70 C is larger than the MOS
+form's, so the slot phase at code 0 leads again (OTA-alone, 100 Hz: +0.76 degrees
+at fast_hot, +3.37 with tt at 0.55 V and +5.15 with ss at 0.65 V, against -1.6 to
+-0.7 for run 3). That row was not run at the other codes, at the other corners or
+through code_ac. A smaller diode area, with the DC points checked again at every
+code, is the next step.
