@@ -18,8 +18,8 @@ rset iset 0 10g
 xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn mimo_ota
 
 * n-well capacitance that the biquad level puts on each bulk
-cwellp bulkp 0 55f
-cwelln bulkn 0 55f
+cwellp bulkp 0 90f
+cwelln bulkn 0 90f
 
 * VB REPLICA
 * bias_bank can't be placed in this deck, because a deck of kind analog that holds a

@@ -11,10 +11,11 @@ vsource src 0 dc {vdd/2} ac 1
 * a whole PSP instance does not add up to the total, so each device is summed here from
 * its sources, which add up to onoise_total exactly. PSP names two sources "flicker",
 * and the name reaches the intrinsic one (the kit's edge transistor is off).
-* pseudo holds the whole bulk network: the pseudo-resistors, the floor devices and
-* the floor's bias. OTA1's input stage feeds both its outputs, so ota1_input holds both paths and
+* pseudo holds the bulk network: the pseudo-resistors, the slot junctions, the floor
+* devices and the floor's bias. OTA1's input stage feeds both its outputs, so ota1_input holds both paths and
 * ota1_outp and ota1_outn hold only their own mirrors. others is the rest of the total:
-* T-switch, test switch, buffer and bench resistors. flicker covers the listed devices.
+* the slot diodes, T-switch, test switch, buffer and bench resistors. flicker covers the
+* listed devices.
 
 .control
 set num_threads=1
@@ -26,14 +27,14 @@ setplot noise2
 set ota_input = ( xmset_a.nsg13_lv_pmos xmset_b.nsg13_lv_pmos xmtailp_a.nsg13_lv_pmos xmtailp_b.nsg13_lv_pmos xmtailn_a.nsg13_lv_pmos xmtailn_b.nsg13_lv_pmos xminp.nsg13_lv_pmos xmkjp.nsg13_lv_pmos xminn.nsg13_lv_pmos xmkjn.nsg13_lv_pmos xmdiodep_a.nsg13_lv_nmos xmdiodep_b.nsg13_lv_nmos xmdioden_a.nsg13_lv_nmos xmdioden_b.nsg13_lv_nmos )
 set ota_outp = ( xmfullp_a.nsg13_lv_nmos xmfullp_b.nsg13_lv_nmos xmfulln_a.nsg13_lv_nmos xmfulln_b.nsg13_lv_nmos xmpmirn_a.nsg13_lv_pmos xmpmirn_b.nsg13_lv_pmos xmpoutp_a.nsg13_lv_pmos xmpoutp_b.nsg13_lv_pmos )
 set ota_outn = ( xmquartp_a.nsg13_lv_nmos xmquartp_b.nsg13_lv_nmos xmquartn_a.nsg13_lv_nmos xmquartn_b.nsg13_lv_nmos xmpmirp_a.nsg13_lv_pmos xmpmirp_b.nsg13_lv_pmos xmpoutn_a.nsg13_lv_pmos xmpoutn_b.nsg13_lv_pmos )
-set ota_pseudo = ( xmr1_a.nsg13_hv_pmos xmr1_b.nsg13_hv_pmos xmr2_a.nsg13_hv_pmos xmr2_b.nsg13_hv_pmos xmr3_a.nsg13_hv_pmos xmr3_b.nsg13_hv_pmos xmr4_a.nsg13_hv_pmos xmr4_b.nsg13_hv_pmos xmfp1.nsg13_hv_pmos xmfp2.nsg13_hv_pmos xmfn1.nsg13_hv_pmos xmfn2.nsg13_hv_pmos xmfsrc.nsg13_lv_pmos xmfdiode.nsg13_lv_nmos xmfsink.nsg13_lv_nmos xmfrepl.nsg13_lv_pmos xmfreph.nsg13_hv_pmos )
+set ota_pseudo = ( xmr1_a.nsg13_hv_pmos xmr1_b.nsg13_hv_pmos xmr2_a.nsg13_hv_pmos xmr2_b.nsg13_hv_pmos xmr3_a.nsg13_hv_pmos xmr3_b.nsg13_hv_pmos xmr4_a.nsg13_hv_pmos xmr4_b.nsg13_hv_pmos xmfp1.nsg13_hv_pmos xmfp2.nsg13_hv_pmos xmfn1.nsg13_hv_pmos xmfn2.nsg13_hv_pmos xmfsrc.nsg13_lv_pmos xmfdiode.nsg13_lv_nmos xmfsink.nsg13_lv_nmos xmfrepl.nsg13_lv_pmos xmfreph.nsg13_hv_pmos xmjp1.nsg13_lv_pmos xmjp2.nsg13_lv_pmos xmjn1.nsg13_lv_pmos xmjn2.nsg13_lv_pmos )
 set ota_settle = ( xmsettlep.nsg13_lv_nmos xmsettlen.nsg13_lv_nmos )
 
 * BIAS_BANK
-set bank_fixed = ( xmr1.nsg13_lv_pmos xmr2.nsg13_lv_pmos xmr3.nsg13_lv_pmos xmr4.nsg13_lv_pmos xmm1.nsg13_lv_pmos xmm2.nsg13_lv_pmos xma1.nsg13_lv_pmos xma2.nsg13_lv_pmos xmf1.nsg13_lv_pmos xmb1.nsg13_lv_pmos xmb2.nsg13_lv_pmos xmbuf_u_a.nsg13_lv_nmos xmbuf_u_b.nsg13_lv_nmos xmbuf_u_c.nsg13_lv_nmos xmbuf_en_a.nsg13_lv_nmos xmbuf_en_b.nsg13_lv_nmos xmbuf_en_c.nsg13_lv_pmos xmtest_u_a.nsg13_lv_nmos xmtest_u_b.nsg13_lv_nmos xmtest_u_c.nsg13_lv_nmos xmtest_en_a.nsg13_lv_nmos xmtest_en_b.nsg13_lv_nmos xmtest_en_c.nsg13_lv_pmos )
+set bank_fixed = ( xmvb_u0_a.nsg13_lv_nmos xmvb_u0_b.nsg13_lv_nmos xmvb_u0_c.nsg13_lv_nmos xmvb_u4_a.nsg13_lv_nmos xmvb_u4_b.nsg13_lv_nmos xmvb_u4_c.nsg13_lv_nmos xmr1.nsg13_lv_pmos xmr2.nsg13_lv_pmos xmr3.nsg13_lv_pmos xmr4.nsg13_lv_pmos xmm1.nsg13_lv_pmos xmm2.nsg13_lv_pmos xma1.nsg13_lv_pmos xma2.nsg13_lv_pmos xmf1.nsg13_lv_pmos xmb1.nsg13_lv_pmos xmb2.nsg13_lv_pmos xmbuf_u_a.nsg13_lv_nmos xmbuf_u_b.nsg13_lv_nmos xmbuf_u_c.nsg13_lv_nmos xmbuf_en_a.nsg13_lv_nmos xmbuf_en_b.nsg13_lv_nmos xmbuf_en_c.nsg13_lv_pmos xmtest_u_a.nsg13_lv_nmos xmtest_u_b.nsg13_lv_nmos xmtest_u_c.nsg13_lv_nmos xmtest_en_a.nsg13_lv_nmos xmtest_en_b.nsg13_lv_nmos xmtest_en_c.nsg13_lv_pmos )
 set bank_stacks = ( xmn1 xmn2 xmn3 xmn4 )
 set bank_stack = ( a1 a2 a3 a4 a5 a6 a7 a8 c1 c2 c3 c4 )
-set bank_legs = ( iset1 iset2 iset3 iset4 vb )
+set bank_legs = ( iset1 iset2 iset3 iset4 )
 set bank_leg = ( u0_a.nsg13_lv_nmos u0_b.nsg13_lv_nmos u0_c.nsg13_lv_nmos u1_a.nsg13_lv_nmos u1_b.nsg13_lv_nmos u1_c.nsg13_lv_nmos s1_a.nsg13_lv_nmos s1_b.nsg13_lv_nmos s1_c.nsg13_lv_pmos u2_a.nsg13_lv_nmos u2_b.nsg13_lv_nmos u2_c.nsg13_lv_nmos s2_a.nsg13_lv_nmos s2_b.nsg13_lv_nmos s2_c.nsg13_lv_pmos u4_a.nsg13_lv_nmos u4_b.nsg13_lv_nmos u4_c.nsg13_lv_nmos s4_a.nsg13_lv_nmos s4_b.nsg13_lv_nmos s4_c.nsg13_lv_pmos )
 set psp_sources = ( flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell )
 

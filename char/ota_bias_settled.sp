@@ -40,8 +40,8 @@ vop outp ref 0
 von outn ref 0
 
 xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn mimo_ota
-cwellp bulkp 0 55f
-cwelln bulkn 0 55f
+cwellp bulkp 0 90f
+cwelln bulkn 0 90f
 
 .control
 set num_threads=1

@@ -32,8 +32,8 @@ vop outp 0 dc {vdd/2} ac 0
 von outn ref dc 0 ac 0
 
 xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn mimo_ota
-cwellp bulkp 0 55f
-cwelln bulkn 0 55f
+cwellp bulkp 0 90f
+cwelln bulkn 0 90f
 
 .control
 set num_threads=1

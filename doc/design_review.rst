@@ -332,8 +332,8 @@ signoff sim at the corner named).
        DC solution 86 ms after the pull ends (0.07 mV after 3 s).
      - dc_state row at every corner; upset on the Characterisation page.
    * - RV-32
-     - Q judged at code 4 only. At 70 C codes 0 to 2 sit on the bulk doublet
-       (1.15 at fast_hot_low, code 0).
+     - Q judged at code 4 only. Codes 0 to 2 sat on the bulk doublet at 70 C
+       (1.15, fast_hot_low).
      - misses the specification
-     - Open. Three attempts recorded, row pending.
-     - q_codes (code_ac) at every corner and hot crossing.
+     - Slot junctions and dpantenna pairs across the divider, fixed vb current.
+     - q_codes at every corner and crossing.

@@ -3,6 +3,7 @@
 
 # DEVICES
 # name model W L fingers drain gate source bulk, as in the schematic. W is the total width.
+# A diode has its anode as drain and its n-well as bulk, with - for gate and source.
 set devices {
     MSET_A     lv_pmos 18   10   9  set_s     iset     vdd       vdd
     MSET_B     lv_pmos 18   10   9  iset      iset     set_s     vdd
@@ -34,17 +35,17 @@ set devices {
     MPMIRP_B   lv_pmos 4    20   2  mirrorp   mirrorp  pmirp_s   vdd
     MPOUTN_A   lv_pmos 4    20   2  poutn_s   mirrorp  vdd       vdd
     MPOUTN_B   lv_pmos 4    20   2  outn      mirrorp  poutn_s   vdd
-    MR1_A      hv_pmos 0.3  0.7  1  inp1      bulkp    bulkp     bulkp
-    MR1_B      hv_pmos 0.3  0.7  1  bulkp     inp1     inp1      inp1
-    MR2_A      hv_pmos 0.3  0.7  1  inp2      bulkp    bulkp     bulkp
-    MR2_B      hv_pmos 0.3  0.7  1  bulkp     inp2     inp2      inp2
-    MR3_A      hv_pmos 0.3  0.7  1  inn1      bulkn    bulkn     bulkn
-    MR3_B      hv_pmos 0.3  0.7  1  bulkn     inn1     inn1      inn1
-    MR4_A      hv_pmos 0.3  0.7  1  inn2      bulkn    bulkn     bulkn
-    MR4_B      hv_pmos 0.3  0.7  1  bulkn     inn2     inn2      inn2
+    MR1_A      hv_pmos 0.3  1.5  1  inp1      bulkp    bulkp     bulkp
+    MR1_B      hv_pmos 0.3  1.5  1  bulkp     inp1     inp1      inp1
+    MR2_A      hv_pmos 0.3  1.5  1  inp2      bulkp    bulkp     bulkp
+    MR2_B      hv_pmos 0.3  1.5  1  bulkp     inp2     inp2      inp2
+    MR3_A      hv_pmos 0.3  1.5  1  inn1      bulkn    bulkn     bulkn
+    MR3_B      hv_pmos 0.3  1.5  1  bulkn     inn1     inn1      inn1
+    MR4_A      hv_pmos 0.3  1.5  1  inn2      bulkn    bulkn     bulkn
+    MR4_B      hv_pmos 0.3  1.5  1  bulkn     inn2     inn2      inn2
     MSETTLEP   lv_nmos 0.3  0.13 1  bulkp     settle   inp1      vss
     MSETTLEN   lv_nmos 0.3  0.13 1  bulkn     settle   inn1      vss
-    MFSRC      lv_pmos 1    10   1  floor_bias iset    vdd       vdd
+    MFSRC      lv_pmos 2    10   1  floor_bias iset    vdd       vdd
     MFDIODE    lv_nmos 1    10   1  floor_bias floor_bias vss    vss
     MFSINK     lv_nmos 1    10   1  floor_gate floor_bias vss    vss
     MFREPL     lv_pmos 20   1    4  floor_mid floor_mid vdd      vdd
@@ -53,6 +54,18 @@ set devices {
     MFP2       hv_pmos 0.3  1    1  bulkp     floor_gate inp2    inp2
     MFN1       hv_pmos 0.3  1    1  bulkn     floor_gate inn1    inn1
     MFN2       hv_pmos 0.3  1    1  bulkn     floor_gate inn2    inn2
+    MJP1       lv_pmos 35   0.13 6  inp1      inp1     inp1      bulkp
+    MJP2       lv_pmos 35   0.13 6  inp2      inp2     inp2      bulkp
+    MJN1       lv_pmos 35   0.13 6  inn1      inn1     inn1      bulkn
+    MJN2       lv_pmos 35   0.13 6  inn2      inn2     inn2      bulkn
+    DP1_A      dpantenna 3.19 3.19 1  inp1      -        -         bulkp
+    DP1_B      dpantenna 3.19 3.19 1  bulkp     -        -         inp1
+    DP2_A      dpantenna 3.19 3.19 1  inp2      -        -         bulkp
+    DP2_B      dpantenna 3.19 3.19 1  bulkp     -        -         inp2
+    DN1_A      dpantenna 3.19 3.19 1  inn1      -        -         bulkn
+    DN1_B      dpantenna 3.19 3.19 1  bulkn     -        -         inn1
+    DN2_A      dpantenna 3.19 3.19 1  inn2      -        -         bulkn
+    DN2_B      dpantenna 3.19 3.19 1  bulkn     -        -         inn2
 }
 
 # DIVIDER
@@ -103,11 +116,11 @@ set arrays {
     {vdd {S MSET_B P MTAILp_B N MTAILn_B} {PNSSNPPNSSNP PNPNPNSNPNPNP PNSSNPPNSSNP}}
 }
 
-# Pseudo-resistors, bulk floor and settle switches: well segments, each with whole
-# devices in order
+# Pseudo-resistors, slot junctions and diodes, bulk floor and settle switches: well
+# segments, each with whole devices in order
 set resistor_row {
-    {bulkp MR1_A MR2_A} {inp1 MR1_B MFP1} {inp2 MR2_B MFP2}
-    {bulkn MR3_A MR4_A} {inn1 MR3_B MFN1} {inn2 MR4_B MFN2}
+    {bulkp MR1_A MR2_A MJP1 MJP2 DP1_A DP2_A} {inp1 MR1_B MFP1 DP1_B} {inp2 MR2_B MFP2 DP2_B}
+    {bulkn MR3_A MR4_A MJN1 MJN2 DN1_A DN2_A} {inn1 MR3_B MFN1 DN1_B} {inn2 MR4_B MFN2 DN2_B}
     {vss MSETTLEP MSETTLEN MFDIODE MFSINK} {vdd MFSRC MFREPL} {floor_mid MFREPH}
 }
 set ports {vdd vss inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn}
@@ -154,11 +167,16 @@ set netlist [open build/netlist/mimo_ota.spice]
 set mismatches {}
 set found {}
 foreach line [split [read $netlist] \n] {
-    if {![regexp {^X(M\S+) (\S+) (\S+) (\S+) (\S+) sg13_(\S+) (.*)$} $line -> name drain gate source bulk model values]} continue
+    if {[regexp {^X(M\S+) (\S+) (\S+) (\S+) (\S+) sg13_(\S+) (.*)$} $line -> name drain gate source bulk model values]} {
+        regexp {ng=(\S+)} $values -> fingers
+    } elseif {[regexp {^X(D\S+) (\S+) (\S+) (\S+) (.*)$} $line -> name drain bulk model values]} {
+        lassign {1 - -} fingers gate source
+    } else {
+        continue
+    }
     lappend found $name
     regexp {w=(\S+)} $values -> width
     regexp {l=(\S+)} $values -> length
-    regexp {ng=(\S+)} $values -> fingers
     set expected [list $model [spice_number $width] [spice_number $length] $fingers $drain $gate $source $bulk]
     if {![info exists device($name)]} {
         lappend mismatches "$name is not in the table"
@@ -213,9 +231,11 @@ proc stub {row net x y} {
 # UNITS
 # A unit is one generated device: model, finger width, length, the net of each
 # diffusion column from the left, the gate net and the table device of each finger.
+# A diode has its anode as its only column and no gate.
 proc unit {name count} {
     global device
     lassign $device($name) model width length fingers drain gate source bulk
+    if {$model eq "dpantenna"} {return [list $model $width $length [list $drain] {} [list $name]]}
     set columns {}
     for {set column 0} {$column <= $count} {incr column} {
         lappend columns [expr {$column % 2 ? $drain : $source}]
@@ -248,7 +268,9 @@ proc input_device {bulk first second} {
 # are strapped and carried right over the last column to a via beside the device.
 set gate_shift -0.095
 proc unit_pitch {unit} {
+    global diode_well
     lassign $unit model width length columns
+    if {$model eq "dpantenna"} {return [expr {$width + 2 * $diode_well + 0.4}]}
     expr {([llength $columns] - 1) * ($length + 0.38) + 1.16}
 }
 
@@ -256,6 +278,7 @@ set fingers {}
 proc draw_unit {row unit x y} {
     global gate_shift fingers group
     lassign $unit model w length columns gate names
+    if {$model eq "dpantenna"} {return [draw_diode $row $unit $x $y]}
     set count [llength $names]
     set parameters [list w $w l $length nf $count m 1 guard 0 topc 1 botc 0 full_metal 1 \
         viasrc 0 viadrn 0 viagate 0 doports 0]
@@ -293,11 +316,31 @@ proc draw_unit {row unit x y} {
     return [expr {$y + $w + 0.45}]
 }
 
+# The kit draws a dpantenna in an n+ ring with an n-well of its own, which ends
+# 0.82 um beyond the p+. Metal1 covers the whole anode, because the kit's ends 5 nm
+# past the contacts at top and bottom and M1.c1 asks for 50 nm.
+set diode_well 0.82
+proc draw_diode {row unit x y} {
+    global diode_well
+    lassign $unit model w length columns
+    set center_x [expr {$x + $diode_well + $w / 2.0}]
+    set center_y [expr {$y + $diode_well + $length / 2.0}]
+    place [generated $model [list w $w l $length vias 0 doports 0]] $center_x $center_y
+    paint_box metal1 [expr {$center_x - $w / 2.0}] [expr {$center_y - $length / 2.0}] \
+        [expr {$center_x + $w / 2.0}] [expr {$center_y + $length / 2.0}]
+    set via_y [expr {$center_y + $length / 2.0 - 0.2}]
+    paint_box via1 [expr {$center_x - 0.1}] [expr {$via_y - 0.1}] \
+        [expr {$center_x + 0.1}] [expr {$via_y + 0.1}]
+    stub $row [lindex $columns 0] $center_x [expr {$via_y - 0.145}]
+    return [expr {$y + $length + 2 * $diode_well}]
+}
+
 # SEGMENTS
 # A run of units on one well (or on the substrate), with its tie strip below them.
+# A well with any thick-oxide device gets the thick-oxide tie and margin.
 proc segment_style {bulk units} {
     if {$bulk eq "vss"} {return {psd psc 0}}
-    if {[string match hv* [lindex $units 0 0]]} {return {hvnsd hvnsc 0.9}}
+    if {[lsearch -glob [lmap unit $units {lindex $unit 0}] hv*] >= 0} {return {hvnsd hvnsc 0.9}}
     return {nsd nsc 0.5}
 }
 
@@ -424,7 +467,7 @@ foreach row $rows {
     foreach segment $segments {
         lassign $segment bulk units
         lappend nets $bulk
-        foreach unit $units {lappend nets {*}[lindex $unit 3] [lindex $unit 4]}
+        foreach unit $units {lappend nets {*}[lindex $unit 3] {*}[lindex $unit 4]}
     }
     set count [llength [lsort -unique $nets]]
     if {![info exists group_width($group)] || $width > $group_width($group)} {set group_width($group) $width}

@@ -33,8 +33,8 @@ vinn2 inn2 ref 0
 vop outp 0 dc {vdd/2} ac 0
 von outn ref dc 0 ac 0
 xdut vdd 0 inp1 inp2 inn1 inn2 outp outn iset vb settle bulkp bulkn mimo_ota
-cwellp bulkp 0 55f
-cwelln bulkn 0 55f
+cwellp bulkp 0 90f
+cwelln bulkn 0 90f
 
 * ONE CAPACITOR UNIT
 vunit unit 0 dc 0 ac 0

@@ -23,19 +23,19 @@ xtpark lp3 lp_en vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p p
 * N-WELL JUNCTIONS
 * Neither the kit's MOS model nor the layout extraction holds the n-well to substrate
 * junction of the input wells, so its capacitance stands on each bulk here, in the
-* schematic and the extracted runs alike: 55 fF, the drawn wells of each bulk (three
-* rectangles, 125 um2 and 80 um of edge) at 0.3 V of reverse bias, from the n-well to
-* substrate part of the kit's isolated-diode card. The kit's diodes can't stand in,
-* because dantenna leaks 43 pA of soft breakdown at 27 C whatever its size and
-* dpantenna's series node stalls Newton iteration on the teraohm bulk.
-xwellp1 bulkp1 vss cparasitic c=55f
-xwelln1 bulkn1 vss cparasitic c=55f
-xwellp2 bulkp2 vss cparasitic c=55f
-xwelln2 bulkn2 vss cparasitic c=55f
-xwellp3 bulkp3 vss cparasitic c=55f
-xwelln3 bulkn3 vss cparasitic c=55f
-xwellp4 bulkp4 vss cparasitic c=55f
-xwelln4 bulkn4 vss cparasitic c=55f
+* schematic and the extracted runs alike: 90 fF, the drawn wells of each bulk (three
+* rectangles, 352 um2 and 132 um of edge) at 0.3 V of reverse bias, from the n-well to
+* substrate part of the kit's isolated-diode card. The slot wells sit on driven nets and
+* are left out. The kit's dantenna can't stand in, because it leaks 43 pA of soft
+* breakdown at 27 C whatever its size.
+xwellp1 bulkp1 vss cparasitic c=90f
+xwelln1 bulkn1 vss cparasitic c=90f
+xwellp2 bulkp2 vss cparasitic c=90f
+xwelln2 bulkn2 vss cparasitic c=90f
+xwellp3 bulkp3 vss cparasitic c=90f
+xwelln3 bulkn3 vss cparasitic c=90f
+xwellp4 bulkp4 vss cparasitic c=90f
+xwelln4 bulkn4 vss cparasitic c=90f
 
 * CAPACITORS
 * 2.5 pF units of 40.77 um square, top plate on the node, bottom plate on vss

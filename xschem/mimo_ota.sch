@@ -274,21 +274,21 @@ C {sg13g2_pr/cap_cmim.sym} 2600 700 0 0 {name=C3 model=cap_cmim w=16u l=16u m=1 
 T {386 fF slot, beta near 0.41 with the bulk parasitics} 2730 690 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 4400 700 0 0 {name=C4 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 T {386 fF slot, beta near 0.41 with the bulk parasitics} 4530 690 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3050 200 0 0 {name=MR1_A l=0.7u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {hv off-current, 60 GOhm a pair at 70 C} 3200 190 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 200 2 1 {name=MR1_B l=0.7u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3050 200 0 0 {name=MR1_A l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {hv off-current, L sets the spread over process} 3200 190 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 200 2 1 {name=MR1_B l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {reverse half of the pair} 3650 190 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4850 200 0 0 {name=MR2_A l=0.7u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {hv off-current, 60 GOhm a pair at 70 C} 5000 190 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5300 200 2 1 {name=MR2_B l=0.7u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4850 200 0 0 {name=MR2_A l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {hv off-current, L sets the spread over process} 5000 190 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 200 2 1 {name=MR2_B l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {reverse half of the pair} 5450 190 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3050 700 0 0 {name=MR3_A l=0.7u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {hv off-current, 60 GOhm a pair at 70 C} 3200 690 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 700 2 1 {name=MR3_B l=0.7u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3050 700 0 0 {name=MR3_A l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {hv off-current, L sets the spread over process} 3200 690 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 700 2 1 {name=MR3_B l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {reverse half of the pair} 3650 690 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4850 700 0 0 {name=MR4_A l=0.7u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {hv off-current, 60 GOhm a pair at 70 C} 5000 690 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5300 700 2 1 {name=MR4_B l=0.7u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4850 700 0 0 {name=MR4_A l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {hv off-current, L sets the spread over process} 5000 690 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 700 2 1 {name=MR4_B l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {reverse half of the pair} 5450 690 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3950 200 0 0 {name=MSETTLEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {short L, least leakage at VGS below 0} 4100 140 0 0 0.16 0.16 {}
@@ -296,9 +296,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3950 700 0 0 {name=MSETTLEN l=0.13u w=0.3u ng=1 m
 T {short L, least leakage at VGS below 0} 4100 640 0 0 0.16 0.16 {}
 T {The divider has its top plate on the bulk and its bottom plate on the driven input.
 Each pseudo-resistor is a pair of anti-parallel hv pMOS, gate and bulk on their own source.
-L 0.7u puts the pair's conductance at 70 C high enough against the input devices' junction
-conductance that the slot phase at f0 stays within 1 degree. L 1u gave 0.9 degrees of lead,
-L 0.5u 0.9 degrees of lag.
+At 70 C the input devices' junctions to their drain and tail nodes leak nearly ohmically, about
+15 pS a device at every process corner, while an hv pair spreads by 12 times over process. A
+bulk's DC ratio would then follow conductances and its AC ratio capacitances, a doublet that the
+low codes' f0 sits on. Each slot therefore has a junction of the same kind across its capacitor
+(MJ: p+ on the slot in the bulk's well), so the DC ratio follows the junctions over process and
+temperature, and a dpantenna pair, without which Newton iteration loses the DC point at some
+codes at 27 C and 0 C.
 The settle switch shorts each bulk to its slot 1 input, so every loop stays closed and its
 DC balance is stored on the divider. Its gate goes to vlogic when on and to vss, below the
 bulk, when off. The n-well junction of each bulk is no device of the kit, so the bulks are
@@ -397,8 +401,8 @@ thresholds cancel, so its conductance is set by the replica current and goes as 
 strongest cold, where the pseudo-resistors are off, and weak at 70 C, where they take over. Its gate does not follow
 the signal, so a strong floor would rectify the swing across it. The pseudo-resistors, whose gates sit on their own
 sources, do not.} 2300 1140 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1400 0 0 {name=MFSRC l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {Iset/9 for the floor bias} 2670 1390 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1400 0 0 {name=MFSRC l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {2 Iset/9 for the floor bias} 2670 1390 0 0 0.16 0.16 {}
 N 2620 1370 2620 1330 {}
 C {lab_pin.sym} 2620 1330 0 0 {name=l82 sig_type=std_logic lab=vdd}
 N 2620 1430 2620 1470 {}
@@ -448,7 +452,7 @@ C {lab_pin.sym} 3140 1500 0 0 {name=l100 sig_type=std_logic lab=floor_gate}
 N 3220 1500 3260 1500 {}
 C {lab_pin.sym} 3260 1500 2 0 {name=l101 sig_type=std_logic lab=floor_mid}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1400 0 0 {name=MFP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {floor, 0.3/1 um: 20 to 40 pS a bulk at 0 C} 3970 1390 0 0 0.16 0.16 {}
+T {floor, 0.3/1 um} 3970 1390 0 0 0.16 0.16 {}
 N 3920 1370 3920 1330 {}
 C {lab_pin.sym} 3920 1330 0 0 {name=l102 sig_type=std_logic lab=inp1}
 N 3920 1430 3920 1470 {}
@@ -458,7 +462,7 @@ C {lab_pin.sym} 3840 1400 0 0 {name=l104 sig_type=std_logic lab=floor_gate}
 N 3920 1400 3960 1400 {}
 C {lab_pin.sym} 3960 1400 2 0 {name=l105 sig_type=std_logic lab=inp1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1400 0 0 {name=MFP2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {floor, 0.3/1 um: 20 to 40 pS a bulk at 0 C} 4570 1390 0 0 0.16 0.16 {}
+T {floor, 0.3/1 um} 4570 1390 0 0 0.16 0.16 {}
 N 4520 1370 4520 1330 {}
 C {lab_pin.sym} 4520 1330 0 0 {name=l106 sig_type=std_logic lab=inp2}
 N 4520 1430 4520 1470 {}
@@ -468,7 +472,7 @@ C {lab_pin.sym} 4440 1400 0 0 {name=l108 sig_type=std_logic lab=floor_gate}
 N 4520 1400 4560 1400 {}
 C {lab_pin.sym} 4560 1400 2 0 {name=l109 sig_type=std_logic lab=inp2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1700 0 0 {name=MFN1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {floor, 0.3/1 um: 20 to 40 pS a bulk at 0 C} 3970 1690 0 0 0.16 0.16 {}
+T {floor, 0.3/1 um} 3970 1690 0 0 0.16 0.16 {}
 N 3920 1670 3920 1630 {}
 C {lab_pin.sym} 3920 1630 0 0 {name=l110 sig_type=std_logic lab=inn1}
 N 3920 1730 3920 1770 {}
@@ -478,7 +482,7 @@ C {lab_pin.sym} 3840 1700 0 0 {name=l112 sig_type=std_logic lab=floor_gate}
 N 3920 1700 3960 1700 {}
 C {lab_pin.sym} 3960 1700 2 0 {name=l113 sig_type=std_logic lab=inn1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1700 0 0 {name=MFN2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {floor, 0.3/1 um: 20 to 40 pS a bulk at 0 C} 4570 1690 0 0 0.16 0.16 {}
+T {floor, 0.3/1 um} 4570 1690 0 0 0.16 0.16 {}
 N 4520 1670 4520 1630 {}
 C {lab_pin.sym} 4520 1630 0 0 {name=l114 sig_type=std_logic lab=inn2}
 N 4520 1730 4520 1770 {}
@@ -487,3 +491,82 @@ N 4480 1700 4440 1700 {}
 C {lab_pin.sym} 4440 1700 0 0 {name=l116 sig_type=std_logic lab=floor_gate}
 N 4520 1700 4560 1700 {}
 C {lab_pin.sym} 4560 1700 2 0 {name=l117 sig_type=std_logic lab=inn2}
+T {SLOT JUNCTIONS} 2300 1950 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2150 0 0 {name=MJP1 l=0.13u w=35u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.4p ad=6.65p ps=49.55u pd=37.28u}
+T {p+ junction on the slot, 35 um} 2350 2210 0 0 0.16 0.16 {}
+N 2520 2180 2520 2210 {}
+C {lab_pin.sym} 2520 2210 0 0 {name=l201 sig_type=std_logic lab=inp1}
+N 2520 2120 2520 2090 {}
+C {lab_pin.sym} 2520 2090 0 0 {name=l202 sig_type=std_logic lab=inp1}
+N 2480 2150 2440 2150 {}
+C {lab_pin.sym} 2440 2150 0 0 {name=l203 sig_type=std_logic lab=inp1}
+N 2520 2150 2560 2150 {}
+C {lab_pin.sym} 2560 2150 2 0 {name=l204 sig_type=std_logic lab=bulkp}
+C {sg13g2_pr/dpantenna.sym} 2700 2450 0 0 {name=DP1_A model=dpantenna l=3.19u w=3.19u spiceprefix=X}
+N 2700 2480 2700 2510 {}
+C {lab_pin.sym} 2700 2510 0 0 {name=l205 sig_type=std_logic lab=inp1}
+N 2700 2420 2700 2390 {}
+C {lab_pin.sym} 2700 2390 0 0 {name=l206 sig_type=std_logic lab=bulkp}
+C {sg13g2_pr/dpantenna.sym} 2900 2450 0 0 {name=DP1_B model=dpantenna l=3.19u w=3.19u spiceprefix=X}
+N 2900 2480 2900 2510 {}
+C {lab_pin.sym} 2900 2510 0 0 {name=l207 sig_type=std_logic lab=bulkp}
+N 2900 2420 2900 2390 {}
+C {lab_pin.sym} 2900 2390 0 0 {name=l208 sig_type=std_logic lab=inp1}
+T {anti-parallel p+/n-well pair} 2650 2530 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 2150 0 0 {name=MJP2 l=0.13u w=35u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.4p ad=6.65p ps=49.55u pd=37.28u}
+N 3320 2180 3320 2210 {}
+C {lab_pin.sym} 3320 2210 0 0 {name=l209 sig_type=std_logic lab=inp2}
+N 3320 2120 3320 2090 {}
+C {lab_pin.sym} 3320 2090 0 0 {name=l210 sig_type=std_logic lab=inp2}
+N 3280 2150 3240 2150 {}
+C {lab_pin.sym} 3240 2150 0 0 {name=l211 sig_type=std_logic lab=inp2}
+N 3320 2150 3360 2150 {}
+C {lab_pin.sym} 3360 2150 2 0 {name=l212 sig_type=std_logic lab=bulkp}
+C {sg13g2_pr/dpantenna.sym} 3500 2450 0 0 {name=DP2_A model=dpantenna l=3.19u w=3.19u spiceprefix=X}
+N 3500 2480 3500 2510 {}
+C {lab_pin.sym} 3500 2510 0 0 {name=l213 sig_type=std_logic lab=inp2}
+N 3500 2420 3500 2390 {}
+C {lab_pin.sym} 3500 2390 0 0 {name=l214 sig_type=std_logic lab=bulkp}
+C {sg13g2_pr/dpantenna.sym} 3700 2450 0 0 {name=DP2_B model=dpantenna l=3.19u w=3.19u spiceprefix=X}
+N 3700 2480 3700 2510 {}
+C {lab_pin.sym} 3700 2510 0 0 {name=l215 sig_type=std_logic lab=bulkp}
+N 3700 2420 3700 2390 {}
+C {lab_pin.sym} 3700 2390 0 0 {name=l216 sig_type=std_logic lab=inp2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 2150 0 0 {name=MJN1 l=0.13u w=35u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.4p ad=6.65p ps=49.55u pd=37.28u}
+N 4120 2180 4120 2210 {}
+C {lab_pin.sym} 4120 2210 0 0 {name=l217 sig_type=std_logic lab=inn1}
+N 4120 2120 4120 2090 {}
+C {lab_pin.sym} 4120 2090 0 0 {name=l218 sig_type=std_logic lab=inn1}
+N 4080 2150 4040 2150 {}
+C {lab_pin.sym} 4040 2150 0 0 {name=l219 sig_type=std_logic lab=inn1}
+N 4120 2150 4160 2150 {}
+C {lab_pin.sym} 4160 2150 2 0 {name=l220 sig_type=std_logic lab=bulkn}
+C {sg13g2_pr/dpantenna.sym} 4300 2450 0 0 {name=DN1_A model=dpantenna l=3.19u w=3.19u spiceprefix=X}
+N 4300 2480 4300 2510 {}
+C {lab_pin.sym} 4300 2510 0 0 {name=l221 sig_type=std_logic lab=inn1}
+N 4300 2420 4300 2390 {}
+C {lab_pin.sym} 4300 2390 0 0 {name=l222 sig_type=std_logic lab=bulkn}
+C {sg13g2_pr/dpantenna.sym} 4500 2450 0 0 {name=DN1_B model=dpantenna l=3.19u w=3.19u spiceprefix=X}
+N 4500 2480 4500 2510 {}
+C {lab_pin.sym} 4500 2510 0 0 {name=l223 sig_type=std_logic lab=bulkn}
+N 4500 2420 4500 2390 {}
+C {lab_pin.sym} 4500 2390 0 0 {name=l224 sig_type=std_logic lab=inn1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 2150 0 0 {name=MJN2 l=0.13u w=35u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.4p ad=6.65p ps=49.55u pd=37.28u}
+N 4920 2180 4920 2210 {}
+C {lab_pin.sym} 4920 2210 0 0 {name=l225 sig_type=std_logic lab=inn2}
+N 4920 2120 4920 2090 {}
+C {lab_pin.sym} 4920 2090 0 0 {name=l226 sig_type=std_logic lab=inn2}
+N 4880 2150 4840 2150 {}
+C {lab_pin.sym} 4840 2150 0 0 {name=l227 sig_type=std_logic lab=inn2}
+N 4920 2150 4960 2150 {}
+C {lab_pin.sym} 4960 2150 2 0 {name=l228 sig_type=std_logic lab=bulkn}
+C {sg13g2_pr/dpantenna.sym} 5100 2450 0 0 {name=DN2_A model=dpantenna l=3.19u w=3.19u spiceprefix=X}
+N 5100 2480 5100 2510 {}
+C {lab_pin.sym} 5100 2510 0 0 {name=l229 sig_type=std_logic lab=inn2}
+N 5100 2420 5100 2390 {}
+C {lab_pin.sym} 5100 2390 0 0 {name=l230 sig_type=std_logic lab=bulkn}
+C {sg13g2_pr/dpantenna.sym} 5300 2450 0 0 {name=DN2_B model=dpantenna l=3.19u w=3.19u spiceprefix=X}
+N 5300 2480 5300 2510 {}
+C {lab_pin.sym} 5300 2510 0 0 {name=l231 sig_type=std_logic lab=bulkn}
+N 5300 2420 5300 2390 {}
+C {lab_pin.sym} 5300 2390 0 0 {name=l232 sig_type=std_logic lab=inn2}

@@ -19,61 +19,56 @@ band-pass node and read the response through a buffer on the analog test bus.
 
 ## Results
 
-The figures below come from the whole `make test` run of .ci/run at commit 81a786c,
-in a fresh clone with an empty HOME. Every row of the macro is on the schematic
-netlists, the slot transconductance is on the drawn mimo_ota extracted, and the
-dynamic range comes from the model. Each gives the worst of the five corners (or the
-corners of its row). The last line of `make test` at 81a786c was SIGNOFF PASS on
-both configurations, with faults 3 of 3 and 1 of 1 caught. The q_codes row came in
-later and is missed. In the .ci/run of commit 3314e5d on a fresh clone mimo_ota ends
-SIGNOFF PASS and the models configuration SIGNOFF OPEN (spec 21 of 22 items, q_codes
-open, faults 3 of 3). The project's own open items (q_codes, the extracted OTA in
-the macro, the plan budgets that the bulk network misses at 70 C, RV-18 and the
-later review findings) are on signoff/pending.
+The figures below come from `signoff sim signoff/monotone_sieve.toml` of every bench
+of the macro at the five corners, on the schematic netlists with the slot junctions
+in mimo_ota, and from the models configuration's own rows. Every row of the macro is
+on the schematic netlists, the slot transconductance is on the drawn mimo_ota
+extracted, the dynamic range comes from the model, and the routed control logic is
+from the .ci/run of commit 3850224, which the junctions do not touch. Each gives the
+worst of the five corners. `make test` ends with signoff's verdict for each
+configuration, and only a last line of SIGNOFF PASS is signed off. The project's own
+open items (the extracted OTA in the macro, the plan budgets that the bulk network
+misses, RV-18 and the later review findings) are on signoff/pending.
 
 | Figure | Bench | Typical | Worst corner | Limit |
 |---|---|---|---|---|
-| f0 at code 4 | ac | 444.6 Hz | 357.3 Hz, fast_hot_low | 300 to 600 Hz |
-| Q | ac | 2.08 | 1.84, fast_hot_low | 1.6 to 2.4 |
-| Q at every code, .ac on the DC solution (code_ac run at commit f709487) | code_ac | 2.06, code 7 | 1.15, fast_hot_low, code 0 (missed) | 1.6 to 2.4 (own row) |
-| f0 spread, sigma/mean of 30 mismatch samples | mismatch | 0.0207 | typical only | 0.0333 |
-| Noise at vo, 10 Hz to 2 kHz, schematic (.noise estimate) | noise | 328.0 uV | 380.3 uV, fast_hot | 400 uV |
-| THD, 200 mVpp at vo at f0 | thd | 0.76% | 1.53%, fast_hot_low | 2% |
-| Supply power, code 4, test mode off | power | 426.6 nW | typical only | 800 nW |
-| f0 from a multitone transient of the whole macro, pins from msieve_ctrl | job | 445.3 Hz | typical only | 300 to 600 Hz |
-| vo error 10 ms after power-up against the settled state, pins from msieve_ctrl | startup | 0.08 mV | 1.30 mV, slow_cold | 10 mV |
-| Same, 8 mismatch samples | startup | | 4.07 mV, sample 5 | 10 mV (own row) |
-| bp, lp and vo against vref in the noise bench's DC solution | noise | 3.1 mV | 5.1 mV, slow_cold | 25 mV (own row) |
-| Test-mode f0 against settled normal f0 | testmode | 0.44% | 0.50%, fast_hot_low | 3% |
+| f0 at code 4 | ac | 416.5 Hz | 332.0 Hz, fast_hot_low | 300 to 600 Hz |
+| Q | ac | 2.10 | 2.21, fast_hot | 1.6 to 2.4 |
+| Q at every code, .ac on the DC solution | code_ac | 2.07, code 7 | 2.31, fast_hot, code 0 | 1.6 to 2.4 (own row) |
+| f0 spread, sigma/mean of 30 mismatch samples | mismatch | 0.0216 | 0.0242, slow_cold | 0.0333 |
+| Noise at vo, 10 Hz to 2 kHz, schematic (.noise estimate) | noise | 347.4 uV | 387.9 uV, fast_hot | 400 uV |
+| THD, 200 mVpp at vo at f0 | thd | 0.62% | 1.80%, fast_hot_low | 2% |
+| Supply power, code 4, test mode off | power | 436.9 nW | 501.6 nW, fast_hot | 800 nW |
+| f0 from a multitone transient of the whole macro, pins from msieve_ctrl | job | 416.1 Hz | 332.0 Hz, fast_hot_low | 300 to 600 Hz |
+| vo error 10 ms after power-up against the settled state, pins from msieve_ctrl | startup | 0.95 mV | 2.30 mV, slow_cold | 10 mV |
+| Same, 8 mismatch samples a corner | startup | 1.43 mV, worst of 8 | 2.16 mV, slow_cold, sample 7 | 10 mV (own row) |
+| bp, lp and vo against vref in the noise bench's DC solution | noise | 2.6 mV | 5.2 mV, slow_cold | 25 mV (own row) |
+| Test-mode f0 against settled normal f0 | testmode | 0.28% | 0.45%, fast_hot | 3% |
 | Buffer phase margin into 20 pF | buffer | 62.8 deg | 61.8 deg, fast_hot | 55 deg |
-| Worst Iset error over the eight codes, iref drawn as 4 nA with 10 GOhm in parallel | codes | 0.78% | 3.06%, fast_hot_low | 5% (own row) |
-| Slot transconductance, drawn mimo_ota extracted, alone | ota_slot | 54.1 nS | 47.1 nS, fast_hot | 41.5 to 67.9 nS (own row) |
-| Model f0 against transistor f0 (model against schematic) | model | 1.93% | 3.16%, fast_hot | 5% |
-| Dynamic range at 2% THD (model, stretch) | model | 52.2 dB | 49.1 dB, fast_hot_low | 50 dB |
+| Worst Iset error over the eight codes, iref drawn as 4 nA with 10 GOhm in parallel | codes | 0.44% | 2.26%, fast_hot_low | 5% (own row) |
+| Slot transconductance, drawn mimo_ota extracted, alone | ota_slot | 53.7 nS | 46.8 nS, fast_hot | 41.5 to 67.9 nS (own row) |
+| Model f0 against transistor f0 (model against schematic) | model | 1.91% | 2.99%, slow_cold_high | 5% |
+| Dynamic range at 2% THD (model, stretch) | model | 51.7 dB | 49.0 dB, fast_hot_low | 50 dB |
 | Failed checks of the control-logic testbench | logic | 0 | corner-free | 0 |
 | Worst slack of the routed control logic | flow | 0.114 ns | slow and fast library corners | 0 ns or more |
 | Violations after detailed routing | flow | 0 | | 0 |
 
-The Q row of the specification names no code, and our own row q_codes holds every
-code. It is missed at 70 C at the low codes (codes 0 and 1 at every hot corner, and
-up to code 3 with slow transistors at 0.55 V), and at slow_cold_high Newton
-iteration finds no DC solution at codes 0, 3, 5 and 7. The datasheet's code table
-gives every code at every corner, and the row stands on signoff/pending until the
-bulk network is changed (Q at every code attempts record).
+Every code holds the Q row at every corner and at the crossings of the Crossings
+page, including slow and typical transistors at 70 C, where Q is 2.03 to 2.28. The
+datasheet's code table gives every code at every corner.
 
 The specification holds the noise row on the extracted netlist. The models
 configuration still simulates mimo_ota's schematic, so the noise figures above are
 schematic figures, and the row stands on signoff/pending (models_layout) until the
-layout key is in. The noise row fails with slow transistors at 0.65 V and 70 C on the
-extracted mimo_ota: 413.0 uV at code 4 with bcs passives, and 402.6 uV there on the
-schematic (`signoff sim` of the noise bench at that crossing, with and without
-mimo_ota's layout key, at commit f709487). The five locked corners leave that
-crossing out, so 380.3 uV at fast_hot is the worst of the table.
+layout key is in. With mimo_ota's layout key the noise bench gives 397.5 uV at
+fast_hot and 389.7 uV with slow transistors at 0.65 V and 70 C (bcs passives),
+where the schematic gives 380.5 uV (Crossings page).
 
-Each OTA bulk has a designed DC path: hv pseudo-resistor pairs, which carry it at
-70 C, and a replica-biased floor device across each divider capacitor, which carries
-it from 0 C to typical (the mimo_ota page). Newton iteration finds the intended state
-at every corner, and the noise bench prints that state (row dc_state). The ac,
+Each OTA bulk has a designed DC path across each divider capacitor: a junction of
+the input devices' kind and hv pseudo-resistor pairs, which carry it at 70 C, a
+dpantenna pair, and a replica-biased floor device, which carries it from 0 C to
+typical (the mimo_ota page). Newton iteration finds the intended state at every
+corner and every code, and the noise bench prints that state (row dc_state). The ac,
 mismatch, startup and testmode benches still let the bulks settle for 15 s in a
 transient and start their records from that state, the state in which the filter
 works after a settle pulse. The power-up benches (startup, job) start from the

@@ -9,24 +9,24 @@ point fell back to a transient one.
 
 | row | unit | slow_cold | fast_hot_low | typical_passives_low | typical_passives_high | slow_cold_passives_low | slow_cold_high_passives_high | fast_hot_passives_high | fast_hot_low_passives_low | slow_hot_low | slow_hot_high | typical_hot_low | typical_hot_high |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| f0 | Hz | 438.087 | 357.255 | 489.015 | 407.523 | 525.539 | 451.718 | 365.606 | 428.733 | 377.016 | 460.911 | 405.491 | 414.093 |
-| q |  | 2.0966 | 1.844 | 2.10284 | 2.06619 | 2.13074 | 2.11007 | 1.85209 | 1.8773 | 1.67512 | 1.74584 | 1.77322 | 1.77889 |
-| noise | uV | 308.19481564 | 360.42732032 | 337.32335261 | 320.25624441 | 324.05187681 | 307.83416925 | 359.43468658 | 381.12686785 | 375.54207634 | 402.5714391 | 374.97717162 | 377.54475328 |
-| test_f0 | % | 0.152087 | 0.495205 | 0.391281 | 0.46894 | 0.132165 | 0.132011 | 0.435109 | 0.373767 | 0.723126 | 0.360829 | 0.473287 | 0.359032 |
-| buffer_pm | deg | 65.3897 | 66.6667 | 60.7717 | 64.593 | 61.6694 | 66.1483 | 65.2699 | 63.3777 | 65.2086 | 60.7322 | 63.9533 | 62.6015 |
-| code_steps | % | 0.868333 | 3.06425 | 0.782125 | 0.782125 | 0.868333 | 0.775 | 1.40675 | 3.06425 | 0.5545 | 1.85125 | 0.47875 | 1.8425 |
-| dc_state | mV | 5.105 | 4.776 | 3.115 | 3.115 | 5.105 | 2.21 | 2.947 | 4.776 | 10.95 | 5.285 | 6.463 | 3.061 |
-| testmode_halves | % | 0.0014881 | 0.0537332 | 0.060619 | 0.0717045 | 0.00967863 | 0.00167271 | 0.0615102 | 0.0102183 | 0.400107 | 0.366497 | 0.203367 | 0.0858685 |
-| q_codes |  | 2.06555 | 1.14999 | 2.07469 | 1.94066 | 2.09477 | no operating point | 1.1473 | 1.1804 | 1.00517 | 1.01589 | 1.02266 | 1.01196 |
+| f0 | Hz | 411.902 | 332.048 | 459.418 | 380.925 | 496.766 | 421.042 | 340.324 | 400.527 | 350.345 | 429.651 | 376.237 | 383.195 |
+| q |  | 2.08642 | 2.12315 | 2.11531 | 2.08129 | 2.11884 | 2.10826 | 2.13841 | 2.1909 | 2.07028 | 2.14207 | 2.12862 | 2.14925 |
+| noise | uV | 323.8859491 | 369.59174689 | 356.03794121 | 340.1705806 | 338.35112898 | 327.22862748 | 370.00951084 | 387.23297219 | 363.5047541 | 380.49755643 | 371.81824782 | 374.59896465 |
+| test_f0 | % | 0.162594 | 0.426551 | 0.235699 | 0.26536 | 0.101998 | 0.144814 | 0.360072 | 0.415366 | 0.145687 | 0.143688 | 0.139983 | 0.124303 |
+| buffer_pm | deg | 65.3887 | 66.6527 | 60.7707 | 64.5924 | 61.6683 | 66.1476 | 65.2607 | 63.3627 | 65.2079 | 60.7319 | 63.9525 | 62.5988 |
+| code_steps | % | 0.770625 | 2.26025 | 0.443875 | 0.443875 | 0.770625 | 0.8275 | 1.43437 | 2.26025 | 0.69725 | 2.018 | 0.265312 | 1.88344 |
+| q_codes |  | 2.05407 | 2.20053 | 2.08775 | 2.05876 | 2.08242 | 2.07348 | 2.23482 | 2.27309 | 2.13536 | 2.27262 | 2.24695 | 2.28472 |
+| dc_state | mV | 5.177 | 4.145 | 2.584 | 2.584 | 5.177 | 2.409 | 2.617 | 4.145 | 4.774 | 1.935 | 3.328 | 1.562 |
+| testmode_halves | % | 0.0224062 | 0.0424793 | 0.0178784 | 0.026276 | 0.00516998 | 0.0174396 | 0.0634264 | 0.0309384 | 0.0515781 | 0.00831525 | 0.00739326 | 0.0146093 |
 
 signoff's verdict on each row over these corners:
 
-- row f0, met on the schematic: 357.255 Hz (at least 300, at most 600) at fast_hot_low; 12 values from 357.25 to 525.54
-- row q, met on the schematic: 1.67512 (at least 1.6, at most 2.4) at slow_hot_low; 12 values from 1.6751 to 2.1307
-- row noise, missed on the schematic: 402.5714 uV (at most 400) at slow_hot_high; 12 values from 307.83 to 402.57, 1 outside
-- row test_f0, met on the schematic: 0.723126 % (at most 3) at slow_hot_low; 12 values from 0.13201 to 0.72313
-- row buffer_pm, met on the schematic: 60.7322 deg (at least 55) at slow_hot_high; 12 values from 60.732 to 66.667
-- row code_steps, met on the schematic: 3.06425 % (at most 5) at fast_hot_low; 12 values from 0.47875 to 3.0642
-- row q_codes, not measured: 1 of 12 runs gave no value: at slow_cold_high_passives_high, the post of bench code_ac exited with 1: post: the operating point fell back to a transient one (see run.log); see build/crossings/spec/code_ac/slow_cold_high_passives_high/post.log
-- row dc_state, met on the schematic: 10.95 mV (at most 25) at slow_hot_low; 12 values from 2.21 to 10.95
-- row testmode_halves, met on the schematic: 0.400107 % (at most 0.5) at slow_hot_low; 12 values from 0.0014881 to 0.40011
+- row f0, met on the schematic: 332.048 Hz (at least 300, at most 600) at fast_hot_low; 12 values from 332.05 to 496.77
+- row q, met on the schematic: 2.1909 (at least 1.6, at most 2.4) at fast_hot_low_passives_low; 12 values from 2.0703 to 2.1909
+- row noise, met on the schematic: 387.233 uV (at most 400) at fast_hot_low_passives_low; 12 values from 323.89 to 387.23
+- row test_f0, met on the schematic: 0.426551 % (at most 3) at fast_hot_low; 12 values from 0.102 to 0.42655
+- row buffer_pm, met on the schematic: 60.7319 deg (at least 55) at slow_hot_high; 12 values from 60.732 to 66.653
+- row code_steps, met on the schematic: 2.26025 % (at most 5) at fast_hot_low; 12 values from 0.26531 to 2.2603
+- row q_codes, met on the schematic: 2.28472 (at least 1.6, at most 2.4) at typical_hot_high; 12 values from 2.0541 to 2.2847
+- row dc_state, met on the schematic: 5.177 mV (at most 25) at slow_cold; 12 values from 1.562 to 5.177
+- row testmode_halves, met on the schematic: 0.0634264 % (at most 0.5) at fast_hot_passives_high; 12 values from 0.00517 to 0.063426

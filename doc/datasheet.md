@@ -111,31 +111,29 @@ at the same places about its own f0 (build/datasheet/codes, made by `make datash
 | 7 | 32 nA | 687.9 Hz | 2.11 | 0.10 dB |
 
 The table below gives every code at the corners, from an .ac on the DC solution that
-Newton iteration finds at each code (the code_ac bench, schematic, `signoff sim
-char/crossings.toml code_ac` at commit f709487). Q here is f0 over the -3 dB
-bandwidth of vo/vin, so it differs slightly from the fitted Q above. Each cell is
-f0 in Hz and Q.
+Newton iteration finds at each code (the code_ac bench on the schematic, `signoff sim
+signoff/monotone_sieve.toml code_ac` at the five corners and `tclsh
+char/crossings.tcl` at 70 C). Q here is f0 over the -3 dB bandwidth of vo/vin, so it
+differs slightly from the fitted Q above. Each cell is f0 in Hz and Q.
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
-| typical | 93.0, 1.95 | 183.5, 1.98 | 272.2, 2.00 | 359.4, 2.02 | 445.1, 2.03 | 529.3, 2.04 | 612.1, 2.05 | 693.1, 2.06 |
-| slow_cold | 92.9, 2.02 | 182.5, 2.03 | 269.8, 2.04 | 355.1, 2.04 | 438.5, 2.05 | 519.8, 2.06 | 599.2, 2.06 | 676.4, 2.07 |
-| fast_hot | 86.0, **1.18** | 178.2, **1.51** | 266.6, 1.68 | 353.1, 1.77 | 439.0, 1.84 | 523.4, 1.89 | 607.1, 1.92 | 689.3, 1.95 |
-| fast_hot_low | 70.1, **1.15** | 145.3, **1.48** | 217.3, 1.65 | 287.7, 1.74 | 357.5, 1.80 | 426.1, 1.85 | 494.0, 1.88 | 560.7, 1.91 |
-| ss, 0.55 V, 70 C | 83.1, **1.01** | 159.4, **1.32** | 233.6, **1.47** | 306.2, **1.57** | 377.4, 1.64 | 446.9, 1.70 | 515.0, 1.74 | 581.6, 1.78 |
-| ss, 0.65 V, 70 C | 102.0, **1.02** | 194.8, **1.35** | 285.3, **1.52** | 374.0, 1.62 | 461.2, 1.70 | 546.8, 1.76 | 631.0, 1.81 | 713.5, 1.85 |
-| tt, 0.55 V, 70 C | 87.8, **1.02** | 170.2, **1.38** | 250.2, **1.55** | 328.6, 1.66 | 405.8, 1.73 | 481.7, 1.79 | 556.4, 1.83 | 629.7, 1.87 |
-| tt, 0.65 V, 70 C | 90.0, **1.01** | 174.0, **1.37** | 255.5, **1.55** | 335.5, 1.66 | 414.3, 1.74 | 491.8, 1.79 | 568.2, 1.84 | 643.2, 1.88 |
+| typical | 85.4, 2.01 | 169.7, 2.02 | 253.0, 2.03 | 335.3, 2.04 | 417.0, 2.05 | 497.7, 2.06 | 577.8, 2.06 | 657.1, 2.07 |
+| slow_cold | 85.3, 2.03 | 169.2, 2.03 | 251.6, 2.03 | 332.6, 2.04 | 412.2, 2.04 | 490.4, 2.04 | 567.2, 2.05 | 642.4, 2.05 |
+| fast_hot | 85.9, 2.31 | 166.6, 2.30 | 247.4, 2.22 | 328.3, 2.17 | 409.6, 2.14 | 490.3, 2.12 | 571.1, 2.11 | 651.3, 2.11 |
+| fast_hot_low | 69.2, 2.20 | 134.9, 2.20 | 200.4, 2.14 | 265.8, 2.10 | 331.2, 2.08 | 396.0, 2.07 | 460.6, 2.06 | 524.6, 2.06 |
+| slow_cold_high | 104.8, 2.04 | 207.9, 2.06 | 309.5, 2.07 | 409.8, 2.08 | 508.8, 2.09 | 606.6, 2.09 | 703.3, 2.10 | 798.7, 2.10 |
+| ss, 0.55 V, 70 C | 73.7, 2.14 | 144.1, 2.06 | 213.9, 2.04 | 282.6, 2.03 | 350.2, 2.03 | 416.7, 2.03 | 482.1, 2.03 | 546.3, 2.03 |
+| ss, 0.65 V, 70 C | 90.6, 2.27 | 176.4, 2.17 | 261.8, 2.11 | 346.3, 2.09 | 430.0, 2.09 | 512.7, 2.08 | 594.6, 2.09 | 675.6, 2.09 |
+| tt, 0.55 V, 70 C | 79.2, 2.25 | 154.1, 2.18 | 228.6, 2.12 | 302.4, 2.09 | 375.7, 2.08 | 448.0, 2.07 | 519.6, 2.07 | 590.3, 2.07 |
+| tt, 0.65 V, 70 C | 80.5, 2.28 | 156.5, 2.21 | 232.2, 2.14 | 307.6, 2.11 | 382.5, 2.09 | 456.7, 2.08 | 530.4, 2.08 | 603.4, 2.08 |
 
-Q is under the specification's 1.6 (bold) at 70 C at codes 0 and 1 at every corner,
-at code 2 with slow or typical transistors, and at code 3 with slow transistors at
-0.55 V. It holds at every code at 27 C and 0 C. At slow_cold_high the run has no
-value, because Newton iteration finds no DC solution at codes 0, 3, 5 and 7 there.
-Codes 0 to 3 are therefore not usable at 70 C until the bulk network is changed
-(q_codes on signoff/pending).
+Q holds the specification's 1.6 to 2.4 at every code at every corner. At 70 C the
+slot junctions carry each bulk's DC ratio slightly past its capacitive ratio, so Q
+rises at the low codes (2.31 at fast_hot, code 0) instead of falling.
 
 f0 is not trimmed in the macro. A chip that needs f0 within a band picks the code at
-test, from the production-test fit below. The corner spread at code 4 (357.6 to
+test, from the production-test fit below. The corner spread at code 4 (332.0 to
 529.8 Hz) is about one code step either way.
 
 ![Band-pass response at the eight codes, typical](datasheet_codes.png)
@@ -146,9 +144,15 @@ Each row is a row of the specification, or one of our own from
 signoff/monotone_sieve.toml, with its limit. "Worst" is the corner where the figure
 comes closest to its limit, among the corners where it has a value. The runs are:
 
-- CI: the whole `make test` run of .ci/run at commit 3850224, in a fresh clone, from
-  `signoff run` on both configurations (build/signoff/ of that clone). The typical
-  and worst figures of every row below come from it.
+- SR: `signoff sim signoff/monotone_sieve.toml` of every bench of the macro at the five
+  corners, on the schematic netlists with the slot junctions in mimo_ota. The typical
+  and worst figures of every row below come from it, except where a row names
+  another run.
+- XN: the noise bench with mimo_ota's layout key (the drawn cell extracted in all
+  four places, the other cells on their schematics) at typical and fast_hot, and at
+  ss, 0.65 V, 70 C with bcs passives.
+- FL: the routed control logic, from the last `make test` run of .ci/run before the
+  slot junctions (commit 3850224). The junctions do not touch the logic.
 - DS: `make datasheet` at commit bdcab45 for the ac, code and noise-density runs and at
   commit 3af42e5 for the typical model run and the model's THD sweep, on this machine,
   in build/datasheet/ (run folders listed under Making the plots). The plots and the
@@ -156,29 +160,29 @@ comes closest to its limit, among the corners where it has a value. The runs are
 
 | Row | Limit | Typical | Worst | Source |
 |---|---|---|---|---|
-| f0 at code 4, before trim (f0) | 300 to 600 Hz | 441.0 Hz | 357.6 Hz, fast_hot_low | schematic |
-| Q at code 4 (q) | 1.6 to 2.4 | 2.08 | 1.84, fast_hot_low | schematic |
-| Q at every code, .ac on the DC solution (q_codes, own; code_ac run of the code table) | 1.6 to 2.4 | 2.06, code 7 | 1.15, fast_hot_low, code 0, missed; no value at slow_cold_high | schematic |
-| f0 spread under mismatch, sigma/mean, 30 samples at typical (f0_spread) | 0.0333 max | 0.0203 | typical only | schematic |
-| Noise at vo, 10 Hz to 2 kHz, .noise estimate (noise) | 400 uV max, extracted | 326.2 uV | 380.2 uV, fast_hot; no value at 0 C | schematic |
-| The same with the extracted mimo_ota | 400 uV max | no value | 390.8 uV, fast_hot | extracted mimo_ota |
-| THD, 200 mVpp at vo at f0 (thd) | 2% max | 0.79% | 1.49%, fast_hot_low | schematic |
-| Supply power, code 4, test mode off (power) | 800 nW max, typical only | 414.9 nW | | schematic |
-| f0 from a multitone transient of the whole macro, pins from msieve_ctrl (job) | 300 to 600 Hz, typical only | 445.8 Hz | | schematic |
-| vo error 10 ms after power-up, pins from msieve_ctrl (startup) | 10 mV max | 0.02 mV | 1.46 mV, fast_hot_low | schematic |
-| Test-mode f0 against settled normal-mode f0 (test_f0) | 3% max | 1.27% | 2.14%, slow_cold; no value at slow_cold_high | schematic |
+| f0 at code 4, before trim (f0) | 300 to 600 Hz | 416.5 Hz | 332.0 Hz, fast_hot_low | schematic |
+| Q at code 4 (q) | 1.6 to 2.4 | 2.10 | 2.21, fast_hot | schematic |
+| Q at every code, .ac on the DC solution (q_codes, own) | 1.6 to 2.4 | 2.07, code 7 | 2.31, fast_hot, code 0 | schematic |
+| f0 spread under mismatch, sigma/mean, 30 samples (f0_spread) | 0.0333 max | 0.0216 | 0.0242, slow_cold | schematic |
+| Noise at vo, 10 Hz to 2 kHz, .noise estimate (noise) | 400 uV max, extracted | 347.4 uV | 387.9 uV, fast_hot | schematic |
+| The same with the extracted mimo_ota (XN) | 400 uV max | 355.6 uV | 397.5 uV, fast_hot | extracted mimo_ota |
+| THD, 200 mVpp at vo at f0 (thd) | 2% max | 0.62% | 1.80%, fast_hot_low | schematic |
+| Supply power, code 4, test mode off (power) | 800 nW max, typical only | 436.9 nW | 501.6 nW, fast_hot | schematic |
+| f0 from a multitone transient of the whole macro, pins from msieve_ctrl (job) | 300 to 600 Hz, typical only | 416.1 Hz | 332.0 Hz, fast_hot_low | schematic |
+| vo error 10 ms after power-up, pins from msieve_ctrl (startup) | 10 mV max | 0.95 mV | 2.30 mV, slow_cold | schematic |
+| Test-mode f0 against settled normal-mode f0 (test_f0) | 3% max | 0.28% | 0.45%, fast_hot | schematic |
 | Buffer phase margin into 20 pF (buffer_pm) | 55 deg min | 62.8 deg | 61.8 deg, fast_hot | schematic |
-| Model f0 against transistor f0 (model_f0) | 5% max | 1.97% | 3.18%, fast_hot; no value at 0 C | model against schematic |
-| Dynamic range at 2% THD (dynamic_range, stretch) | 50 dB min | 52.3 dB | 49.1 dB, fast_hot_low | model |
+| Model f0 against transistor f0 (model_f0) | 5% max | 1.91% | 2.99%, slow_cold_high | model against schematic |
+| Dynamic range at 2% THD (dynamic_range, stretch) | 50 dB min | 51.7 dB | 49.0 dB, fast_hot_low, missed | model |
 | Failed checks of the control-logic testbench (logic_bench) | 0 | 0 | corner-free | RTL and model |
-| Worst slack of the routed control logic (logic_slack) | 0 ns min | 0.114 ns | slow and fast library corners | routed netlist |
-| Violations after detailed routing (logic_route) | 0 | 0 | | routed layout |
-| Worst Iset error over the eight codes, iref drawn as 4 nA with 10 GOhm in parallel (code_steps, own) | 5% max | 0.78% | 3.06%, fast_hot_low | schematic |
-| bp error 10 ms after power-up (startup_bp, own) | 10 mV max | 0.10 mV | 1.30 mV, slow_cold_high | schematic |
-| lp error 10 ms after power-up (startup_lp, own) | 10 mV max | 1.16 mV | 3.53 mV, slow_cold | schematic |
-| vo error 10 ms after power-up, 8 mismatch samples at typical (startup_mismatch, own) | 10 mV max | 1.22 mV, worst of 8 | typical only | schematic |
-| Test-mode f0, first half against second half of the record (testmode_halves, own) | 0.5% max | 0.015% | 0.099%, fast_hot_low; no value at slow_cold_high | schematic |
-| Swing at vo in the THD transient (thd_swing, own) | 196 to 204 mV | 200.0 mV | 199.3 mV, fast_hot_low | schematic |
+| Worst slack of the routed control logic (logic_slack, FL) | 0 ns min | 0.114 ns | slow and fast library corners | routed netlist |
+| Violations after detailed routing (logic_route, FL) | 0 | 0 | | routed layout |
+| Worst Iset error over the eight codes, iref drawn as 4 nA with 10 GOhm in parallel (code_steps, own) | 5% max | 0.44% | 2.26%, fast_hot_low | schematic |
+| bp error 10 ms after power-up (startup_bp, own) | 10 mV max | 1.04 mV | 2.41 mV, slow_cold | schematic |
+| lp error 10 ms after power-up (startup_lp, own) | 10 mV max | 3.64 mV | 6.86 mV, slow_cold | schematic |
+| vo error 10 ms after power-up, 8 mismatch samples a corner (startup_mismatch, own) | 10 mV max | 1.43 mV, worst of 8 | 2.16 mV, slow_cold, sample 7 | schematic |
+| Test-mode f0, first half against second half of the record (testmode_halves, own) | 0.5% max | 0.015% | 0.042%, fast_hot_low | schematic |
+| Swing at vo in the THD transient (thd_swing, own) | 196 to 204 mV | 200.0 mV | 199.9 mV, fast_hot_low | schematic |
 
 The response at the five corners, with each corner's fitted biquad and its seven
 measured tones (DS, ac runs):
@@ -206,23 +210,11 @@ the transistors bend sooner, so the model's dynamic range is somewhat optimistic
 
 signoff/pending lists every row that is not met yet. For this page:
 
-- The noise row is judged on the extracted netlist. There the biquad with the extracted
-  OTA falls back to a transient operating point at typical, so that row has no typical
-  figure. The schematic figure is given for reference.
-- noise and model_f0 have no value at slow_cold and slow_cold_high. Both need a DC
-  operating point, and at 0 C each bulk sees about 1e-14 S, where Newton iteration finds
-  none (Attempts record, operating point at 0 C). The ac bench takes its state from a
-  15 s transient instead and has values at both. On a nearby DC point, held by
-  noiseless 100 GOhm resistors from each bulk to its slot, the noise is 305 uV at
-  slow_cold and 317 uV at slow_cold_high, an estimate only.
-- test_f0 and testmode_halves have no value at slow_cold_high. There the test-mode
-  deck's own power-up operating point falls back to a transient one, which the bench
-  refuses (CI and DS). At slow_cold the bench runs. A form of the bench that starts
-  from the unpowered state gave 2.58% and 0.052% there (Attempts record, test-mode
-  rows at slow_cold_high).
-- The main configuration still simulates the schematic of mimo_ota (see Layout).
-- dynamic_range is a stretch row, from the model only. It is 52.3 dB at typical and
-  49.1 dB at fast_hot_low, below its 50 dB there (CI).
+- The noise row is judged on the extracted netlist, and the main configuration still
+  simulates the schematic of mimo_ota (see Layout). The schematic figures are in the
+  table.
+- dynamic_range is a stretch row, from the model only. It is 51.7 dB at typical and
+  49.0 dB at fast_hot_low, below its 50 dB there (SR).
 
 ## Production test
 
@@ -375,18 +367,15 @@ placement or abstract yet.
 
 The drawn OTA is judged by signoff/mimo_ota.toml (a configuration of kind analog, with
 DRC, LVS and one row of our own on the extracted OTA alone, its slot transconductance
-from benches/ota_slot.sp). DRC and LVS pass in CI. The noise figures below come from the
-noise row that this configuration held before, with the extracted OTA in all four places.
-The main configuration still simulates the schematic of mimo_ota, because the noise
-bench with the extracted OTA in all four places finds no DC solution at typical. The settled ac
-bench does run on it (`signoff sim` with mimo_ota's layout key, build/work/lay_ac, at
-commit bdcab45), and the noise figures come from CI:
+from benches/ota_slot.sp). The main configuration still simulates the schematic of
+mimo_ota. The noise bench with mimo_ota's layout key, the drawn OTA extracted in all
+four places (XN), gives these figures:
 
-| Corner | f0, extracted | Q, extracted | Noise, extracted |
-|---|---|---|---|
-| typical | 416.3 Hz | 2.08 | no value |
-| fast_hot | 411.9 Hz | 1.93 | 390.8 uV |
-| fast_hot_low | not run | not run | 369.3 uV |
+| Corner | Noise, extracted | Noise, schematic |
+|---|---|---|
+| typical | 355.6 uV | 347.4 uV |
+| fast_hot | 397.5 uV | 387.9 uV |
+| ss, 0.65 V, 70 C, bcs | 389.7 uV | 380.5 uV (Crossings page) |
 
 ## Making the plots
 

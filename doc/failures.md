@@ -193,16 +193,24 @@ of char/ota_bulk.sp; the bulk-network attempts record has the table.
   the same deck without them converges in both states, so the drift there is not
   measured.
 - **Q at the low codes at 70 C.** The Q row was judged at code 4 only. At 70 C the
-  junctions of each input stage and the pseudo-resistors put a doublet between
-  about 10 and 300 Hz in every slot, and codes 0 to 2 sit on it: Q 1.15 at
-  fast_hot_low and 1.01 with slow transistors at 0.55 V, both at code 0 (code_ac,
-  schematic). Our own row q_codes now holds every code, and the crossings have slow
-  and typical transistors at 70 C. Junction pseudo-resistor pairs across each
-  divider capacitor hold Q at every code hot but lose Newton iteration at 27 C and
-  0 C, so the fault is still open (Q at every code attempts record).
-- **Floor at code 0.** The floor bias follows Iset, so at code 0 the floor has about
-  a fifth of its code-4 conductance, and at slow_cold_high Newton iteration finds no
-  DC solution at codes 0, 3, 5 and 7. It is open with the q_codes row.
+  junctions of each input stage leak about 15 pS a device at every process corner,
+  while the hv pseudo-resistor pairs spread by 12 times, so each slot's DC ratio
+  followed conductances and its AC ratio capacitances. The doublet between about 10
+  and 300 Hz took codes 0 to 2 to Q 1.15 at fast_hot_low and 1.01 with slow
+  transistors at 0.55 V (code_ac, schematic). Our own row q_codes now holds every
+  code, and the crossings have slow and typical transistors at 70 C. The fix puts a
+  junction of the input devices' kind across each divider capacitor (an lv pMOS
+  with source, drain and gate on the slot and its body on the bulk), so the DC ratio
+  follows the junctions over process and temperature. The vb bank's current no
+  longer follows the code, and the hv pairs are 1.5 um long.
+- **Mirror-image junction.** The first junction network also had the mirror image
+  of each slot junction (p+ on the bulk in a well on the slot). It held Q hot but
+  lost Newton iteration at 27 C and 0 C, and the slot-side half alone converged.
+- **Floor at code 0.** The floor bias follows Iset, and at slow_cold_high Newton
+  iteration found no DC solution at codes 0, 3, 5 and 7. With the floor source
+  doubled and a dpantenna pair across each divider capacitor every code converges at
+  every corner and crossing, but the sizes that do so are a narrow choice (Q at
+  every code attempts record).
 
 ## Layout
 

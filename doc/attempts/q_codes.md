@@ -6,7 +6,7 @@ code. The code_ac bench solves the DC point at each code by Newton iteration and
 takes f0 at the peak of |vo/vin| and Q as f0 over the -3 dB bandwidth from an .ac
 on that point.
 
-## The present design
+## The network before the change
 
 `signoff sim char/crossings.toml code_ac` at the five locked corners and at slow
 and typical transistors at 70 C at both supply ends (the hot crossings of the
@@ -70,6 +70,7 @@ point at codes 0 and 4. None of these probe decks is in the repository.
 | 1 | vb 40, 80 and 120 mV lower (ideal source in series with the gate line) | 120 mV: -0.1 / +10.6 / +6.3 | not run | no |
 | 2 | 1 at 120 mV and an lv pMOS on each bulk with source and drain on the bulk and gate and body at vdd, 5 and 10 um | 5 um: +4.4 / +9.7 / +9.1 | not run | no |
 | 3 | junction pseudo-resistor pairs across each divider capacitor, hv pairs at L 1.5 um, a fixed 5-unit vb current and the vb stack at 0.3/6 um | -1.4 / +0.5 / -0.5 | Q 1.82 to 2.04 at every code at the six hot corners; no DC solution at typical, slow_cold and slow_cold_high | no |
+| 4 | 3 with one junction a slot (p+ on the slot in the bulk's well, lv pMOS 35/0.13 um), a dpantenna pair across each divider capacitor and the floor source at 2/10 um | not run | Q 2.03 to 2.31 at every code at the five corners and the twelve crossings, every DC point by Newton iteration | yes |
 
 - Run 1 removes the lead at ff, where the hv pairs outweigh the junctions once the
   sources are off, but not at ss and tt, where the two pairs of a bulk give 15 and
@@ -98,9 +99,7 @@ point at codes 0 and 4. None of these probe decks is in the repository.
   instead of on their own terminals typical converged with the bulks 63 to 101 mV
   above their slots.
 
-The row stays on signoff/pending. Run 3 is the direction kept for the next change,
-which needs a DC path that Newton iteration solves at 27 C and 0 C at every code
-before it can go into the layout.
+Run 3 was the direction kept, and run 4 below is the landed network.
 
 ## Newton iteration with the run 3 network
 
@@ -131,3 +130,40 @@ at fast_hot, +3.37 with tt at 0.55 V and +5.15 with ss at 0.65 V, against -1.6 t
 -0.7 for run 3). That row was not run at the other codes, at the other corners or
 through code_ac. A smaller diode area, with the DC points checked again at every
 code, is the next step.
+
+## Newton iteration with one junction a slot
+
+The mirror-image junction of run 3 (p+ on the bulk in a well on the slot, gate on the
+bulk) is what stalls Newton iteration. With the run 3 netlist at slow_cold and code
+4 and a nodeset on every node from the converged network without junctions, Newton
+iteration failed with both halves and converged with the slot-side half alone. The
+runs below are `signoff sim signoff/monotone_sieve.toml code_ac` on edited copies
+of the schematic netlists, with 55 fF on each bulk unless stated. Each cell lists
+the codes whose operating point fell back to a transient one.
+
+| Network | typical | slow_cold | slow_cold_high | Worst Q, fast_hot_low |
+|---|---|---|---|---|
+| present design and one slot junction, 30 um | none | none | all but 3 | 1.70 |
+| the same, 20 um | none | none | all but 3 | 1.56 |
+| 30 um junction and the fixed vb current | none | none | all | 1.96 |
+| the same, floor source 2, 3, 4 and 6 um | none | not run | 4 to 7; 4 to 7; 5 to 7; 1, 2, 4 to 7 | not run |
+| run 3 with the slot junction alone, 30 um, floor source 2 um | 0, 1 | none | 5 to 7 | 1.99 |
+| the same with a dpantenna pair (3.19 um) a slot | none | none | none | 1.96 |
+| the same, junction 20 um | 0, 1 | none | none | 1.83 |
+| the same, junction 40 um | none | none | none | not run |
+| the same, dpantenna 4.5 um | 0, 1 | none | none | not run |
+| 30 um and 3.19 um as drawn in xschem (device order, the vb bank's idle legs removed) | none | none | 2 | 1.96 |
+| the same, dpantenna 3.5 um / 2.8 um | 0, 1 / 0 | none | none / not run | not run |
+| the same, junction 35 um / 40 um / 45 um | none | none | 5, 6 (7 not reached) / 7 / none | not run / 2.08 / not run |
+| with the drawn wells (88 fF) and 6-finger junctions, 30 um | 0, 1 | none | 7 | 2.14 |
+| the same, 20 um / 25 um | 0 / 0, 1 | none | none / 0, 1, 4, 5 | not run |
+| the same, 35 um | none | none | none | 2.20 |
+
+Whether Newton iteration keeps the operating point at typical, code 0, and at
+slow_cold_high flips with changes of a few percent in any element of the bulk
+network, and with the order of the netlist. The network has no margin there. In
+these runs the dpantenna pair is what kept slow_cold_high (codes 5 to 7 lost without
+it, none with it), and why it helps was not found.
+The landed sizes (35 um junctions, 3.19 um diodes) are the only ones of the last
+group that kept every DC point, and they overcompensate at 70 C, so Q rises to 2.2
+to 2.3 at the low codes there instead of falling.
