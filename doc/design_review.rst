@@ -139,9 +139,8 @@ signoff sim at the corner named).
        lead at f0), which took Q to 1.45.
      - blocks q, thd, test_f0 at 70 C
      - vb is held a temperature-proportional step below vmid by a follower and a
-       diode stack, so the pair source sits near its bulk at 70 C. Tail gain 14/9,
-       pseudo-resistors at L 0.7 um. Slot phase at f0 is -0.63 degrees at typical
-       and +0.33 to +0.40 at the hot corners; Q 1.89 at fast_hot.
+       diode stack, so the pair source sits near its bulk at 70 C. Tail gain 14/9.
+       The slot junctions of RV-32 now carry the hot bulk DC ratio.
      - char/ota_bulk.sp at the five corners (slot g at 10 Hz, f0 and 2 kHz, phase,
        bulk current by device); ac.q at every corner. The cold corners give no
        operating point.
@@ -197,8 +196,8 @@ signoff sim at the corner named).
        and extraction drops.
      - blocks LVS
      - bulkp and bulkn are ports, and the well capacitance sits on them in the
-       biquad in both the schematic and the extracted runs. It is 55 fF a bulk,
-       from the drawn wells (three rectangles, 125 um2 and 80 um of edge) at 0.3 V.
+       biquad in both the schematic and the extracted runs. It is 90 fF a bulk,
+       from the drawn wells (three rectangles, 352 um2 and 132 um of edge) at 0.3 V.
      - signoff run on signoff/mimo_ota.toml (drc, lvs, pex); noise row in the
        models configuration.
    * - RV-9
@@ -292,7 +291,7 @@ signoff sim at the corner named).
      - lock error
      - The lock holds the corners only. Our own row slot_g runs a bench of the drawn
        OTA alone, fed from its own Iset source and a replica of the bank's vb path
-       at code 4, with 55 fF on each bulk. The noise row on the extracted OTA is
+       at code 4, with 90 fF on each bulk. The noise row on the extracted OTA is
        judged in the models configuration through mimo_ota's layout key.
      - ota_slot.g_ns on the extracted OTA at every corner (signoff/mimo_ota.toml).
    * - RV-28

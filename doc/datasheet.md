@@ -101,14 +101,14 @@ at the same places about its own f0 (build/datasheet/codes, made by `make datash
 
 | Code | Iset | f0 | Q | Peak gain |
 |---|---|---|---|---|
-| 0 | 4 nA | 92.6 Hz | 2.01 | -0.33 dB |
-| 1 | 8 nA | 182.1 Hz | 2.04 | -0.14 dB |
-| 2 | 12 nA | 269.9 Hz | 2.06 | -0.07 dB |
-| 3 | 16 nA | 356.1 Hz | 2.07 | -0.02 dB |
-| 4 | 20 nA | 441.0 Hz | 2.08 | 0.02 dB |
-| 5 | 24 nA | 524.6 Hz | 2.09 | 0.05 dB |
-| 6 | 28 nA | 606.9 Hz | 2.10 | 0.07 dB |
-| 7 | 32 nA | 687.9 Hz | 2.11 | 0.10 dB |
+| 0 | 4 nA | 85.4 Hz | 2.06 | -0.11 dB |
+| 1 | 8 nA | 169.6 Hz | 2.07 | -0.04 dB |
+| 2 | 12 nA | 252.8 Hz | 2.08 | 0.01 dB |
+| 3 | 16 nA | 335.0 Hz | 2.09 | 0.05 dB |
+| 4 | 20 nA | 416.5 Hz | 2.10 | 0.09 dB |
+| 5 | 24 nA | 497.2 Hz | 2.11 | 0.13 dB |
+| 6 | 28 nA | 577.2 Hz | 2.12 | 0.16 dB |
+| 7 | 32 nA | 656.4 Hz | 2.13 | 0.20 dB |
 
 The table below gives every code at the corners, from an .ac on the DC solution that
 Newton iteration finds at each code (the code_ac bench on the schematic, `signoff sim
@@ -153,10 +153,8 @@ comes closest to its limit, among the corners where it has a value. The runs are
   ss, 0.65 V, 70 C with bcs passives.
 - FL: the routed control logic, from the last `make test` run of .ci/run before the
   slot junctions (commit 3850224). The junctions do not touch the logic.
-- DS: `make datasheet` at commit bdcab45 for the ac, code and noise-density runs and at
-  commit 3af42e5 for the typical model run and the model's THD sweep, on this machine,
-  in build/datasheet/ (run folders listed under Making the plots). The plots and the
-  code table come from these runs.
+- DS: `make datasheet` on the same netlists, in build/datasheet/ (run folders listed
+  under Making the plots). The plots and the fitted code table come from these runs.
 
 | Row | Limit | Typical | Worst | Source |
 |---|---|---|---|---|
@@ -191,7 +189,7 @@ measured tones (DS, ac runs):
 
 The output noise density at typical, from the noise bench's own deck with the spectrum
 written out (DS, density run). The density peaks near f0 and rises again towards
-10 Hz. Flicker noise makes about 40% of the total power at typical (noise_breakdown on
+10 Hz. Flicker noise makes about 38% of the total power at typical (noise_breakdown on
 the Characterisation page, from `make char`).
 
 ![Output noise density at typical](datasheet_noise.png)
@@ -199,10 +197,11 @@ the Characterisation page, from `make char`).
 THD at f0 against the level at vo, from the model at typical with one tone (DS,
 model_thd run), with the transistor figure of the thd bench (DS, thd_typical run). The
 model carries the input stage's common-mode term and each output's collapse near the
-rails, both fitted from transistor sweeps at the same corner, and it reaches 2% at
-133 mV rms (376 mVpp) at vo. On transistors the THD at f0 is 0.40%, 0.79% and 1.26% at
-100, 200 and 300 mVpp, against 0.38%, 0.77% and 1.23% from the model. Above 300 mVpp
-the transistors bend sooner, so the model's dynamic range is somewhat optimistic.
+rails, both fitted from transistor sweeps at the same corner, and it reaches 2%
+between 129 and 156 mV rms at vo. On transistors the THD at f0 is 0.62% at 200 mVpp,
+against 0.61% from the model at 64 mV rms (181 mVpp). An earlier comparison at more
+levels found the transistors bending sooner than the model above 300 mVpp, so the
+model's dynamic range is somewhat optimistic.
 
 ![THD against level](datasheet_thd.png)
 
@@ -290,24 +289,24 @@ same bench runs the model with those values and compares its f0 with the transis
 
 | Parameter | Typical value | Meaning |
 |---|---|---|
-| G4 | 55.93 nS | slot transconductance at code 4 |
-| LINEAR_RANGE | 2.935 V | linear range of the input stage, at the slot inputs |
-| GOUT_P | 1.280 nS | output conductance of outp |
-| GOUT_N | 0.296 nS | output conductance of outn |
-| C_SLOT | 221.2 fF | input capacitance of one slot |
-| ISET4 | 19.91 nA | bank output at code 4 |
+| G4 | 53.00 nS | slot transconductance at code 4 |
+| LINEAR_RANGE | 3.111 V | linear range of the input stage, at the slot inputs |
+| GOUT_P | 1.284 nS | output conductance of outp |
+| GOUT_N | 0.297 nS | output conductance of outn |
+| C_SLOT | 247.2 fF | input capacitance of one slot |
+| ISET4 | 19.95 nA | bank output at code 4 |
 | C_UNIT | 2.500 pF | one cap_cmim unit (C1 is 4 units, C2 is 16) |
-| NOISE_DENSITY | 1.083 pA/rtHz | white current noise into bp, set so that the model's vo noise matches the transistors' over 10 Hz to 2 kHz |
-| CM_SLOPE | -0.208 /V | change of slot gain with the slot inputs' common mode |
+| NOISE_DENSITY | 1.126 pA/rtHz | white current noise into bp, set so that the model's vo noise matches the transistors' over 10 Hz to 2 kHz |
+| CM_SLOPE | -0.183 /V | change of slot gain with the slot inputs' common mode |
 | VDD | 0.6 V | supply of the output stages |
-| IQ_P, IQ_N | 30.76 nA, 7.69 nA | quiescent current of the outp and outn branches |
+| IQ_P, IQ_N | 30.85 nA, 7.71 nA | quiescent current of the outp and outn branches |
 | KNEE_HIGH_P, KNEE_LOW_P | 25.4 mV, 28.6 mV | headroom at which outp loses its current, near vdd and near vss |
-| KNEE_HIGH_N, KNEE_LOW_N | 25.6 mV, 28.6 mV | the same for outn |
+| KNEE_HIGH_N, KNEE_LOW_N | 25.7 mV, 28.6 mV | the same for outn |
 
 GOUT_OFF, the wire and load capacitances, INJ_GAIN (0.125), INJ_DC (32 nA),
 PIN_POLE_HZ, BUF_POLE_HZ, SEED, STEP (1 us) and TRAPEZOIDAL keep their defaults in the
 model bench. The parameters go in as overrides of the instance, or as iverilog
-options (`-Pmonotone_sieve_tb.G4=5.59322e-08` on the model's own testbench,
+options (`-Pmonotone_sieve_tb.G4=5.30016e-08` on the model's own testbench,
 model/monotone_sieve_tb.sv).
 
 Note the model's limits:
@@ -317,7 +316,7 @@ Note the model's limits:
   common-mode term (CM_SLOPE). Above 300 mVpp at vo the transistors' THD rises sooner
   than the model's.
 - It has no bulk network, so it does not show the drift of f0 after the settle pulse.
-- Its Q is about 10% below the transistors' at typical (1.88 against 2.08).
+- Its Q is about 11% below the transistors' at typical (1.87 against 2.10, SR).
 
 ## Control block
 
@@ -395,5 +394,5 @@ finished before, and `tclsh doc/datasheet.tcl plots` only redraws. CI does not r
 | density | the typical noise run's own deck, which also writes the onoise spectrum |
 | model_thd | the model at f0 with one tone, on the typical model run's parameters |
 
-The noise density integrates to 326.5 uV over 10 Hz to 2 kHz against the noise
-bench's 326.2 uV.
+The noise density integrates to 347.7 uV over 10 Hz to 2 kHz against the noise
+bench's 347.4 uV.

@@ -167,3 +167,17 @@ it, none with it), and why it helps was not found.
 The landed sizes (35 um junctions, 3.19 um diodes) are the only ones of the last
 group that kept every DC point, and they overcompensate at 70 C, so Q rises to 2.2
 to 2.3 at the low codes there instead of falling.
+
+## The landed network
+
+Run 4 on the schematic netlists as drawn, with 90 fF of well on each bulk:
+`signoff sim signoff/monotone_sieve.toml` of every bench at the five corners and
+`tclsh char/crossings.tcl` at the twelve crossings. Newton iteration finds every DC
+point at every code. q_codes is met: Q is 2.01 to 2.31 at the five corners (2.31 at
+fast_hot, code 0) and 2.03 to 2.28 at the crossings. Code 4 with slow transistors at
+0.55 V and 70 C gives Q 2.03 (1.64 before). The noise row is 387.9 uV at fast_hot and
+380.5 uV with slow transistors at 0.65 V and 70 C on the schematic, and 397.5 and
+389.7 uV there with mimo_ota's layout key. f0 at code 4 is about 6% lower than before
+(416.5 Hz at typical, 332.0 Hz at fast_hot_low). The bulk wells, which now hold the
+junctions and diodes, grew from 55 to 90 fF a bulk, and which part of the drop each
+change makes was not run. The datasheet's code table has every code at nine corners.
