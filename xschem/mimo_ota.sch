@@ -493,7 +493,7 @@ N 4520 1700 4560 1700 {}
 C {lab_pin.sym} 4560 1700 2 0 {name=l117 sig_type=std_logic lab=inn2}
 T {SLOT JUNCTIONS} 2300 1950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2150 0 0 {name=MJP1 l=0.13u w=35u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.4p ad=6.65p ps=49.55u pd=37.28u}
-T {p+ junction on the slot, 35 um} 2350 2210 0 0 0.16 0.16 {}
+T {p+ junction on the slot, 35 um (20 to 30 um lost DC points at 27 C or 0 C)} 2350 2210 0 0 0.16 0.16 {}
 N 2520 2180 2520 2210 {}
 C {lab_pin.sym} 2520 2210 0 0 {name=l201 sig_type=std_logic lab=inp1}
 N 2520 2120 2520 2090 {}
@@ -512,7 +512,7 @@ N 2900 2480 2900 2510 {}
 C {lab_pin.sym} 2900 2510 0 0 {name=l207 sig_type=std_logic lab=bulkp}
 N 2900 2420 2900 2390 {}
 C {lab_pin.sym} 2900 2390 0 0 {name=l208 sig_type=std_logic lab=inp1}
-T {anti-parallel p+/n-well pair} 2650 2530 0 0 0.16 0.16 {}
+T {anti-parallel p+/n-well pair, 3.19 um (2.8 and 3.5 um lost DC points)} 2650 2530 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 2150 0 0 {name=MJP2 l=0.13u w=35u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.4p ad=6.65p ps=49.55u pd=37.28u}
 N 3320 2180 3320 2210 {}
 C {lab_pin.sym} 3320 2210 0 0 {name=l209 sig_type=std_logic lab=inp2}

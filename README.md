@@ -24,9 +24,11 @@ of the macro at the five corners, on the schematic netlists with the slot juncti
 in mimo_ota, and from the models configuration's own rows. Every row of the macro is
 on the schematic netlists, the slot transconductance is on the drawn mimo_ota
 extracted, the dynamic range comes from the model, and the routed control logic is
-from the .ci/run of commit 3850224, which the junctions do not touch. Each gives the
-worst of the five corners. `make test` ends with signoff's verdict for each
-configuration, and only a last line of SIGNOFF PASS is signed off. The project's own
+from the .ci/run of commit 61ae0b5. Each gives the worst of the five corners.
+`make test` ends with signoff's verdict for each configuration, and only a last line
+of SIGNOFF PASS is signed off. In the .ci/run of commit 61ae0b5 on a fresh clone with
+an empty HOME both configurations end SIGNOFF PASS (mimo_ota with faults 1 of 1,
+monotone_sieve with spec 22 of 22 items and faults 3 of 3). The project's own
 open items (the extracted OTA in the macro, the plan budgets that the bulk network
 misses, RV-18 and the later review findings) are on signoff/pending.
 

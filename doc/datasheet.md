@@ -151,8 +151,8 @@ comes closest to its limit, among the corners where it has a value. The runs are
 - XN: the noise bench with mimo_ota's layout key (the drawn cell extracted in all
   four places, the other cells on their schematics) at typical and fast_hot, and at
   ss, 0.65 V, 70 C with bcs passives.
-- FL: the routed control logic, from the last `make test` run of .ci/run before the
-  slot junctions (commit 3850224). The junctions do not touch the logic.
+- FL: the routed control logic, from the `make test` run of .ci/run at commit
+  61ae0b5 in a fresh clone.
 - DS: `make datasheet` on the same netlists, in build/datasheet/ (run folders listed
   under Making the plots). The plots and the fitted code table come from these runs.
 

@@ -66,11 +66,11 @@ point at codes 0 and 4. None of these probe decks is in the repository.
 
 | # | Change | Slot phase, code 0, 60 Hz: ff / ss 0.55 V / tt 0.55 V, 70 C | Macro | Kept |
 |---|---|---|---|---|
-| 0 | present design | +6.6 / +17.1 / not run | Q table above | |
+| 0 | the network before the change | +6.6 / +17.1 / not run | Q table above | |
 | 1 | vb 40, 80 and 120 mV lower (ideal source in series with the gate line) | 120 mV: -0.1 / +10.6 / +6.3 | not run | no |
 | 2 | 1 at 120 mV and an lv pMOS on each bulk with source and drain on the bulk and gate and body at vdd, 5 and 10 um | 5 um: +4.4 / +9.7 / +9.1 | not run | no |
 | 3 | junction pseudo-resistor pairs across each divider capacitor, hv pairs at L 1.5 um, a fixed 5-unit vb current and the vb stack at 0.3/6 um | -1.4 / +0.5 / -0.5 | Q 1.82 to 2.04 at every code at the six hot corners; no DC solution at typical, slow_cold and slow_cold_high | no |
-| 4 | 3 with one junction a slot (p+ on the slot in the bulk's well, lv pMOS 35/0.13 um), a dpantenna pair across each divider capacitor and the floor source at 2/10 um | not run | Q 2.03 to 2.31 at every code at the five corners and the twelve crossings, every DC point by Newton iteration | yes |
+| 4 | 3 with one junction a slot (p+ on the slot in the bulk's well, lv pMOS 35/0.13 um), a dpantenna pair across each divider capacitor and the floor source at 2/10 um | not run | Q 2.01 to 2.31 at every code at the five corners and the twelve crossings, every DC point by Newton iteration | yes |
 
 - Run 1 removes the lead at ff, where the hv pairs outweigh the junctions once the
   sources are off, but not at ss and tt, where the two pairs of a bulk give 15 and
