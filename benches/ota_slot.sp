@@ -24,16 +24,10 @@ cwelln bulkn 0 90f
 * VB REPLICA
 * bias_bank can't be placed in this deck, because a deck of kind analog that holds a
 * cell with no layout is not measured. These are the bank's own devices on the vb path,
-* with its names and sizes, at code 4 (code0 and code1 low, code2 at vlogic).
+* with its names and sizes. The vb sink is the same at every code.
 vbias vdd_bias 0 {vdd}
 iref iref 0 4n
 rref iref 0 10g
-vcode0 code0_drive 0 0
-vcode1 code1_drive 0 0
-vcode2 code2_drive 0 {vlogic}
-rcode0 code0_drive code0 1k
-rcode1 code1_drive code1 1k
-rcode2 code2_drive code2 1k
 
 xmr1 ref_s iref vdd_bias vdd_bias sg13_lv_pmos w=3u l=12u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ reference diode, 36 um2 because its error moves every Iset
 xmr2 iref iref ref_s vdd_bias sg13_lv_pmos w=6u l=3u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ self-cascode upper, W/L 8x lower
@@ -99,31 +93,16 @@ xmn4_c4 nbias nbias nbias_4_c3 0 sg13_lv_nmos w=0.6u l=20u ng=1 m=1 as=0.204p ad
 xma1 rep_a iref vdd_bias vdd_bias sg13_lv_pmos w=36u l=12u ng=12 m=1 as=7.74p ad=6.84p ps=47.16u pd=40.56u $ 12 copies of the reference, above the code-7 Iset
 xma2 rep_src iref rep_a vdd_bias sg13_lv_pmos w=72u l=3u ng=12 m=1 as=15.48p ad=13.68p ps=89.16u pd=76.56u $ self-cascode upper
 xmf1 0 vmid rep_src rep_src sg13_lv_pmos w=40u l=2u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ wide follower, rep_src one small VSG above vmid
-xmb1 rep_1 vb rep_src rep_src sg13_lv_pmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow diode stack, W/L ratio to the follower sets the step
-xmb2 vb vb rep_1 rep_src sg13_lv_pmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow diode stack, W/L ratio to the follower sets the step
+xmb1 rep_1 vb rep_src rep_src sg13_lv_pmos w=0.3u l=6u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow diode stack, W/L ratio to the follower sets the step
+xmb2 vb vb rep_1 rep_src sg13_lv_pmos w=0.3u l=6u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow diode stack, W/L ratio to the follower sets the step
 
-* vb sink at code 4
+* vb sink, 5 units
 xmvb_u0_a vb_u0_a nbias 0 0 sg13_lv_nmos w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 1 unit, narrow and long so the diode top keeps 2 UT at fast_hot
 xmvb_u0_b vb_u0_s nbias vb_u0_a 0 sg13_lv_nmos w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second lower half, L 20u in all
 xmvb_u0_c vb nbias vb_u0_s 0 sg13_lv_nmos w=0.6u l=20u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ self-cascode upper, W/L 2x lower, L 20u against the drain pocket
-xmvb_u1_a vb_u1_a nbias 0 0 sg13_lv_nmos w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 1 unit, narrow and long so the diode top keeps 2 UT at fast_hot
-xmvb_u1_b vb_u1_s nbias vb_u1_a 0 sg13_lv_nmos w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second lower half, L 20u in all
-xmvb_u1_c vb_x1 nbias vb_u1_s 0 sg13_lv_nmos w=0.6u l=20u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ self-cascode upper, W/L 2x lower, L 20u against the drain pocket
-xmvb_s1_a vb_s1_m code0 vb_x1 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.13u leaks least at VGS 0
-xmvb_s1_b vb code0 vb_s1_m 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off at VGS -Vout, mid node at vdd
-xmvb_s1_c vb_s1_m code0 vdd_bias vdd_bias sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.13u, off at vlogic
-xmvb_u2_a vb_u2_a nbias 0 0 sg13_lv_nmos w=0.6u l=10u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u $ 2 units, narrow and long so the diode top keeps 2 UT at fast_hot
-xmvb_u2_b vb_u2_s nbias vb_u2_a 0 sg13_lv_nmos w=0.6u l=10u ng=2 m=1 as=0.204p ad=0.114p ps=2.56u pd=1.36u $ second lower half, L 20u in all
-xmvb_u2_c vb_x2 nbias vb_u2_s 0 sg13_lv_nmos w=1.2u l=20u ng=2 m=1 as=0.408p ad=0.228p ps=3.76u pd=1.96u $ self-cascode upper, W/L 2x lower, L 20u against the drain pocket
-xmvb_s2_a vb_s2_m code1 vb_x2 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.13u leaks least at VGS 0
-xmvb_s2_b vb code1 vb_s2_m 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off at VGS -Vout, mid node at vdd
-xmvb_s2_c vb_s2_m code1 vdd_bias vdd_bias sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.13u, off at vlogic
 xmvb_u4_a vb_u4_a nbias 0 0 sg13_lv_nmos w=1.2u l=10u ng=4 m=1 as=0.318p ad=0.228p ps=3.92u pd=2.72u $ 4 units, narrow and long so the diode top keeps 2 UT at fast_hot
 xmvb_u4_b vb_u4_s nbias vb_u4_a 0 sg13_lv_nmos w=1.2u l=10u ng=4 m=1 as=0.318p ad=0.228p ps=3.92u pd=2.72u $ second lower half, L 20u in all
-xmvb_u4_c vb_x4 nbias vb_u4_s 0 sg13_lv_nmos w=2.4u l=20u ng=4 m=1 as=0.636p ad=0.456p ps=5.72u pd=3.92u $ self-cascode upper, W/L 2x lower, L 20u against the drain pocket
-xmvb_s4_a vb_s4_m code2 vb_x4 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.13u leaks least at VGS 0
-xmvb_s4_b vb code2 vb_s4_m 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off at VGS -Vout, mid node at vdd
-xmvb_s4_c vb_s4_m code2 vdd_bias vdd_bias sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.13u, off at vlogic
+xmvb_u4_c vb nbias vb_u4_s 0 sg13_lv_nmos w=2.4u l=20u ng=4 m=1 as=0.636p ad=0.456p ps=5.72u pd=3.92u $ self-cascode upper, W/L 2x lower, L 20u against the drain pocket
 
 .control
 set num_threads=1

@@ -28,9 +28,12 @@ from the .ci/run of commit 61ae0b5. Each gives the worst of the five corners.
 `make test` ends with signoff's verdict for each configuration, and only a last line
 of SIGNOFF PASS is signed off. In the .ci/run of commit 61ae0b5 on a fresh clone with
 an empty HOME both configurations end SIGNOFF PASS (mimo_ota with faults 1 of 1,
-monotone_sieve with spec 22 of 22 items and faults 3 of 3). The project's own
-open items (the extracted OTA in the macro, the plan budgets that the bulk network
-misses, RV-18 and the later review findings) are on signoff/pending.
+monotone_sieve with spec 22 of 22 items and faults 3 of 3). That run's ota_slot bench
+still held the bank's vb replica from before the slot-junction change (53.7 nS at
+typical, 46.8 nS at fast_hot). The replica now matches the bank, and the row was not
+rerun through .ci/run. The project's own open items (the extracted OTA in the macro,
+the plan budgets that the bulk network misses, RV-18 and the later review findings)
+are on signoff/pending.
 
 | Figure | Bench | Typical | Worst corner | Limit |
 |---|---|---|---|---|
@@ -48,7 +51,7 @@ misses, RV-18 and the later review findings) are on signoff/pending.
 | Test-mode f0 against settled normal f0 | testmode | 0.28% | 0.45%, fast_hot | 3% |
 | Buffer phase margin into 20 pF | buffer | 62.8 deg | 61.8 deg, fast_hot | 55 deg |
 | Worst Iset error over the eight codes, iref drawn as 4 nA with 10 GOhm in parallel | codes | 0.44% | 2.26%, fast_hot_low | 5% (own row) |
-| Slot transconductance, drawn mimo_ota extracted, alone | ota_slot | 53.7 nS | 46.8 nS, fast_hot | 41.5 to 67.9 nS (own row) |
+| Slot transconductance, drawn mimo_ota extracted, alone (`signoff sim signoff/mimo_ota.toml ota_slot` at the five corners, with the vb replica as it now is) | ota_slot | 51.4 nS | 44.8 nS, fast_hot | 41.5 to 67.9 nS (own row) |
 | Model f0 against transistor f0 (model against schematic) | model | 1.91% | 2.99%, slow_cold_high | 5% |
 | Dynamic range at 2% THD (model, stretch) | model | 51.7 dB | 49.0 dB, fast_hot_low | 50 dB |
 | Failed checks of the control-logic testbench | logic | 0 | corner-free | 0 |

@@ -211,6 +211,11 @@ of char/ota_bulk.sp; the bulk-network attempts record has the table.
   doubled and a dpantenna pair across each divider capacitor every code converges at
   every corner and crossing, but the sizes that do so are a narrow choice (Q at
   every code attempts record).
+- **Stale vb replica.** benches/ota_slot.sp carries a copy of the bank's vb path,
+  because its deck of kind analog can't hold bias_bank. The slot-junction change left
+  that copy at the old 1/2 um stack and the switched legs, so slot_g ran with vb at
+  169 mV instead of 69 mV at typical (53.7 against 51.4 nS, extracted mimo_ota). The
+  copy now has the bank's devices and sizes.
 
 ## Layout
 
