@@ -59,7 +59,9 @@ are on signoff/pending.
 | Violations after detailed routing | flow | 0 | | 0 |
 
 Every code holds the Q row at every corner and at the crossings of the Crossings
-page, including slow and typical transistors at 70 C, where Q is 2.03 to 2.28. The
+page, including slow and typical transistors at 70 C, where Q is 2.03 to 2.28, on the
+schematic. With the drawn mimo_ota extracted, Q fails the 2.4 limit at code 0 at 70 C
+(fast_hot, and typical and slow transistors at 70 C) and at code 1 at fast_hot. The
 datasheet's code table gives every code at every corner.
 
 The specification holds the noise row on the extracted netlist. The models

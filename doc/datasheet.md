@@ -128,9 +128,11 @@ differs slightly from the fitted Q above. Each cell is f0 in Hz and Q.
 | tt, 0.55 V, 70 C | 79.2, 2.25 | 154.1, 2.18 | 228.6, 2.12 | 302.4, 2.09 | 375.7, 2.08 | 448.0, 2.07 | 519.6, 2.07 | 590.3, 2.07 |
 | tt, 0.65 V, 70 C | 80.5, 2.28 | 156.5, 2.21 | 232.2, 2.14 | 307.6, 2.11 | 382.5, 2.09 | 456.7, 2.08 | 530.4, 2.08 | 603.4, 2.08 |
 
-Q holds the specification's 1.6 to 2.4 at every code at every corner. At 70 C the
-slot junctions carry each bulk's DC ratio slightly past its capacitive ratio, so Q
-rises at the low codes (2.31 at fast_hot, code 0) instead of falling.
+On the schematic, Q holds the specification's 1.6 to 2.4 at every code at every
+corner. With the drawn mimo_ota extracted, code 0 exceeds 2.4 at 70 C, and so does
+code 1 at fast_hot. At 70 C the slot junctions carry each bulk's DC ratio slightly
+past its capacitive ratio, so Q rises at the low codes (2.31 at fast_hot, code 0)
+instead of falling.
 
 f0 is not trimmed in the macro. A chip that needs f0 within a band picks the code at
 test, from the production-test fit below. The corner spread at code 4 (332.0 to
