@@ -43,6 +43,7 @@ are on signoff/pending.
 | f0 spread, sigma/mean of 30 mismatch samples | mismatch | 0.0216 | 0.0242, slow_cold | 0.0333 |
 | Noise at vo, 10 Hz to 2 kHz, schematic (.noise estimate) | noise | 347.4 uV | 387.9 uV, fast_hot | 400 uV |
 | THD, 200 mVpp at vo at f0 | thd | 0.62% | 1.80%, fast_hot_low | 2% |
+| THD, 200 mVpp at vo at f0, slow and typical transistors at 70 C, 0.55 and 0.65 V | thd | 2.13% at 0.55 V, missed | 2.56%, slow, 0.55 V, missed | 2% (own row) |
 | Supply power, code 4, test mode off | power | 436.9 nW | 501.6 nW, fast_hot | 800 nW |
 | f0 from a multitone transient of the whole macro, pins from msieve_ctrl | job | 416.1 Hz | 332.0 Hz, fast_hot_low | 300 to 600 Hz |
 | vo error 10 ms after power-up against the settled state, pins from msieve_ctrl | startup | 0.95 mV | 2.30 mV, slow_cold | 10 mV |
@@ -63,6 +64,12 @@ page, including slow and typical transistors at 70 C, where Q is 2.03 to 2.28, o
 schematic. With the drawn mimo_ota extracted, Q fails the 2.4 limit at code 0 at 70 C
 (fast_hot, and typical and slow transistors at 70 C) and at code 1 at fast_hot. The
 datasheet's code table gives every code at every corner.
+
+THD fails with slow transistors at 0.55 V and 70 C: 2.56% on the schematic, and
+2.13% with typical transistors there, against the specification's 2% at every
+corner. At 0.65 V and 70 C it is 1.39% and 1.25%. The locked corners do not hold
+that crossing; our own row thd_hot does, and it stands on signoff/pending as unmet
+after three recorded attempts (THD at 70 C attempts record).
 
 The specification holds the noise row on the extracted netlist. The models
 configuration still simulates mimo_ota's schematic, so the noise figures above are

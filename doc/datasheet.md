@@ -153,6 +153,8 @@ comes closest to its limit, among the corners where it has a value. The runs are
 - XN: the noise bench with mimo_ota's layout key (the drawn cell extracted in all
   four places, the other cells on their schematics) at typical and fast_hot, and at
   ss, 0.65 V, 70 C with bcs passives.
+- TH: `signoff sim signoff/monotone_sieve.toml thd --corner slow_cold,typical --at
+  temp=70 --at vdd=0.55,0.65` on the same netlists, for thd_hot.
 - FL: the routed control logic, from the `make test` run of .ci/run at commit
   61ae0b5 in a fresh clone.
 - DS: `make datasheet` on the same netlists, in build/datasheet/ (run folders listed
@@ -167,6 +169,7 @@ comes closest to its limit, among the corners where it has a value. The runs are
 | Noise at vo, 10 Hz to 2 kHz, .noise estimate (noise) | 400 uV max, extracted | 347.4 uV | 387.9 uV, fast_hot | schematic |
 | The same with the extracted mimo_ota (XN) | 400 uV max | 355.6 uV | 397.5 uV, fast_hot | extracted mimo_ota |
 | THD, 200 mVpp at vo at f0 (thd) | 2% max | 0.62% | 1.80%, fast_hot_low | schematic |
+| THD as above, slow and typical transistors at 70 C, 0.55 and 0.65 V (thd_hot, own, TH) | 2% max | 2.13%, typical transistors, 0.55 V, missed | 2.56%, slow transistors, 0.55 V, missed | schematic |
 | Supply power, code 4, test mode off (power) | 800 nW max, typical only | 436.9 nW | 501.6 nW, fast_hot | schematic |
 | f0 from a multitone transient of the whole macro, pins from msieve_ctrl (job) | 300 to 600 Hz, typical only | 416.1 Hz | 332.0 Hz, fast_hot_low | schematic |
 | vo error 10 ms after power-up, pins from msieve_ctrl (startup) | 10 mV max | 0.95 mV | 2.30 mV, slow_cold | schematic |
@@ -214,6 +217,10 @@ signoff/pending lists every row that is not met yet. For this page:
 - The noise row is judged on the extracted netlist, and the main configuration still
   simulates the schematic of mimo_ota (see Layout). The schematic figures are in the
   table.
+- THD fails with slow transistors at 0.55 V and 70 C: 2.56%, and 2.13% with typical
+  transistors there, against 2% (TH). At 0.65 V and 70 C it is 1.39% and 1.25%. The
+  row thd_hot stays unmet after three recorded attempts (THD at 70 C attempts
+  record).
 - dynamic_range is a stretch row, from the model only. It is 51.7 dB at typical and
   49.0 dB at fast_hot_low, below its 50 dB there (SR).
 

@@ -211,6 +211,15 @@ of char/ota_bulk.sp; the bulk-network attempts record has the table.
   doubled and a dpantenna pair across each divider capacitor every code converges at
   every corner and crossing, but the sizes that do so are a narrow choice (Q at
   every code attempts record).
+- **THD with slow transistors at 0.55 V and 70 C.** The thd bench ran the five
+  locked corners only, which hold slow transistors at 0 C. With slow transistors at
+  0.55 V and 70 C THD is 2.56% (typical transistors 2.13%), almost all second
+  harmonic. OTA2's minus bulk has bp and vin on its slots in antiphase, and the
+  slot junctions (forward from the slot only) and the floor devices (conductance
+  exp(Vslot/(n UT))) rectify across its divider. A junction turned around on slot 2
+  meets 2% (1.74%), but Newton iteration then loses the DC point at slow_cold_high
+  at some codes, as did every other change tried. Our own row thd_hot now runs these
+  crossings; it is unmet and stands on signoff/pending (THD at 70 C attempts record).
 - **Stale vb replica.** benches/ota_slot.sp carries a copy of the bank's vb path,
   because its deck of kind analog can't hold bias_bank. The slot-junction change left
   that copy at the old 1/2 um stack and the switched legs, so slot_g ran with vb at

@@ -11,3 +11,101 @@ benches/thd.sp as it stands (its drive is set from the settled AC peak).
 
 The bulks no longer carry 10 pA through the pseudo-resistors at 70 C, so their DC
 offset drops from 60 mV to 13 mV and the slot phase error from 4.6 to 0.4 degrees.
+
+## Slow and typical transistors at 0.55 V and 70 C
+
+The specification's THD row holds at every corner, and the locked corners put slow
+transistors at 0 C only. Our own row thd_hot runs the thd bench with slow (wcs
+passives) and typical transistors at 70 C at both ends of the supply, code 4. Every
+figure below is from `signoff sim signoff/monotone_sieve.toml thd --corner slow_cold
+--at temp=70` (ss, 0.55 V, 70 C, wcs passives) on the schematic netlists, with the
+change applied to a copy of mimo_ota's netlist (commit 46a524e otherwise). Newton
+results are from the code_ac bench on the same copies; a run counts as lost where
+the post step refused a transient operating point at one or more of the eight codes.
+
+The network as it stands (commit 46a524e, `signoff sim ... thd --corner
+slow_cold,typical --at temp=70 --at vdd=0.55,0.65`):
+
+| Transistors, supply | thd_pct | vo_pp_mv |
+|---|---|---|
+| ss, 0.55 V | 2.56 | 199.9 |
+| ss, 0.65 V | 1.39 | 200.0 |
+| tt, 0.55 V | 2.13 | 199.9 |
+| tt, 0.65 V | 1.25 | 200.0 |
+
+With slow transistors at 0.55 V the same bench gives 0.57% at 0 C and 0.93% at
+27 C, and 0.94% at 70 C for 100 mVpp at vo. The distortion is almost all second
+harmonic and grows faster than the square of the level.
+
+### Where it comes from
+
+A copy of the bench that saves every bulk (ss, 0.55 V, 70 C) compares each bulk's
+second harmonic with what a linear divider would pass from its two slots. OTA2's
+minus bulk, whose slots carry bp and vin in antiphase, holds 2.1 mV of second
+harmonic that its slots do not explain, against 0.6 to 0.8 mV on the other swinging
+bulks. Between two antiphase slots any element whose current is not an odd function
+of slot minus bulk rectifies. Two such elements sit across every divider capacitor:
+
+- the slot junction, which conducts forward from the slot only, so the two slots of
+  OTA2's minus bulk add 2 Is (cosh(v/UT) - 1);
+- the floor device, whose conductance goes as exp(Vslot/(n UT)) of its own slot.
+
+The dpantenna pairs and the hv pseudo-resistor pairs are odd and cancel there. The
+floor is also strongest here: with slow transistors at 0.55 V its gate line sits
+131 mV above vss at 70 C and is pinned at vss at 0 C, so two floor devices give
+77 pS at 70 C against 19 pS at 0 C (OTA-alone probe, code 4).
+
+One change at a time, thd_pct at ss, 0.55 V, 70 C:
+
+| Change to the copy | thd_pct |
+|---|---|
+| none | 2.56 |
+| floor devices removed | 1.97 |
+| floor devices removed in OTA2 only | 2.15 |
+| floor devices removed on OTA2's minus bulk only | 2.40 |
+| floor devices removed in OTA1 only | 2.46 |
+| floor devices removed in OTA4 only | 2.59 |
+| slot junctions removed | 2.52 |
+| slot junctions and floor devices removed | 2.71 |
+| vb stack 0.3/12 um (source 11 mV nearer its bulk) | 2.58 |
+| vb stack 0.3/3 um (source 15 mV farther from its bulk) | 2.56 |
+
+With the floor removed, Newton iteration finds no DC point at any code at
+typical, slow_cold or slow_cold_high.
+
+### Attempt 2: floor bias halved
+
+MFSRC back at 1/10 um puts a quarter of the floor in place. thd_pct 2.23 (2.39 with
+MFSRC 1.5/10 um); with the slot junctions also at 24 um, 2.11, and at 28 um, 2.15.
+Not met. MFSRC at 1/10 um alone also loses the DC point at slow_cold_high and at
+typical.
+
+### Attempt 3: slot-2 junction turned around
+
+The junction on slot 2 of each bulk becomes p+ on the bulk in a well on slot 2 (lv
+pMOS, source, drain and gate on the bulk, body on slot 2), so the two junctions of a
+bulk sum to Is (e^x1 - e^-x2): odd for equal slots, zero for antiphase ones, with the
+same zero-bias conductance. thd_pct 1.74, and 1.45 with MFSRC at 1/10 um (1.26
+without the floor). Q at every code at fast_hot is 2.02 to 2.15 and at fast_hot_low
+1.95 to 2.08 (code_ac), where the network as it stands gives up to 2.31. Typical and
+slow_cold keep every DC point, but slow_cold_high loses it at some codes. So did
+every one of twelve variants: the turned junction on slot 1 instead; junctions of
+30 and 40 um; no dpantenna pairs; MFSRC 1, 2.5 and 3 um; floor devices 0.4 um wide;
+the turned junction's gate on slot 2; the vb stack at 0.3/3, 0.3/12 and 0.3/24 um
+(the 12 um stack lost the fewest codes). Not met: a row needs Newton iteration's DC point.
+
+### Attempt 4: anti-parallel junction halves
+
+Each slot junction becomes two halves of 17.5 um, one each way, so every slot's
+junction current is odd. thd_pct 1.75. Newton iteration loses the DC point at some
+codes at slow_cold_high and at typical, also with the vb stack at 0.3/12 um. Not met.
+
+### Standing
+
+The row is unmet: 2.56% with slow transistors at 0.55 V and 70 C and 2.13% with
+typical ones, on the network as it stands. The analysis above shows a network that
+meets it (attempts 3 and 4), but the DC point of the macro at slow_cold_high is
+found only for the landed sizes; every other copy tried (nineteen with a changed
+bulk network, floor bias or vb stack, the floor-less one included) lost it at some
+code. THD at these corners waits on a
+bulk network whose DC point Newton iteration finds with some margin.
