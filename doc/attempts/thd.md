@@ -73,39 +73,18 @@ One change at a time, thd_pct at ss, 0.55 V, 70 C:
 With the floor removed, Newton iteration finds no DC point at any code at
 typical, slow_cold or slow_cold_high.
 
-### Attempt 2: floor bias halved
+### Attempts
 
-MFSRC back at 1/10 um puts a quarter of the floor in place. thd_pct 2.23 (2.39 with
-MFSRC 1.5/10 um); with the slot junctions also at 24 um, 2.11, and at 28 um, 2.15.
-Not met. MFSRC at 1/10 um alone also loses the DC point at slow_cold_high and at
-typical.
-
-### Attempt 3: slot-2 junction turned around
-
-The junction on slot 2 of each bulk becomes p+ on the bulk in a well on slot 2 (lv
-pMOS, source, drain and gate on the bulk, body on slot 2), so the two junctions of a
-bulk sum to Is (e^x1 - e^-x2): odd for equal slots, zero for antiphase ones, with the
-same zero-bias conductance. thd_pct 1.74, and 1.45 with MFSRC at 1/10 um (1.26
-without the floor). Q at every code at fast_hot is 2.02 to 2.15 and at fast_hot_low
-1.95 to 2.08 (code_ac), where the network as it stands gives up to 2.31. Typical and
-slow_cold keep every DC point, but slow_cold_high loses it at some codes. So did
-every one of twelve variants: the turned junction on slot 1 instead; junctions of
-30 and 40 um; no dpantenna pairs; MFSRC 1, 2.5 and 3 um; floor devices 0.4 um wide;
-the turned junction's gate on slot 2; the vb stack at 0.3/3, 0.3/12 and 0.3/24 um
-(the 12 um stack lost the fewest codes). Not met: a row needs Newton iteration's DC point.
-
-### Attempt 4: anti-parallel junction halves
-
-Each slot junction becomes two halves of 17.5 um, one each way, so every slot's
-junction current is odd. thd_pct 1.75. Newton iteration loses the DC point at some
-codes at slow_cold_high and at typical, also with the vb stack at 0.3/12 um. Not met.
+Three attempts are recorded one to a file, in the folder thd_hot beside this record
+(THD at 70 C, attempts 2, 3 and 4): the floor bias halved, the slot-2 junction
+turned around, and anti-parallel junction halves on every slot.
 
 ### Standing
 
 The row is unmet: 2.56% with slow transistors at 0.55 V and 70 C and 2.13% with
 typical ones, on the network as it stands. The analysis above shows a network that
 meets it (attempts 3 and 4), but the DC point of the macro at slow_cold_high is
-found only for the landed sizes; every other copy tried (nineteen with a changed
+found only for the landed sizes; every other copy tried (twenty with a changed
 bulk network, floor bias or vb stack, the floor-less one included) lost it at some
-code. THD at these corners waits on a
-bulk network whose DC point Newton iteration finds with some margin.
+code. THD at these corners waits on a bulk network whose DC point Newton iteration
+finds with some margin.
