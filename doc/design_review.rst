@@ -318,7 +318,7 @@ signoff sim at the corner named).
        nominal MIM.
      - row too loose
      - slot_g holds 41.5 to 67.9 nS, the f0 row mapped through both MIM corners,
-       on the extracted OTA: 47.1 nS at fast_hot to 59.4 nS at slow_cold.
+       on the extracted OTA: 44.8 nS at fast_hot to 56.7 nS at slow_cold.
      - ota_slot.g_ns, both slots, at every corner.
    * - RV-31
      - No bench compared a Newton solution with the settled state, so a row could

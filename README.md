@@ -24,16 +24,15 @@ of the macro at the five corners, on the schematic netlists with the slot juncti
 in mimo_ota, and from the models configuration's own rows. Every row of the macro is
 on the schematic netlists, the slot transconductance is on the drawn mimo_ota
 extracted, the dynamic range comes from the model, and the routed control logic is
-from the .ci/run of commit 61ae0b5. Each gives the worst of the five corners.
+from the .ci/run of commit cb3b6fa. Each gives the worst of the five corners.
 `make test` ends with signoff's verdict for each configuration, and only a last line
-of SIGNOFF PASS is signed off. In the .ci/run of commit 61ae0b5 on a fresh clone with
-an empty HOME both configurations end SIGNOFF PASS (mimo_ota with faults 1 of 1,
-monotone_sieve with spec 22 of 22 items and faults 3 of 3). That run's ota_slot bench
-still held the bank's vb replica from before the slot-junction change (53.7 nS at
-typical, 46.8 nS at fast_hot). The replica now matches the bank, and the row was not
-rerun through .ci/run. The project's own open items (the extracted OTA in the macro,
-the plan budgets that the bulk network misses, RV-18 and the later review findings)
-are on signoff/pending.
+of SIGNOFF PASS is signed off. In the .ci/run of commit cb3b6fa on a fresh clone with
+an empty HOME, mimo_ota ends SIGNOFF PASS (faults 1 of 1) and monotone_sieve ends
+SIGNOFF OPEN: spec 22 of 23 items, the one open item our own row thd_hot, unmet and
+recorded as out of reach, and faults 3 of 3. The project's own open items (THD with
+slow and typical transistors at 70 C, the extracted OTA in the macro, the plan
+budgets that the bulk network misses, RV-18 and the later review findings) are on
+signoff/pending.
 
 | Figure | Bench | Typical | Worst corner | Limit |
 |---|---|---|---|---|

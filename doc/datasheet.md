@@ -156,7 +156,7 @@ comes closest to its limit, among the corners where it has a value. The runs are
 - TH: `signoff sim signoff/monotone_sieve.toml thd --corner slow_cold,typical --at
   temp=70 --at vdd=0.55,0.65` on the same netlists, for thd_hot.
 - FL: the routed control logic, from the `make test` run of .ci/run at commit
-  61ae0b5 in a fresh clone.
+  cb3b6fa in a fresh clone.
 - DS: `make datasheet` on the same netlists, in build/datasheet/ (run folders listed
   under Making the plots). The plots and the fitted code table come from these runs.
 
