@@ -6,11 +6,12 @@ finding below gives the case that fails, how serious it is, what we did, and the
 bench or run that shows it. The first ten come from the review of the plan (DR-1 to
 DR-10), four from a second reading of the plan and the specification
 (SR-1 to SR-4), RV-1 to RV-13 come from the review of the first cut, RV-14 to RV-31
-from the review of the second landing (RV-16 was withdrawn there), RV-32 and RV-33 from
-later runs of every code, and RV-34 from a THD run at 70 C. Nothing in the first two reviews was simulated. Where a run below is named,
-its figures are on the Characterisation page or in the sign-off report of that run.
-Figures in the fix column come from ngspice runs of the schematic (make char, or
-signoff sim at the corner named).
+from the review of the second landing (RV-16 was withdrawn there), RV-32 and RV-33
+from later runs of every code, and RV-34 from a THD run at 70 C. Nothing in the
+first two reviews was simulated. Where a run below is named, its figures are on the
+Characterisation page or in the sign-off report of that run. Figures in the fix
+column come from ngspice runs of the schematic (make char, or signoff sim at the
+corner named).
 
 .. list-table::
    :header-rows: 1

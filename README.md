@@ -66,7 +66,9 @@ datasheet's code table gives every code at every corner.
 
 THD fails with slow transistors at 0.55 V and 70 C: 2.56% on the schematic, and
 2.13% with typical transistors there, against the specification's 2% at every
-corner. At 0.65 V and 70 C it is 1.39% and 1.25%. The locked corners do not hold
+corner (thd bench on the schematic, in the .ci/run of cb3b6fa and in `signoff sim
+signoff/monotone_sieve.toml thd --corner slow_cold,typical --at temp=70 --at
+vdd=0.55,0.65`, which agree). At 0.65 V and 70 C it is 1.39% and 1.25%. The locked corners do not hold
 that crossing; our own row thd_hot does, and it stands on signoff/pending as unmet
 after three recorded attempts (THD at 70 C attempts record).
 

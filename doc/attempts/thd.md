@@ -35,7 +35,8 @@ slow_cold,typical --at temp=70 --at vdd=0.55,0.65`):
 
 With slow transistors at 0.55 V the same bench gives 0.57% at 0 C and 0.93% at
 27 C, and 0.94% at 70 C for 100 mVpp at vo. The distortion is almost all second
-harmonic and grows faster than the square of the level.
+harmonic, and THD is 2.7 times higher for twice the level, so the second harmonic
+grows faster than the square of the level.
 
 ### Where it comes from
 
